@@ -1,0 +1,37 @@
+PYTHON ?= .venv/bin/python
+KLAYOUT ?= klayout
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+CONFIGS := signoff/quad_hybrid.toml
+
+.PHONY: all venv views gds netlists signoff test mypy pytest clean
+
+all: views
+
+venv: .venv/.installed
+
+.venv/.installed: pyproject.toml
+	python3 -m venv .venv
+	.venv/bin/pip install -q -e '.[test]'
+	touch $@
+
+views: gds netlists
+
+gds:
+	$(KLAYOUT) -zz -r scripts/draw.py -rd root=$(CURDIR) -rd build=build
+
+netlists: venv
+	$(PYTHON) scripts/netlists.py build
+
+signoff: views
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+test: pytest mypy
+
+pytest: venv
+	$(PYTHON) -m pytest -q
+
+mypy: venv
+	$(PYTHON) -m mypy
+
+clean:
+	rm -rf build

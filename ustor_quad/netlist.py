@@ -1,0 +1,162 @@
+import math
+from dataclasses import dataclass, field
+
+from .lines import LineParameters, line_parameters, section_count, Strip
+
+
+class NetlistError(ValueError):
+    pass
+
+
+def spice_number(value: float) -> str:
+    return f"{value:.6g}"
+
+
+@dataclass(frozen=True)
+class Device:
+    """A kit device instance; nodes in the order the kit's subcircuit takes them."""
+    name: str
+    model: str
+    nodes: tuple[str, ...]
+    params: tuple[tuple[str, float], ...]
+
+    def card(self, rename: dict[str, str] | None = None) -> str:
+        names = [rename.get(node, node) if rename else node for node in self.nodes]
+        values = " ".join(f"{key}={spice_number(value)}" for key, value in self.params)
+        return f"X{self.name} {' '.join(names)} {self.model} {values}".rstrip()
+
+
+@dataclass(frozen=True)
+class Line:
+    """A transmission line of one or more coupled strips; each strip runs from its start to its end node."""
+    name: str
+    strips: tuple[Strip, ...]
+    starts: tuple[str, ...]
+    ends: tuple[str, ...]
+    length_um: float
+    ground_opening_um: float = 0.0
+
+    def __post_init__(self) -> None:
+        if not (len(self.strips) == len(self.starts) == len(self.ends)) or not self.strips:
+            raise NetlistError(f"line {self.name}: strips and terminals differ in number")
+        if self.length_um <= 0:
+            raise NetlistError(f"line {self.name}: length {self.length_um} um")
+
+    def parameters(self) -> LineParameters:
+        return line_parameters(self.strips, self.ground_opening_um)
+
+    def subckt_name(self, cell: str) -> str:
+        return f"{cell}__{self.name}"
+
+    def ladder(self, cell: str, ground: str) -> str:
+        params = self.parameters()
+        count = len(self.strips)
+        sections = section_count(self.length_um)
+        step = self.length_um * 1e-6 / sections
+        ground_c = params.ground_capacitance()
+        terminals = [f"s{k}" for k in range(count)] + [f"e{k}" for k in range(count)]
+        lines = [f".subckt {self.subckt_name(cell)} {' '.join(terminals)} {ground}"]
+
+        def node(conductor: int, section: int) -> str:
+            if section == 0:
+                return f"s{conductor}"
+            if section == sections:
+                return f"e{conductor}"
+            return f"n{conductor}_{section}"
+
+        for section in range(sections):
+            for k in range(count):
+                middle = f"m{k}_{section}"
+                lines.append(f"R{k}_{section} {node(k, section)} {middle} "
+                             f"{spice_number(params.resistance[k, k] * step)}")
+                lines.append(f"L{k}_{section} {middle} {node(k, section + 1)} "
+                             f"{spice_number(params.inductance[k, k] * step)}")
+            for a in range(count):
+                for b in range(a + 1, count):
+                    factor = params.inductance[a, b] / math.sqrt(params.inductance[a, a] * params.inductance[b, b])
+                    lines.append(f"K{a}{b}_{section} L{a}_{section} L{b}_{section} {factor:.6f}")
+        for boundary in range(sections + 1):
+            share = 0.5 if boundary in (0, sections) else 1.0
+            for k in range(count):
+                lines.append(f"C{k}_{boundary} {node(k, boundary)} {ground} "
+                             f"{spice_number(ground_c[k] * step * share)}")
+                for b in range(k + 1, count):
+                    lines.append(f"CC{k}{b}_{boundary} {node(k, boundary)} {node(b, boundary)} "
+                                 f"{spice_number(params.coupling_capacitance(k, b) * step * share)}")
+        lines.append(f".ends {self.subckt_name(cell)}")
+        return "\n".join(lines)
+
+
+@dataclass
+class Circuit:
+    name: str
+    ports: tuple[str, ...]
+    ground: str = "vss"
+    aliases: dict[str, str] = field(default_factory=dict)  # LVS net name for the group holding a node
+    devices: list[Device] = field(default_factory=list)
+    lines: list[Line] = field(default_factory=list)
+
+    def add(self, item: Device | Line) -> None:
+        names = {d.name for d in self.devices} | {line.name for line in self.lines}
+        if item.name in names:
+            raise NetlistError(f"{self.name}: {item.name} is used twice")
+        if isinstance(item, Device):
+            self.devices.append(item)
+        else:
+            self.lines.append(item)
+
+    # LVS VIEW
+    def merged_nets(self) -> dict[str, str]:
+        """Map every node to the net it joins once each line strip is a short."""
+        parent: dict[str, str] = {}
+
+        def find(node: str) -> str:
+            parent.setdefault(node, node)
+            while parent[node] != node:
+                parent[node] = parent[parent[node]]
+                node = parent[node]
+            return node
+
+        for line in self.lines:
+            for start, end in zip(line.starts, line.ends):
+                parent[find(start)] = find(end)
+        groups: dict[str, list[str]] = {}
+        nodes = {n for d in self.devices for n in d.nodes} | set(self.ports)
+        nodes |= {n for line in self.lines for n in line.starts + line.ends}
+        for node in nodes:
+            groups.setdefault(find(node), []).append(node)
+        rename: dict[str, str] = {}
+        for members in groups.values():
+            ports = sorted(m for m in members if m in self.ports)
+            if len(ports) > 1:
+                raise NetlistError(f"{self.name}: ports {', '.join(ports)} are joined by lines alone")
+            named = sorted(self.aliases[m] for m in members if m in self.aliases)
+            if ports:
+                name = ports[0]
+            elif named:
+                name = named[0]
+            else:
+                name = sorted(members)[0]
+            for member in members:
+                rename[member] = name
+        return rename
+
+    def lvs_spice(self) -> str:
+        rename = self.merged_nets()
+        cards = [d.card(rename) for d in self.devices]
+        return "\n".join([f"* {self.name}: LVS view, lines merged into nets",
+                          f".subckt {self.name} {' '.join(self.ports)}", *cards, f".ends {self.name}", ""])
+
+    # MODEL VIEW
+    def model_spice(self) -> str:
+        blocks = [f"* {self.name}: model view, lines as RLCK ladders"]
+        for line in self.lines:
+            blocks.append(line.ladder(self.name, "gnd"))
+        cards = [f".subckt {self.name} {' '.join(self.ports)}"]
+        cards += [d.card() for d in self.devices]
+        for line in self.lines:
+            nodes = " ".join(list(line.starts) + list(line.ends))
+            cards.append(f"X{line.name} {nodes} {self.ground} {line.subckt_name(self.name)}")
+        cards.append(f".ends {self.name}")
+        blocks.append("\n".join(cards))
+        return "\n\n".join(blocks) + "\n"

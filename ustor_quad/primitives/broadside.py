@@ -1,0 +1,80 @@
+from __future__ import annotations
+
+from dataclasses import dataclass
+from typing import TYPE_CHECKING
+
+from .. import kit
+from ..generator import Generator, require
+from ..lines import Strip
+from ..netlist import Circuit, Line
+from .path import Point, is_manhattan, path_length, shifted
+
+if TYPE_CHECKING:
+    from ..canvas import Canvas
+
+
+@dataclass(frozen=True)
+class BroadsidePair(Generator):
+    """TopMetal2 strip over a TopMetal1 strip along one Manhattan centreline, over the Metal1 ground."""
+    top_width_um: float
+    bottom_width_um: float
+    points: tuple[Point, ...]
+    ground_opening_um: float = 0.0
+    name: str = "broadside"
+
+    def __post_init__(self) -> None:
+        require(self.top_width_um >= kit.MIN_WIDTH["TopMetal2"], f"TopMetal2 width {self.top_width_um} um")
+        require(self.bottom_width_um >= kit.MIN_WIDTH["TopMetal1"], f"TopMetal1 width {self.bottom_width_um} um")
+        require(max(self.top_width_um, self.bottom_width_um) <= kit.MAX_SOLID_WIDTH, "strip needs slits")
+        require(self.ground_opening_um >= 0, "negative ground opening")
+        require(len(self.points) >= 2 and is_manhattan(self.points), "the centreline must be Manhattan")
+        require(self.length_um > 0, "zero-length pair")
+
+    @property
+    def length_um(self) -> float:
+        return path_length(self.points)
+
+    @property
+    def cell_name(self) -> str:
+        return self.name
+
+    def strips(self) -> tuple[Strip, Strip]:
+        return (Strip("TopMetal2", self.top_width_um), Strip("TopMetal1", self.bottom_width_um))
+
+    def sections(self, name: str, top_nodes: tuple[str, ...], bottom_nodes: tuple[str, ...],
+                 cuts_um: tuple[float, ...] = ()) -> list[Line]:
+        """The pair as coupled lines split at the given distances from the first point."""
+        require(list(cuts_um) == sorted(cuts_um), "cuts must be in order")
+        require(all(0 < c < self.length_um for c in cuts_um), "cut outside the pair")
+        require(len(top_nodes) == len(bottom_nodes) == len(cuts_um) + 2, "one node per cut and end")
+        bounds = (0.0, *cuts_um, self.length_um)
+        return [Line(f"{name}_{k}", self.strips(), (top_nodes[k], bottom_nodes[k]),
+                     (top_nodes[k + 1], bottom_nodes[k + 1]), bounds[k + 1] - bounds[k], self.ground_opening_um)
+                for k in range(len(bounds) - 1)]
+
+    def draw_at(self, canvas: "Canvas", x: float = 0.0, y: float = 0.0) -> None:
+        points = shifted(self.points, x, y)
+        canvas.path(kit.TOPMETAL2, points, self.top_width_um)
+        canvas.path(kit.TOPMETAL1, points, self.bottom_width_um)
+
+    # STAND-ALONE VIEWS
+    def circuit(self) -> Circuit:
+        circuit = Circuit(self.name, ("top_a", "bottom_a", "top_b", "bottom_b", "vss"))
+        for line in self.sections("pair", ("top_a", "top_b"), ("bottom_a", "bottom_b")):
+            circuit.add(line)
+        return circuit
+
+    def draw(self, canvas: "Canvas") -> None:
+        self.draw_at(canvas)
+        xs = [p[0] for p in self.points]
+        ys = [p[1] for p in self.points]
+        margin = 10.0 + max(self.top_width_um, self.bottom_width_um) / 2
+        require(max(xs) - min(xs) + 2 * margin <= kit.MAX_SOLID_WIDTH
+                or max(ys) - min(ys) + 2 * margin <= kit.MAX_SOLID_WIDTH,
+                "the stand-alone ground would need slits; draw the pair inside a block")
+        canvas.rect(kit.METAL1, min(xs) - margin, min(ys) - margin, max(xs) + margin, max(ys) + margin)
+        half = min(self.top_width_um, self.bottom_width_um) / 2
+        for suffix, (px, py) in (("a", self.points[0]), ("b", self.points[-1])):
+            canvas.pin(kit.TOPMETAL2, f"top_{suffix}", px - half, py - half, px + half, py + half)
+            canvas.pin(kit.TOPMETAL1, f"bottom_{suffix}", px - half, py - half, px + half, py + half)
+        canvas.pin(kit.METAL1, "vss", min(xs) - margin, min(ys) - margin, min(xs) - margin + 2, min(ys) - margin + 2)

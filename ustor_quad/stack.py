@@ -1,0 +1,102 @@
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import kit
+
+ITF_PATH = "libs.tech/parasitics/itf/sg13g2_typ.itf"
+
+
+class StackError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Conductor:
+    name: str
+    bottom_um: float
+    thickness_um: float
+    sheet_ohm: float
+
+    @property
+    def top_um(self) -> float:
+        return self.bottom_um + self.thickness_um
+
+
+@dataclass(frozen=True)
+class Dielectric:
+    name: str
+    bottom_um: float
+    thickness_um: float
+    permittivity: float
+
+
+@dataclass(frozen=True)
+class Stack:
+    conductors: dict[str, Conductor]
+    dielectrics: tuple[Dielectric, ...]
+
+    def conductor(self, name: str) -> Conductor:
+        if name not in self.conductors:
+            raise StackError(f"no conductor {name} in the stack")
+        return self.conductors[name]
+
+    def permittivity_between(self, low_um: float, high_um: float) -> float:
+        """Series (thickness-weighted harmonic) permittivity of the dielectrics between two heights."""
+        if high_um <= low_um:
+            raise StackError(f"empty interval {low_um} to {high_um} um")
+        total = 0.0
+        for layer in self.dielectrics:
+            overlap = min(high_um, layer.bottom_um + layer.thickness_um) - max(low_um, layer.bottom_um)
+            if overlap > 0:
+                total += overlap / layer.permittivity
+        return (high_um - low_um) / total
+
+
+_ENTRY = re.compile(r"^\s*(DIELECTRIC|CONDUCTOR)\s+(\w+)\s*\{([^}]*)\}")
+_FIELD = re.compile(r"(\w+)\s*=\s*([-+0-9.eE]+|\w+)")
+
+
+def parse_itf(text: str) -> Stack:
+    """Heights follow the ITF order (top first): a conductor sits on the dielectric listed below it."""
+    entries: list[tuple[str, str, dict[str, str]]] = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("$") or stripped.startswith("TECHNOLOGY") or stripped.startswith("VIA"):
+            continue
+        match = _ENTRY.match(stripped)
+        if not match:
+            raise StackError(f"unparsed ITF line: {stripped}")
+        fields = dict(_FIELD.findall(match.group(3)))
+        entries.append((match.group(1), match.group(2), fields))
+    if not entries:
+        raise StackError("the ITF holds no layer")
+
+    # DIELECTRICS BOTTOM UP
+    height = 0.0
+    dielectrics: list[Dielectric] = []
+    conductors: dict[str, Conductor] = {}
+    for kind, name, fields in reversed(entries):
+        try:
+            thickness = float(fields["THICKNESS"])
+        except (KeyError, ValueError) as error:
+            raise StackError(f"{name}: no usable THICKNESS") from error
+        if kind == "DIELECTRIC":
+            try:
+                permittivity = float(fields["ER"])
+            except (KeyError, ValueError) as error:
+                raise StackError(f"{name}: no usable ER") from error
+            dielectrics.append(Dielectric(name, height, thickness, permittivity))
+            height += thickness
+        else:
+            try:
+                sheet = float(fields["RPSQ"])
+            except (KeyError, ValueError) as error:
+                raise StackError(f"{name}: no usable RPSQ") from error
+            conductors[name] = Conductor(name, height, thickness, sheet)
+    return Stack(conductors, tuple(dielectrics))
+
+
+def load_stack(path: Path | None = None) -> Stack:
+    source = path if path is not None else kit.kit_file(ITF_PATH)
+    return parse_itf(source.read_text())
