@@ -65,7 +65,8 @@ def lef_from_cell(canvas: "Canvas", pin_layers: dict[str, kit.Layer], directions
     origin_x, origin_y = box.left * dbu, box.bottom * dbu
 
     def fmt(value: float) -> str:
-        return f"{value:.3f}"
+        text = f"{value:.3f}"
+        return "0.000" if text == "-0.000" else text
 
     def rects(region: Any) -> list[str]:
         out = []

@@ -31,6 +31,14 @@ def mim_side(capacitance_ff: float) -> float:
 
 
 @dataclass(frozen=True)
+class FloorPlan:
+    lines: dict[str, Microstrip]
+    west: float
+    east: float
+    outer: float
+
+
+@dataclass(frozen=True)
 class StubEnd:
     """RF short (bare MIM bank to vss) with an rppd damper in parallel, at the end of a shorted stub."""
     bank: MimBank
@@ -47,18 +55,19 @@ class QuadHybrid(Generator):
     a shorted stub and a DC block at each of the four ports.
 
     Port 1 and port 2 are the ends of the TopMetal2 strip, port 4 and port 3 those of the TopMetal1
-    strip; port 2 is the through port, port 4 the coupled port and port 3 the isolated port.
+    strip; port 2 is the through port, port 4 the coupled port and port 3 the isolated port. The
+    default values come from ustor_quad.analysis.hybrid_fit.
     """
     top_width_um: float = 10.0
     bottom_width_um: float = 10.0
     arm_pitch_um: float = 40.0
-    pair_length_um: float = 270.0
-    top_coupling_ff: float = 5.0
-    bottom_coupling_ff: float = 20.0
+    pair_length_um: float = 278.0
+    top_coupling_ff: float = 4.6
+    bottom_coupling_ff: float = 19.5
     bottom_tap_um: float = 17.0
     stub_width_um: float = 6.0
-    top_stub_length_um: float = 430.0
-    bottom_stub_length_um: float = 290.0
+    top_stub_length_um: float = 459.0
+    bottom_stub_length_um: float = 321.0
     lead_width_um: float = 12.0
     block_unit_um: float = 11.5
     block_units: int = 2
@@ -107,16 +116,14 @@ class QuadHybrid(Generator):
         return StubEnd(bank, PolyResistor(self.damper_width_um, self.damper_length_um, name=f"{self.name}_damp"))
 
     # FLOOR PLAN
-    def _layout(self) -> dict[str, object]:
+    def _layout(self) -> FloorPlan:
         """Centrelines of every line and the place of every part, in the cell's coordinates."""
         half = self.arm_pitch_um / 2
         a = self.arm_length_um
         wt, wb, wl, ws = self.top_width_um, self.bottom_width_um, self.lead_width_um, self.stub_width_um
         outer = half + 35.0   # y of the leads that run outside the arms
-        block = self.dc_block()
-        bx1, by1, bx2, by2 = block.bottom_plate()
+        bx1, _, bx2, _ = self.dc_block().bottom_plate()
         block_length = bx2 - bx1   # along the lead
-        block_depth = by2 - by1
         west = -40.0 - block_length - 20.0
         east = a + wt / 2 + 60.0 + block_length + 20.0
         lines: dict[str, Microstrip] = {}
@@ -141,15 +148,12 @@ class QuadHybrid(Generator):
         lines["lead4"] = Microstrip(wl, ((wb / 2, -half - wb / 2 - 14.0), (wb / 2, -outer), j4), name="lead4")
         lines["feed4"] = Microstrip(wl, (j4, (a + wt / 2 + 60.0, -outer)), name="feed4")
         lines["stub4"] = Microstrip(ws, (j4, (j4[0], -outer - self.bottom_stub_length_um)), name="stub4")
-        return {"lines": lines, "west": west, "east": east, "outer": outer,
-                "block_length": block_length, "block_depth": block_depth}
+        return FloorPlan(lines, west, east, outer)
 
     # NETLIST
     def circuit(self) -> Circuit:
         circuit = Circuit(self.name, PORTS, aliases={"n1": "strip_top", "n4": "strip_bottom"})
-        plan = self._layout()
-        lines = plan["lines"]
-        assert isinstance(lines, dict)
+        lines = self._layout().lines
         tap = self.bottom_tap_um
         length = self.pair_length_um
         for line in self.pair().sections("pair", ("n1", "ta1", "ta2", "n2"), ("n4", "tb4", "tb3", "n3"),
@@ -161,10 +165,8 @@ class QuadHybrid(Generator):
             "lead2": ("n2", "j2"), "feed2": ("j2", "d2"), "stub2": ("j2", "s2"),
             "lead4": ("u4", "j4"), "feed4": ("j4", "d4"), "stub4": ("j4", "s4"),
         }
-        for key, (start, end) in nodes.items():
-            strip = lines[key]
-            assert isinstance(strip, Microstrip)
-            circuit.add(strip.line(key, start, end))
+        for key, (start, finish) in nodes.items():
+            circuit.add(lines[key].line(key, start, finish))
         for name, start, end in (("step3", "n3", "u3"), ("step4", "n4", "u4")):
             circuit.add(Line(name, (Strip("TopMetal1", self.bottom_width_um),), (start,), (end,), STEP_UM))
 
@@ -173,11 +175,11 @@ class QuadHybrid(Generator):
         circuit.add(Device("ca", "cap_cmim", ("n1", "n2"), (("w", top_c * 1e-6), ("l", top_c * 1e-6))))
         circuit.add(Device("cb", "cap_cmim", ("tb4", "tb3"), (("w", bottom_c * 1e-6), ("l", bottom_c * 1e-6))))
         block = self.dc_block()
-        end = self.stub_end()
+        stub_end = self.stub_end()
         for port in range(1, 5):
             for device in block.devices(f"dc{port}", f"p{port}", f"d{port}"):
                 circuit.add(device)
-            for device in end.devices(f"end{port}", f"s{port}", "vss"):
+            for device in stub_end.devices(f"end{port}", f"s{port}", "vss"):
                 circuit.add(device)
         return circuit
 
@@ -186,9 +188,8 @@ class QuadHybrid(Generator):
         import klayout.db as db
 
         plan = self._layout()
-        lines = plan["lines"]
-        assert isinstance(lines, dict)
-        west, east, outer = float(plan["west"]), float(plan["east"]), float(plan["outer"])  # type: ignore[arg-type]
+        lines = plan.lines
+        west, east, outer = plan.west, plan.east, plan.outer
         half = self.arm_pitch_um / 2
         ground = db.Region()
 
@@ -210,7 +211,6 @@ class QuadHybrid(Generator):
 
         # LEADS AND STUBS
         for strip in lines.values():
-            assert isinstance(strip, Microstrip)
             strip.draw_at(canvas)
             ground_path(list(strip.points), strip.width_um)
 
@@ -257,12 +257,10 @@ class QuadHybrid(Generator):
             ground_path([(west, y), (ox1, y)] if side == "west" else [(ox2, y), (east, y)], self.lead_width_um)
 
         # STUB ENDS
-        end = self.stub_end()
         end_cell = canvas.child(f"{self.name}_end")
-        end_ground = self._draw_stub_end(end_cell, end)
+        end_ground = self._draw_stub_end(end_cell, self.stub_end())
         for key in ("stub1", "stub2", "stub3", "stub4"):
             strip = lines[key]
-            assert isinstance(strip, Microstrip)
             sx, sy = strip.points[-1]
             ex1, ey1, ex2, ey2 = end_ground
             if sy > strip.points[0][1]:

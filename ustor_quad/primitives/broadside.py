@@ -58,6 +58,10 @@ class BroadsidePair(Generator):
         canvas.path(kit.TOPMETAL1, points, self.bottom_width_um)
 
     # STAND-ALONE VIEWS
+    def pin_layers(self) -> dict[str, kit.Layer]:
+        return {"top_a": kit.TOPMETAL2, "bottom_a": kit.TOPMETAL1, "top_b": kit.TOPMETAL2,
+                "bottom_b": kit.TOPMETAL1, "vss": kit.METAL1}
+
     def circuit(self) -> Circuit:
         circuit = Circuit(self.name, ("top_a", "bottom_a", "top_b", "bottom_b", "vss"))
         for line in self.sections("pair", ("top_a", "top_b"), ("bottom_a", "bottom_b")):

@@ -11,6 +11,10 @@ if TYPE_CHECKING:
     from ..canvas import Canvas
 
 
+TOP_VIA_INSET_UM = 0.35
+MIN_UNIT_UM = 2 * TOP_VIA_INSET_UM + 0.9 + 2 * 0.5  # room for one TopVia2 on each top plate
+
+
 @dataclass(frozen=True)
 class MimBank(Generator):
     """cap_cmim units in rows and columns: bottom plates on one Metal5 plate, tops joined on TopMetal2."""
@@ -26,6 +30,8 @@ class MimBank(Generator):
         require(self.rows >= 1 and self.columns >= 1, "a bank needs at least one unit")
         require(min(self.unit_width_um, self.unit_length_um) >= kit.MIM_MIN_SIDE,
                 f"MIM side below {kit.MIM_MIN_SIDE} um")
+        require(min(self.unit_width_um, self.unit_length_um) >= MIN_UNIT_UM - 1e-9,
+                f"MIM unit below {MIN_UNIT_UM} um leaves no room for its TopVia2")
         require(self.unit_width_um * self.unit_length_um <= kit.MIM_MAX_AREA, "MIM unit above the area rule")
         require(self.spacing_um >= kit.MIM_SPACE, f"MIM spacing {self.spacing_um} um is below the rule")
         require(self.feed_um >= 0, "negative feed")
@@ -77,7 +83,7 @@ class MimBank(Generator):
                 ux = x + column * self.pitch_x
                 uy = y + row * self.pitch_y
                 canvas.place(unit, ux, uy)
-                inset = 1.5
+                inset = TOP_VIA_INSET_UM
                 canvas.via_array(kit.VIA_RULES[5], ux + inset, uy + inset,
                                  ux + self.unit_width_um - inset, uy + self.unit_length_um - inset)
         bx1, by1, bx2, by2 = self.bottom_plate()
@@ -86,6 +92,9 @@ class MimBank(Generator):
         canvas.rect(kit.TOPMETAL2, x + tx1, y + ty1, x + tx2, y + ty2)
 
     # STAND-ALONE VIEWS
+    def pin_layers(self) -> dict[str, kit.Layer]:
+        return {"plus": kit.TOPMETAL2, "minus": kit.METAL5}
+
     def circuit(self) -> Circuit:
         circuit = Circuit(self.name, ("plus", "minus"))
         for device in self.devices("c", "plus", "minus"):

@@ -70,6 +70,9 @@ class PolyResistor(Generator):
             canvas.rect(kit.METAL1, left + 0.02, pad_y1, right - 0.02, pad_y1 + PAD_LENGTH_UM)
 
     # STAND-ALONE VIEWS
+    def pin_layers(self) -> dict[str, kit.Layer]:
+        return {"a": kit.METAL1, "b": kit.METAL1, "vss": kit.METAL1}
+
     def circuit(self) -> Circuit:
         circuit = Circuit(self.name, ("a", "b", "vss"))
         for device in self.devices("r", "a", "b", "vss"):

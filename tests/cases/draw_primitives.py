@@ -1,0 +1,39 @@
+# klayout -zz -r tests/cases/draw_primitives.py -rd root=ROOT -rd out=FOLDER
+import json
+import sys
+from pathlib import Path
+
+root = Path(globals()["root"])
+out = Path(globals()["out"])
+sys.path.insert(0, str(root))
+
+import klayout.db as db  # noqa: E402
+
+from ustor_quad import kit  # noqa: E402
+from ustor_quad.canvas import Canvas  # noqa: E402
+from ustor_quad.generator import lef_from_cell  # noqa: E402
+from ustor_quad.primitives import BroadsidePair, MimBank, Microstrip, PolyResistor  # noqa: E402
+
+cases = [
+    Microstrip(6.0, ((0.0, 0.0), (40.0, 0.0)), name="ms"),
+    BroadsidePair(10.0, 10.0, ((0.0, 0.0), (40.0, 0.0)), name="bp"),
+    MimBank(2, 3, 5.0, 4.0, name="bank"),
+    PolyResistor(2.0, 3.0, segments=3, name="res"),
+]
+summary = {}
+for generator in cases:
+    canvas = Canvas.new(generator.cell_name)
+    generator.draw(canvas)
+    canvas.move_to_origin()
+    canvas.layout.write(str(out / f"{generator.cell_name}.gds"))
+    (out / f"{generator.cell_name}.lef").write_text(lef_from_cell(canvas, generator.pin_layers(), {}))
+    counts = {}
+    for layer in (kit.METAL1, kit.METAL5, kit.TOPMETAL1, kit.TOPMETAL2, kit.MIM, kit.TOPVIA2):
+        region = db.Region(canvas.cell.begin_shapes_rec(canvas.index(layer)))
+        counts[layer.name] = region.merged().count()
+    labels = sorted(t.string for layer in (kit.METAL1, kit.METAL5, kit.TOPMETAL1, kit.TOPMETAL2)
+                    for t in db.Texts(canvas.cell.begin_shapes_rec(canvas.index(layer.text()))).each())
+    box = canvas.cell.bbox()
+    summary[generator.cell_name] = {"counts": counts, "labels": labels,
+                                    "bbox": [box.left, box.bottom, box.right, box.top]}
+(out / "summary.json").write_text(json.dumps(summary))

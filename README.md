@@ -1,0 +1,52 @@
+# ustor-quad
+
+ustor-quad is a Python library of typed layout primitives for IHP SG13G2 and the blocks built from
+them. The first product is a trimmed W-band balanced driver for the mm-wave transmitter group: an
+input quadrature hybrid, two common-emitter branches on npn13G2 with a 4-bit bias trim each, and an
+output hybrid. The first block built is the quadrature hybrid (cell `quad_hybrid`).
+
+Each generator is a frozen dataclass that writes a SPICE subcircuit, a GDS cell and a LEF macro from
+one set of parameters. Devices are placed through the kit's SG13_dev PCells in `klayout -zz -r`.
+
+## Set-up and use
+
+Two commands do everything on a fresh machine:
+
+```
+make signoff   # venv, every layout and netlist from source, then signoff run on each configuration
+make test      # venv, pytest and mypy
+```
+
+`make views` alone draws the layouts (`build/gds`, `build/lef`) and writes the netlists
+(`build/spice` for the model view with lines as RLCK ladders, `build/views` for the LVS view). The
+LVS netlists and LEF macros are committed in `views/`, and signoff's `rebuilt` check holds them to
+the built ones.
+
+## What the project needs on the machine
+
+| tool | use |
+|---|---|
+| Python 3.11 with venv | the package, tests and studies (numpy, scipy, sympy, scikit-rf, pytest, mypy from PyPI) |
+| KLayout | drawing through the kit's PCells |
+| ngspice 45 | simulation with the kit's models |
+| Magic, Netgen | used by signoff for LVS and extraction |
+| `signoff` | the project's sign-off command |
+| IHP SG13G2 under `$PDK_ROOT` | layers, PCells, models and the ITF stack |
+
+`signoff` is the project's sign-off. Only its last line `SIGNOFF PASS` means signed off; `SIGNOFF
+OPEN` means every failing item stands in `signoff/pending`, which CI prints. The locked corners and
+limits are copied unchanged into `signoff/` from the shared lock.
+
+## Layout
+
+| folder | contents |
+|---|---|
+| `ustor_quad/` | kit facts, ITF stack reader, line model, netlists, drawing helpers |
+| `ustor_quad/primitives/` | Microstrip, BroadsidePair, MimBank, PolyResistor |
+| `ustor_quad/blocks/` | quad_hybrid |
+| `ustor_quad/analysis/` | hybrid topology derivation (sympy) and the first numerical fit |
+| `scripts/` | `draw.py` (KLayout entry point) and `netlists.py` |
+| `signoff/` | configurations, locked limits, pending list |
+| `views/` | committed LVS netlists and LEF |
+| `doc/` | design notes and the design review table |
+| `tests/` | pytest; `cases/` own inputs, `fixtures/` files from elsewhere, `faults/` planted faults |
