@@ -122,7 +122,8 @@ def design_equations() -> DesignSolution:
                b_odd - generic[b_o].xreplace(topology)]
     split_power = 2 * (b_even - Z_0 ** 2 * c_even) ** 2 \
         - ((2 * a_even * Z_0) ** 2 + (b_even + Z_0 ** 2 * c_even) ** 2)  # |S11e|^2 = 1/2
-    conditions = tuple(sp.factor(sp.together(term)) for term in matches + [split_power])
+    conditions = (sp.factor(sp.together(matches[0])), sp.cancel(sp.together(matches[1])),
+                  sp.cancel(sp.together(matches[2])), sp.factor(sp.together(split_power)))
 
     # A_e = A_o, then |S11e|, then b_e = Z_0^2 c_o
     resonance = _roots(conditions[0], B_s)
@@ -237,6 +238,7 @@ def branch_elements(even_impedance: float, branch: Branch = "broadband",
     else:
         raise ValueError(f"branch must be 'broadband' or 'narrowband', not {branch!r}")
 
+    # closed forms of the branches from design_equations, which takes seconds to solve
     w0 = 2 * math.pi * centre_frequency
     normalised = max(reference_impedance / even_impedance + offset, 0.0)   # omega C Z_0
     capacitance = normalised / (w0 * reference_impedance)
@@ -279,8 +281,9 @@ def half_circuit_matrix(elements: HybridElements, frequency: float, mode: Mode) 
 def _abcd_to_s(matrix: np.ndarray, reference: float) -> np.ndarray:
     a, b, c, d = matrix.ravel()
     denominator = a + b / reference + c * reference + d
-    return np.array([[a + b / reference - c * reference - d, 2 * (a * d - b * c)],
-                     [2, -a + b / reference - c * reference + d]]) / denominator
+    scattering: np.ndarray = np.array([[a + b / reference - c * reference - d, 2 * (a * d - b * c)],
+                                       [2, -a + b / reference - c * reference + d]]) / denominator
+    return scattering
 
 
 def s_matrix(elements: HybridElements, frequency: float) -> np.ndarray:
@@ -297,6 +300,8 @@ def s_matrix(elements: HybridElements, frequency: float) -> np.ndarray:
 # FIGURES
 def quadrature_phase(through: complex, coupled: complex) -> float:
     """Magnitude of the phase of through/coupled, wrapped to (-180, 180] deg first."""
+    if coupled == 0:
+        raise ValueError("the coupled wave is zero, so the phase is undefined")
     return abs(math.degrees(float(np.angle(complex(through) / complex(coupled)))))
 
 
@@ -332,14 +337,20 @@ def meets_limits(figures: Sequence[Figures]) -> bool:
 
 
 # REPORT
+def _level(value: float) -> str:
+    return "< -100" if value < -100 else f"{value:.1f}"
+
+
 def _table(cases: Sequence[tuple[str, HybridElements]]) -> str:
     header = f"{'case':<22} {'f (GHz)':>8} {'S11 (dB)':>9} {'S31 (dB)':>9} {'S21/S41 (dB)':>13} " \
              f"{'phase (deg)':>12} {'pass':>5}"
     rows = [header, "-" * len(header)]
     for name, elements in cases:
         for figure in check_hybrid(elements):
-            rows.append(f"{name:<22} {figure.frequency / 1e9:>8.0f} {figure.s11_db:>9.1f} {figure.s31_db:>9.1f} "
-                        f"{figure.imbalance_db:>13.3f} {figure.phase_deg:>12.2f} {'yes' if figure.passes else 'no':>5}")
+            imbalance = round(figure.imbalance_db, 3) + 0.0   # no -0.000
+            rows.append(f"{name:<22} {figure.frequency / 1e9:>8.0f} {_level(figure.s11_db):>9} "
+                        f"{_level(figure.s31_db):>9} {imbalance:>13.3f} {figure.phase_deg:>12.2f} "
+                        f"{'yes' if figure.passes else 'no':>5}")
     return "\n".join(rows)
 
 
@@ -351,9 +362,14 @@ def _describe(name: str, elements: HybridElements) -> str:
 
 
 def main() -> None:
-    broadband = broadband_elements(89.0)
+    solution = design_equations()
+    for name, branch in solution.branches.items():
+        print(f"{name}: " + ", ".join(f"{sp.sstr(equation.lhs)} = {sp.sstr(equation.rhs)}"
+                                      for equation in branch.equations))
+    print()
+
     cases = [
-        ("broadband", broadband),
+        ("broadband", broadband_elements(89.0)),
         ("broadband, Cdc 400 fF", broadband_elements(89.0, block_capacitance=400e-15)),
         ("narrowband", branch_elements(89.0, "narrowband")),
     ]

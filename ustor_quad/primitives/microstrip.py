@@ -7,7 +7,7 @@ from .. import kit
 from ..generator import Generator, require
 from ..lines import Strip
 from ..netlist import Circuit, Line
-from .path import Point, is_manhattan, path_length, shifted
+from .path import Point, is_manhattan, path_length, shifted, standalone_ground
 
 if TYPE_CHECKING:
     from ..canvas import Canvas
@@ -53,15 +53,7 @@ class Microstrip(Generator):
 
     def draw(self, canvas: "Canvas") -> None:
         self.draw_at(canvas)
-        xs = [p[0] for p in self.points]
-        ys = [p[1] for p in self.points]
-        margin = self.ground_margin_um + self.width_um / 2
-        require(max(xs) - min(xs) + 2 * margin <= kit.MAX_SOLID_WIDTH
-                or max(ys) - min(ys) + 2 * margin <= kit.MAX_SOLID_WIDTH,
-                "the stand-alone ground would need slits; draw the line inside a block")
-        canvas.rect(kit.METAL1, min(xs) - margin, min(ys) - margin, max(xs) + margin, max(ys) + margin)
+        standalone_ground(canvas, self.points, self.ground_margin_um + self.width_um / 2)
         half = self.width_um / 2
         for label, (px, py) in (("a", self.points[0]), ("b", self.points[-1])):
             canvas.pin(kit.TOPMETAL2, label, px - half, py - half, px + half, py + half)
-        canvas.pin(kit.METAL1, "vss", min(xs) - margin, min(ys) - margin,
-                   min(xs) - margin + 2.0, min(ys) - margin + 2.0)

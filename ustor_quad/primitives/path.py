@@ -1,4 +1,13 @@
+from __future__ import annotations
+
 import math
+from typing import TYPE_CHECKING
+
+from .. import kit
+from ..generator import require
+
+if TYPE_CHECKING:
+    from ..canvas import Canvas
 
 Point = tuple[float, float]
 
@@ -13,3 +22,14 @@ def is_manhattan(points: tuple[Point, ...]) -> bool:
 
 def shifted(points: tuple[Point, ...], x: float, y: float) -> list[Point]:
     return [(px + x, py + y) for px, py in points]
+
+
+def standalone_ground(canvas: "Canvas", points: tuple[Point, ...], margin: float) -> None:
+    """Solid Metal1 ground under a stand-alone line, with the vss pin at its lower left corner."""
+    xs = [p[0] for p in points]
+    ys = [p[1] for p in points]
+    require(max(xs) - min(xs) + 2 * margin <= kit.MAX_SOLID_WIDTH
+            or max(ys) - min(ys) + 2 * margin <= kit.MAX_SOLID_WIDTH,
+            "the stand-alone ground would need slits; draw the line inside a block")
+    canvas.rect(kit.METAL1, min(xs) - margin, min(ys) - margin, max(xs) + margin, max(ys) + margin)
+    canvas.pin(kit.METAL1, "vss", min(xs) - margin, min(ys) - margin, min(xs) - margin + 2.0, min(ys) - margin + 2.0)

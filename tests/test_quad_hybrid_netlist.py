@@ -1,0 +1,239 @@
+import pytest
+
+from ustor_quad import kit
+from ustor_quad.blocks import QuadHybrid
+from ustor_quad.blocks.quad_hybrid import mim_side
+from ustor_quad.generator import ParameterError
+from ustor_quad.lines import section_count
+
+STRIP_OF_PORT = {1: "strip_top", 2: "strip_top", 3: "strip_bottom", 4: "strip_bottom"}
+SMALLEST_MIM_FF = kit.cmim_capacitance(kit.MIM_MIN_SIDE, kit.MIM_MIN_SIDE) * 1e15
+
+
+def subckts(text):
+    blocks = {}
+    name = None
+    for line in text.splitlines():
+        if line.startswith(".subckt"):
+            name = line.split()[1]
+            blocks[name] = [line]
+        elif name is not None:
+            blocks[name].append(line)
+            if line.startswith(".ends"):
+                name = None
+    return blocks
+
+
+def instances(body):
+    """Name to (nodes, model or subckt) for every X card of a subckt body."""
+    found = {}
+    for line in body[1:-1]:
+        words = [word for word in line.split() if "=" not in word]
+        if words and words[0].startswith("X"):
+            found[words[0][1:]] = (tuple(words[1:-1]), words[-1])
+    return found
+
+
+@pytest.fixture(scope="module")
+def hybrid():
+    return QuadHybrid()
+
+
+@pytest.fixture(scope="module")
+def circuit(hybrid):
+    return hybrid.circuit()
+
+
+@pytest.fixture(scope="module")
+def lvs(hybrid):
+    return hybrid.lvs_spice()
+
+
+@pytest.fixture(scope="module")
+def model(hybrid):
+    return hybrid.model_spice()
+
+
+# LVS VIEW
+def test_lvs_ports(lvs):
+    assert list(subckts(lvs)) == ["quad_hybrid"]
+    assert subckts(lvs)["quad_hybrid"][0] == ".subckt quad_hybrid p1 p2 p3 p4 vss"
+
+
+def test_lvs_nets_distinct(circuit):
+    nets = circuit.merged_nets()
+    assert {nets[f"p{port}"] for port in range(1, 5)} == {"p1", "p2", "p3", "p4"}
+    assert nets["vss"] == "vss"
+    assert set(nets.values()) == {"p1", "p2", "p3", "p4", "vss", "strip_top", "strip_bottom"}
+
+
+def test_lvs_strips(circuit):
+    nets = circuit.merged_nets()
+    for node in ("n1", "ta1", "ta2", "n2", "j1", "j2", "d1", "d2", "s1", "s2"):
+        assert nets[node] == "strip_top", node
+    for node in ("n4", "tb4", "tb3", "n3", "u3", "u4", "j3", "j4", "d3", "d4", "s3", "s4"):
+        assert nets[node] == "strip_bottom", node
+
+
+def test_lvs_has_no_lines(circuit, lvs):
+    cards = instances(subckts(lvs)["quad_hybrid"])
+    assert set(cards) == {device.name for device in circuit.devices}
+    assert not {line.name for line in circuit.lines} & set(cards)
+    assert {model for _, model in cards.values()} == {"cap_cmim", "rppd"}
+
+
+@pytest.mark.parametrize("port", [1, 2, 3, 4])
+def test_lvs_dc_block(hybrid, lvs, port):
+    cards = instances(subckts(lvs)["quad_hybrid"])
+    block = {name: card for name, card in cards.items() if name.startswith(f"dc{port}_")}
+    assert len(block) == hybrid.block_units
+    assert set(block.values()) == {((f"p{port}", STRIP_OF_PORT[port]), "cap_cmim")}
+
+
+@pytest.mark.parametrize("port", [1, 2, 3, 4])
+def test_lvs_stub_end(hybrid, lvs, port):
+    cards = instances(subckts(lvs)["quad_hybrid"])
+    strip = STRIP_OF_PORT[port]
+    bank = {name: card for name, card in cards.items() if name.startswith(f"end{port}_short_")}
+    damper = {name: card for name, card in cards.items() if name.startswith(f"end{port}_damp_")}
+    assert len(bank) == hybrid.short_rows * hybrid.short_columns
+    assert set(bank.values()) == {((strip, "vss"), "cap_cmim")}
+    assert set(damper.values()) == {((strip, "vss", "vss"), "rppd")}
+
+
+def test_lvs_matches_model_devices(circuit, lvs, model):
+    nets = circuit.merged_nets()
+    merged = instances(subckts(lvs)["quad_hybrid"])
+    for name, (nodes, kind) in instances(subckts(model)["quad_hybrid"]).items():
+        if kind.startswith("quad_hybrid__"):
+            continue
+        assert merged[name] == (tuple(nets[node] for node in nodes), kind), name
+
+
+# MODEL VIEW
+def test_model_one_ladder_per_line(circuit, model):
+    blocks = subckts(model)
+    names = {line.name for line in circuit.lines}
+    assert set(blocks) == {f"quad_hybrid__{name}" for name in names} | {"quad_hybrid"}
+    cards = instances(blocks["quad_hybrid"])
+    for line in circuit.lines:
+        nodes, kind = cards[line.name]
+        assert kind == f"quad_hybrid__{line.name}"
+        assert nodes == line.starts + line.ends + ("vss",)
+
+
+def test_model_sections(circuit, model):
+    blocks = subckts(model)
+    for line in circuit.lines:
+        body = blocks[f"quad_hybrid__{line.name}"][1:-1]
+        inductors = [row for row in body if row.startswith("L")]
+        couplings = [row for row in body if row.startswith("K")]
+        count = section_count(line.length_um)
+        assert len(inductors) == count * len(line.strips), line.name
+        assert len(couplings) == (count if len(line.strips) == 2 else 0), line.name
+
+
+def test_model_pair_sections(hybrid, circuit):
+    pair = [line for line in circuit.lines if line.name.startswith("pair_")]
+    assert [line.length_um for line in pair] == pytest.approx(
+        [hybrid.bottom_tap_um, hybrid.pair_length_um - 2 * hybrid.bottom_tap_um, hybrid.bottom_tap_um])
+    assert pair[0].starts == ("n1", "n4")
+    assert pair[-1].ends == ("n2", "n3")
+
+
+@pytest.mark.parametrize("port", [1, 2, 3, 4])
+def test_model_stub_end(hybrid, model, port):
+    cards = instances(subckts(model)["quad_hybrid"])
+    stub_nodes, _ = cards[f"stub{port}"]
+    end = stub_nodes[1]
+    touching = {name for name, (nodes, _) in cards.items() if end in nodes}
+    bank = {name for name in touching if name.startswith(f"end{port}_short_")}
+    damper = {name for name in touching if name.startswith(f"end{port}_damp_")}
+
+    # Nothing but the stub, its bank and its damper touches the stub end.
+    assert touching == {f"stub{port}"} | bank | damper
+    assert len(bank) == hybrid.short_rows * hybrid.short_columns
+    assert len(damper) == 1
+    assert {cards[name] for name in bank} == {((end, "vss"), "cap_cmim")}
+    assert {cards[name] for name in damper} == {((end, "vss", "vss"), "rppd")}
+
+
+@pytest.mark.parametrize("port", [1, 2, 3, 4])
+def test_model_dc_block(hybrid, model, port):
+    cards = instances(subckts(model)["quad_hybrid"])
+    feed_nodes, _ = cards[f"feed{port}"]
+    block = {card for name, card in cards.items() if name.startswith(f"dc{port}_")}
+    assert block == {((f"p{port}", feed_nodes[1]), "cap_cmim")}
+
+
+# PARAMETERS
+def test_coupling_mim_side():
+    for target in (SMALLEST_MIM_FF, 4.6, 19.5, 200.0):
+        side = mim_side(target)
+        slope = 2 * 1.5 * side + 4 * 0.04  # fF per um of side
+        assert kit.cmim_capacitance(side, side) * 1e15 == pytest.approx(target, abs=slope * 0.005 + 1e-9)
+
+
+@pytest.mark.parametrize("changes", [
+    {"arm_pitch_um": 34.0},
+    {"top_width_um": 16.0},
+    {"bottom_width_um": 16.0},
+    {"pair_length_um": 142.0},
+    {"bottom_tap_um": 14.0},
+    {"top_coupling_ff": SMALLEST_MIM_FF},
+    {"bottom_coupling_ff": SMALLEST_MIM_FF},
+    {"top_stub_length_um": 60.01},
+    {"bottom_stub_length_um": 60.01},
+])
+def test_rules_inside(changes):
+    QuadHybrid(**changes).circuit()
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"arm_pitch_um": 33.99}, "no room for the coupling"),
+    ({"top_width_um": 16.01}, "no room for the coupling"),
+    ({"bottom_width_um": 16.01}, "no room for the coupling"),
+    ({"pair_length_um": 141.98}, "arms too short"),
+    ({"bottom_tap_um": 13.99}, "must clear the top one"),
+    ({"top_coupling_ff": SMALLEST_MIM_FF - 0.001}, "below the smallest MIM"),
+    ({"bottom_coupling_ff": 0.0}, "must be positive"),
+    ({"top_stub_length_um": 60.0}, "stubs too short"),
+    ({"bottom_stub_length_um": 60.0}, "stubs too short"),
+    ({"top_width_um": 1.99}, "TopMetal2 width"),
+    ({"bottom_width_um": 1.63}, "TopMetal1 width"),
+    ({"block_unit_um": 2.59}, "TopVia2"),
+    ({"short_unit_um": 2.59}, "TopVia2"),
+    ({"damper_width_um": 0.49}, "rppd width"),
+])
+def test_rules_outside(changes, message):
+    with pytest.raises(ParameterError, match=message):
+        QuadHybrid(**changes)
+
+
+@pytest.mark.parametrize("changes", [{"stub_width_um": 1.99}, {"lead_width_um": 1.99}, {"lead_width_um": 30.01}])
+def test_line_widths_checked_by_circuit(changes):
+    with pytest.raises(ParameterError, match="TopMetal2 width"):
+        QuadHybrid(**changes).circuit()
+
+
+@pytest.mark.xfail(strict=True, reason="QuadHybrid.__post_init__ never builds the leads and stubs, so a lead "
+                   "or stub width outside the TopMetal2 rules is accepted until circuit() or draw()")
+@pytest.mark.parametrize("changes", [{"stub_width_um": 1.99}, {"lead_width_um": 30.01}])
+def test_line_widths_checked_on_construction(changes):
+    with pytest.raises(ParameterError):
+        QuadHybrid(**changes)
+
+
+@pytest.mark.xfail(strict=True, reason="QuadHybrid checks the bottom coupling only for > 0, so 2.0 fF gives a "
+                   "1.10 um cap_cmim, below the 1.14 um MIM side the top coupling is held to")
+def test_bottom_coupling_below_smallest_mim():
+    with pytest.raises(ParameterError):
+        QuadHybrid(bottom_coupling_ff=2.0)
+
+
+@pytest.mark.xfail(strict=True, reason="QuadHybrid sets no upper limit on the coupling capacitors, so 9000 fF "
+                   "gives a 77 um cap_cmim, above the 75 x 75 um MIM area rule and wider than the fold")
+@pytest.mark.parametrize("field", ["top_coupling_ff", "bottom_coupling_ff"])
+def test_coupling_above_largest_mim(field):
+    with pytest.raises(ParameterError):
+        QuadHybrid(**{field: 9000.0})
