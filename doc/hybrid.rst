@@ -254,20 +254,20 @@ the fit.
      - Fit
      - Drawn default
    * - pair length
-     - 278.2 um
-     - 278 um
+     - 271.1 um
+     - 271 um
    * - C across the TopMetal2 strip (ports 1, 2)
-     - 4.63 fF
-     - 4.6 fF
+     - 2.13 fF (held at the smallest MIM, 1.14 um square)
+     - 2.2 fF
    * - C across the TopMetal1 strip (ports 4, 3)
-     - 19.46 fF
-     - 19.5 fF
+     - 19.33 fF
+     - 19.3 fF
    * - stub susceptance at ports 1 and 2
-     - +0.83 mS
-     - 6 um stub, 459 um
+     - +0.82 mS
+     - 6 um stub, 444 um
    * - stub susceptance at ports 3 and 4
-     - −6.71 mS
-     - 6 um stub, 321 um
+     - −6.48 mS
+     - 6 um stub, 308 um
 
 .. list-table:: Fitted network
    :header-rows: 1
@@ -278,25 +278,28 @@ the fit.
      - Imbalance (dB)
      - Phase (deg)
    * - 90
-     - −29.4
-     - −28.5
-     - 0.61
-     - 91.68
+     - −31.9
+     - −30.2
+     - 0.60
+     - 91.80
    * - 95
-     - −42.5
-     - −38.1
-     - 0.00
-     - 90.17
+     - −40.2
+     - −41.4
+     - 0.01
+     - 90.20
    * - 100
-     - −32.7
-     - −35.3
-     - −0.62
-     - 88.36
+     - −31.9
+     - −35.4
+     - −0.56
+     - 88.32
+
+The lower bound on the TopMetal2 coupling is active: without it the fit asks for about 1.8 fF,
+which no cap_cmim of the kit's minimum side can give.
 
 Note that the stubs at ports 1 and 2 come out slightly capacitive, so they are a little longer than
 a quarter wave and serve mainly as the DC return of the TopMetal2 strip. The stub lengths follow from
 ``shorted_stub_length_um`` with the line model's impedance and effective permittivity of a 6 um
-TopMetal2 line (68.6 ohm, 3.18).
+TopMetal2 line (72.8 ohm, 3.40).
 
 The drawn cell adds what the fit leaves out: the four DC blocks (two 11.5 um cap_cmim units each),
 the leads from the strip ends to the blocks, the TopMetal1 runs and TopVia2 steps at ports 3 and 4,

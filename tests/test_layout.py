@@ -103,3 +103,14 @@ def test_hybrid_rejects_parameters_past_its_rules(change: dict[str, float]) -> N
 ])
 def test_hybrid_accepts_parameters_at_its_rules(change: dict[str, float]) -> None:
     QuadHybrid(**change)  # type: ignore[arg-type]
+
+
+def test_ground_width_check(tmp_path: Path) -> None:
+    out = tmp_path / "ground.json"
+    result = run_klayout(ROOT / "tests" / "cases" / "ground_check.py", f"root={ROOT}", f"out={out}")
+    assert result.returncode == 0, result.stdout + result.stderr
+    results = json.loads(out.read_text())
+    assert results["at_limit"] == "pass"
+    assert results["narrow"] == "pass"
+    assert "wider than 30" in results["past_limit"]
+    assert results["garbled"] != "pass"

@@ -190,9 +190,6 @@ def test_two_ports_apart_behind_a_device():
     assert nets["b"] == "b"
 
 
-@pytest.mark.xfail(strict=True, reason="Circuit.merged_nets can give two separate groups one net name "
-                   "(an alias used twice, an alias equal to a port, or an alias equal to another group's node), "
-                   "so the LVS view shorts them without an error")
 @pytest.mark.parametrize("aliases", [{"x": "strip", "z": "strip"}, {"x": "b"}, {"x": "z"}],
                          ids=["alias_twice", "alias_is_port", "alias_is_node"])
 def test_groups_never_share_a_name(aliases):

@@ -108,7 +108,7 @@ def test_pair_section_lengths():
 
 
 @pytest.mark.parametrize("cuts, message", [
-    ((253.0, 17.0), "in order"),
+    ((253.0, 17.0), "rising order"),
     ((0.0, 253.0), "outside the pair"),
     ((17.0, 270.0), "outside the pair"),
     ((17.0, 270.5), "outside the pair"),
@@ -121,9 +121,8 @@ def test_pair_bad_cuts(cuts, message):
 
 
 def test_pair_repeated_cut():
-    # A repeated cut passes the order check, and Line rejects the empty section it makes.
     pair = BroadsidePair(10.0, 10.0, FOLDED)
-    with pytest.raises(NetlistError, match="length 0.0"):
+    with pytest.raises(ParameterError, match="rising order"):
         pair.sections("p", ("a", "b", "c", "d"), ("e", "f", "g", "h"), (100.0, 100.0))
 
 

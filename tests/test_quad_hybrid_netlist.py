@@ -196,7 +196,7 @@ def test_rules_inside(changes):
     ({"pair_length_um": 141.98}, "arms too short"),
     ({"bottom_tap_um": 13.99}, "must clear the top one"),
     ({"top_coupling_ff": SMALLEST_MIM_FF - 0.001}, "below the smallest MIM"),
-    ({"bottom_coupling_ff": 0.0}, "must be positive"),
+    ({"bottom_coupling_ff": 0.0}, "smallest MIM"),
     ({"top_stub_length_um": 60.0}, "stubs too short"),
     ({"bottom_stub_length_um": 60.0}, "stubs too short"),
     ({"top_width_um": 1.99}, "TopMetal2 width"),
@@ -216,23 +216,17 @@ def test_line_widths_checked_by_circuit(changes):
         QuadHybrid(**changes).circuit()
 
 
-@pytest.mark.xfail(strict=True, reason="QuadHybrid.__post_init__ never builds the leads and stubs, so a lead "
-                   "or stub width outside the TopMetal2 rules is accepted until circuit() or draw()")
 @pytest.mark.parametrize("changes", [{"stub_width_um": 1.99}, {"lead_width_um": 30.01}])
 def test_line_widths_checked_on_construction(changes):
     with pytest.raises(ParameterError):
         QuadHybrid(**changes)
 
 
-@pytest.mark.xfail(strict=True, reason="QuadHybrid checks the bottom coupling only for > 0, so 2.0 fF gives a "
-                   "1.10 um cap_cmim, below the 1.14 um MIM side the top coupling is held to")
 def test_bottom_coupling_below_smallest_mim():
     with pytest.raises(ParameterError):
         QuadHybrid(bottom_coupling_ff=2.0)
 
 
-@pytest.mark.xfail(strict=True, reason="QuadHybrid sets no upper limit on the coupling capacitors, so 9000 fF "
-                   "gives a 77 um cap_cmim, above the 75 x 75 um MIM area rule and wider than the fold")
 @pytest.mark.parametrize("field", ["top_coupling_ff", "bottom_coupling_ff"])
 def test_coupling_above_largest_mim(field):
     with pytest.raises(ParameterError):

@@ -72,8 +72,6 @@ def test_empty_interval(low, high):
         stack.permittivity_between(low, high)
 
 
-@pytest.mark.xfail(strict=True, reason="Stack.permittivity_between skips heights outside every dielectric: "
-                   "7 to 10 um reads 9.0 from 1 um of ER 3 cover, and 20 to 30 um divides by zero")
 @pytest.mark.parametrize("low, high", [(7.0, 10.0), (20.0, 30.0)])
 def test_interval_outside_the_stack(low, high):
     stack = parse_itf((CASES / "itf_small.itf").read_text())
@@ -98,8 +96,6 @@ def test_garbled_itf(case, message):
         load_stack(CASES / case)
 
 
-@pytest.mark.xfail(strict=True, reason="parse_itf takes any number: a negative THICKNESS or ER=0 is read "
-                   "without complaint and breaks the heights or the permittivity later")
 @pytest.mark.parametrize("case", ["itf_negative_thickness.itf", "itf_zero_er.itf"])
 def test_unphysical_itf(case):
     with pytest.raises(StackError):

@@ -78,21 +78,26 @@ def _solve_energy(free: np.ndarray, potential: np.ndarray, eps_x: np.ndarray, ep
     diagonal = np.zeros(count)
     rhs = np.zeros(count)
     entries: list[tuple[np.ndarray, np.ndarray, np.ndarray]] = []
+    size_i, size_j = free.shape
     for step_i, step_j in ((1, 0), (-1, 0), (0, 1), (0, -1)):
-        ni, nj = rows_i + step_i, cols_j + step_j
+        # a neighbour outside the box is an open (zero-flux) wall
+        valid = ((rows_i + step_i >= 0) & (rows_i + step_i < size_i)
+                 & (cols_j + step_j >= 0) & (cols_j + step_j < size_j))
+        here, i, j = unknown[valid], rows_i[valid], cols_j[valid]
+        ni, nj = i + step_i, j + step_j
         if step_i == 1:
-            edge = eps_x[rows_i, cols_j]
+            edge = eps_x[i, j]
         elif step_i == -1:
-            edge = eps_x[rows_i - 1, cols_j]
+            edge = eps_x[i - 1, j]
         elif step_j == 1:
-            edge = eps_y[rows_i, cols_j]
+            edge = eps_y[i, j]
         else:
-            edge = eps_y[rows_i, cols_j - 1]
-        diagonal += edge
+            edge = eps_y[i, j - 1]
+        np.add.at(diagonal, here, edge)
         neighbour = index[ni, nj]
         inner = neighbour >= 0
-        entries.append((unknown[inner], neighbour[inner], -edge[inner]))
-        np.add.at(rhs, unknown[~inner], edge[~inner] * potential[ni[~inner], nj[~inner]])
+        entries.append((here[inner], neighbour[inner], -edge[inner]))
+        np.add.at(rhs, here[~inner], edge[~inner] * potential[ni[~inner], nj[~inner]])
     rows = np.concatenate([entry[0] for entry in entries] + [np.arange(count)])
     cols = np.concatenate([entry[1] for entry in entries] + [np.arange(count)])
     data = np.concatenate([entry[2] for entry in entries] + [diagonal])
@@ -108,8 +113,8 @@ def capacitance_matrix(stack: Stack, strips: tuple[Strip, ...], ground_opening_u
                        in_air: bool = False, step_um: float = 0.25) -> np.ndarray:
     """Maxwell capacitance matrix (F/m) by finite differences on the cross-section.
 
-    The Metal1 ground is a plane with an optional opening centred under the strips; the substrate
-    surface and the box walls are at ground potential too.
+    The Metal1 ground is a plane with an optional opening centred under the strips, and the
+    substrate surface is at ground potential too. The side walls and the lid are open (zero flux).
     """
     if not strips:
         raise ValueError("no conductor")
@@ -118,7 +123,7 @@ def capacitance_matrix(stack: Stack, strips: tuple[Strip, ...], ground_opening_u
             raise ValueError(f"strip width {strip.width_um} um")
     ground = stack.conductor(GROUND_LAYER)
     half_span = max(abs(s.center_um) + s.width_um / 2 for s in strips) + 60.0
-    top = max(stack.conductor(s.layer).top_um for s in strips) + 25.0
+    top = max(stack.conductor(s.layer).top_um for s in strips) + 60.0
     xs = np.arange(-half_span, half_span + step_um / 2, step_um)
     ys = np.arange(0.0, top + step_um / 2, step_um)
     grid_x, grid_y = np.meshgrid(xs, ys, indexing="ij")
@@ -127,7 +132,7 @@ def capacitance_matrix(stack: Stack, strips: tuple[Strip, ...], ground_opening_u
     eps_y = 0.5 * (permittivity[:, 1:] + permittivity[:, :-1])
 
     fixed = np.zeros(grid_x.shape, dtype=bool)
-    fixed[0, :] = fixed[-1, :] = fixed[:, 0] = fixed[:, -1] = True
+    fixed[:, 0] = True
     fixed |= (grid_y >= ground.bottom_um) & (grid_y <= ground.top_um) & (np.abs(grid_x) >= ground_opening_um / 2)
     masks = []
     for strip in strips:

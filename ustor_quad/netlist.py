@@ -126,7 +126,8 @@ class Circuit:
         for node in nodes:
             groups.setdefault(find(node), []).append(node)
         rename: dict[str, str] = {}
-        for members in groups.values():
+        taken: dict[str, str] = {}
+        for root, members in groups.items():
             ports = sorted(m for m in members if m in self.ports)
             if len(ports) > 1:
                 raise NetlistError(f"{self.name}: ports {', '.join(ports)} are joined by lines alone")
@@ -137,6 +138,9 @@ class Circuit:
                 name = named[0]
             else:
                 name = sorted(members)[0]
+            if name in taken and taken[name] != root:
+                raise NetlistError(f"{self.name}: two separate nets would both be called {name}")
+            taken[name] = root
             for member in members:
                 rename[member] = name
         return rename

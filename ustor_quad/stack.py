@@ -46,10 +46,14 @@ class Stack:
         if high_um <= low_um:
             raise StackError(f"empty interval {low_um} to {high_um} um")
         total = 0.0
+        covered = 0.0
         for layer in self.dielectrics:
             overlap = min(high_um, layer.bottom_um + layer.thickness_um) - max(low_um, layer.bottom_um)
             if overlap > 0:
                 total += overlap / layer.permittivity
+                covered += overlap
+        if covered < (high_um - low_um) * (1 - 1e-9):
+            raise StackError(f"{low_um} to {high_um} um is not wholly inside the dielectrics")
         return (high_um - low_um) / total
 
 
@@ -81,11 +85,15 @@ def parse_itf(text: str) -> Stack:
             thickness = float(fields["THICKNESS"])
         except (KeyError, ValueError) as error:
             raise StackError(f"{name}: no usable THICKNESS") from error
+        if thickness <= 0:
+            raise StackError(f"{name}: THICKNESS {thickness} um")
         if kind == "DIELECTRIC":
             try:
                 permittivity = float(fields["ER"])
             except (KeyError, ValueError) as error:
                 raise StackError(f"{name}: no usable ER") from error
+            if permittivity < 1.0:
+                raise StackError(f"{name}: ER {permittivity} is below vacuum")
             dielectrics.append(Dielectric(name, height, thickness, permittivity))
             height += thickness
         else:
@@ -93,6 +101,10 @@ def parse_itf(text: str) -> Stack:
                 sheet = float(fields["RPSQ"])
             except (KeyError, ValueError) as error:
                 raise StackError(f"{name}: no usable RPSQ") from error
+            if sheet < 0:
+                raise StackError(f"{name}: RPSQ {sheet}")
+            if name in conductors:
+                raise StackError(f"{name} is listed twice")
             conductors[name] = Conductor(name, height, thickness, sheet)
     return Stack(conductors, tuple(dielectrics))
 

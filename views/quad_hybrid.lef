@@ -6,14 +6,14 @@ MACRO quad_hybrid
   CLASS BLOCK ;
   ORIGIN 0.000 0.000 ;
   FOREIGN quad_hybrid 0.000 0.000 ;
-  SIZE 328.400 BY 1046.200 ;
+  SIZE 324.900 BY 1016.200 ;
   SYMMETRY X Y ;
   PIN p1
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER TopMetal2 ;
-      RECT 0.000 479.600 2.000 491.600 ;
+      RECT 0.000 464.600 2.000 476.600 ;
     END
   END p1
   PIN p2
@@ -21,7 +21,7 @@ MACRO quad_hybrid
     USE SIGNAL ;
     PORT
       LAYER TopMetal2 ;
-      RECT 326.400 554.600 328.400 566.600 ;
+      RECT 322.900 539.600 324.900 551.600 ;
     END
   END p2
   PIN p3
@@ -29,7 +29,7 @@ MACRO quad_hybrid
     USE SIGNAL ;
     PORT
       LAYER TopMetal2 ;
-      RECT 0.000 519.600 2.000 531.600 ;
+      RECT 0.000 504.600 2.000 516.600 ;
     END
   END p3
   PIN p4
@@ -37,7 +37,7 @@ MACRO quad_hybrid
     USE SIGNAL ;
     PORT
       LAYER TopMetal2 ;
-      RECT 326.400 444.600 328.400 456.600 ;
+      RECT 322.900 429.600 324.900 441.600 ;
     END
   END p4
   PIN vss
@@ -45,102 +45,102 @@ MACRO quad_hybrid
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-      RECT 0.000 472.600 2.000 476.600 ;
+      RECT 0.000 457.600 2.000 461.600 ;
     END
   END vss
   OBS
     LAYER Metal1 ;
       POLYGON 84.200 19.800 84.200 25.100 87.700 25.100 87.700 20.100 90.180 20.100 90.180 19.800 ;
-      POLYGON 258.200 122.800 258.200 128.100 261.700 128.100 261.700 123.100 264.180 123.100 264.180 122.800 ;
-      POLYGON 74.200 848.100 74.200 853.400 80.180 853.400 80.180 853.100 77.700 853.100 77.700 848.100 ;
-      POLYGON 258.200 1021.100 258.200 1026.400 264.180 1026.400 264.180 1026.100 261.700 1026.100 261.700 1021.100 ;
-      POLYGON 47.600 0.000 47.600 27.200 56.200 27.200 56.200 471.600 52.200 471.600 52.200 475.250 20.000 475.250 20.000 471.600 0.000 471.600 0.000 472.600 2.000 472.600 2.000 476.600 0.000 476.600 0.000 499.600 20.000 499.600 20.000 495.950 52.200 495.950 52.200 499.600 90.200 499.600 90.200 512.600 78.200 512.600 78.200 511.600 52.200 511.600 52.200 515.250 20.000 515.250 20.000 511.600 0.000 511.600 0.000 539.600 20.000 539.600 20.000 535.950 46.200 535.950 46.200 846.000 37.600 846.000 37.600 873.200 70.800 873.200 70.800 856.960 80.180 856.960 80.180 854.660 70.800 854.660 70.800 846.000 68.200 846.000 68.200 539.600 78.200 539.600 78.200 538.600 83.200 538.600 83.200 574.600 230.200 574.600 230.200 1019.000 221.600 1019.000 221.600 1046.200 254.800 1046.200 254.800 1029.960 264.180 1029.960 264.180 1027.660 254.800 1027.660 254.800 1019.000 252.200 1019.000 252.200 574.600 276.200 574.600 276.200 570.950 308.400 570.950 308.400 574.600 328.400 574.600 328.400 546.600 308.400 546.600 308.400 550.250 276.200 550.250 276.200 546.600 111.200 546.600 111.200 538.600 224.200 538.600 224.200 472.600 110.200 472.600 110.200 466.600 111.200 466.600 111.200 464.600 276.200 464.600 276.200 460.950 308.400 460.950 308.400 464.600 328.400 464.600 328.400 436.600 308.400 436.600 308.400 440.250 276.200 440.250 276.200 436.600 252.200 436.600 252.200 130.200 254.800 130.200 254.800 121.540 264.180 121.540 264.180 119.240 254.800 119.240 254.800 103.000 221.600 103.000 221.600 130.200 230.200 130.200 230.200 436.600 83.200 436.600 83.200 466.600 84.200 466.600 84.200 471.600 78.200 471.600 78.200 27.200 80.800 27.200 80.800 18.540 90.180 18.540 90.180 16.240 80.800 16.240 80.800 0.000 ;
+      POLYGON 254.700 120.800 254.700 126.100 258.200 126.100 258.200 121.100 260.680 121.100 260.680 120.800 ;
+      POLYGON 74.200 820.100 74.200 825.400 80.180 825.400 80.180 825.100 77.700 825.100 77.700 820.100 ;
+      POLYGON 254.700 991.100 254.700 996.400 260.680 996.400 260.680 996.100 258.200 996.100 258.200 991.100 ;
+      POLYGON 47.600 0.000 47.600 27.200 56.200 27.200 56.200 456.600 52.200 456.600 52.200 460.250 20.000 460.250 20.000 456.600 0.000 456.600 0.000 457.600 2.000 457.600 2.000 461.600 0.000 461.600 0.000 484.600 20.000 484.600 20.000 480.950 52.200 480.950 52.200 484.600 90.200 484.600 90.200 497.600 78.200 497.600 78.200 496.600 52.200 496.600 52.200 500.250 20.000 500.250 20.000 496.600 0.000 496.600 0.000 524.600 20.000 524.600 20.000 520.950 46.200 520.950 46.200 818.000 37.600 818.000 37.600 845.200 70.800 845.200 70.800 828.960 80.180 828.960 80.180 826.660 70.800 826.660 70.800 818.000 68.200 818.000 68.200 524.600 78.200 524.600 78.200 523.600 83.200 523.600 83.200 559.600 226.700 559.600 226.700 989.000 218.100 989.000 218.100 1016.200 251.300 1016.200 251.300 999.960 260.680 999.960 260.680 997.660 251.300 997.660 251.300 989.000 248.700 989.000 248.700 559.600 272.700 559.600 272.700 555.950 304.900 555.950 304.900 559.600 324.900 559.600 324.900 531.600 304.900 531.600 304.900 535.250 272.700 535.250 272.700 531.600 111.200 531.600 111.200 523.600 220.700 523.600 220.700 457.600 110.200 457.600 110.200 451.600 111.200 451.600 111.200 449.600 272.700 449.600 272.700 445.950 304.900 445.950 304.900 449.600 324.900 449.600 324.900 421.600 304.900 421.600 304.900 425.250 272.700 425.250 272.700 421.600 248.700 421.600 248.700 128.200 251.300 128.200 251.300 119.540 260.680 119.540 260.680 117.240 251.300 117.240 251.300 101.000 218.100 101.000 218.100 128.200 226.700 128.200 226.700 421.600 83.200 421.600 83.200 451.600 84.200 451.600 84.200 456.600 78.200 456.600 78.200 27.200 80.800 27.200 80.800 18.540 90.180 18.540 90.180 16.240 80.800 16.240 80.800 0.000 ;
     LAYER Metal2 ;
       RECT 84.200 21.600 87.700 25.100 ;
       RECT 47.600 0.000 51.600 27.200 ;
-      RECT 258.200 124.600 261.700 128.100 ;
-      RECT 221.600 103.000 225.600 130.200 ;
-      RECT 74.200 848.100 77.700 851.600 ;
-      RECT 37.600 846.000 41.600 873.200 ;
-      RECT 258.200 1021.100 261.700 1024.600 ;
-      RECT 221.600 1019.000 225.600 1046.200 ;
+      RECT 254.700 122.600 258.200 126.100 ;
+      RECT 218.100 101.000 222.100 128.200 ;
+      RECT 74.200 820.100 77.700 823.600 ;
+      RECT 37.600 818.000 41.600 845.200 ;
+      RECT 254.700 991.100 258.200 994.600 ;
+      RECT 218.100 989.000 222.100 1016.200 ;
     LAYER Metal3 ;
       RECT 84.200 21.600 87.700 25.100 ;
       RECT 47.600 0.000 51.600 27.200 ;
-      RECT 258.200 124.600 261.700 128.100 ;
-      RECT 221.600 103.000 225.600 130.200 ;
-      RECT 74.200 848.100 77.700 851.600 ;
-      RECT 37.600 846.000 41.600 873.200 ;
-      RECT 258.200 1021.100 261.700 1024.600 ;
-      RECT 221.600 1019.000 225.600 1046.200 ;
+      RECT 254.700 122.600 258.200 126.100 ;
+      RECT 218.100 101.000 222.100 128.200 ;
+      RECT 74.200 820.100 77.700 823.600 ;
+      RECT 37.600 818.000 41.600 845.200 ;
+      RECT 254.700 991.100 258.200 994.600 ;
+      RECT 218.100 989.000 222.100 1016.200 ;
     LAYER Metal4 ;
       RECT 84.200 21.600 87.700 25.100 ;
       RECT 47.600 0.000 51.600 27.200 ;
-      RECT 258.200 124.600 261.700 128.100 ;
-      RECT 221.600 103.000 225.600 130.200 ;
-      RECT 74.200 848.100 77.700 851.600 ;
-      RECT 37.600 846.000 41.600 873.200 ;
-      RECT 258.200 1021.100 261.700 1024.600 ;
-      RECT 221.600 1019.000 225.600 1046.200 ;
+      RECT 254.700 122.600 258.200 126.100 ;
+      RECT 218.100 101.000 222.100 128.200 ;
+      RECT 74.200 820.100 77.700 823.600 ;
+      RECT 37.600 818.000 41.600 845.200 ;
+      RECT 254.700 991.100 258.200 994.600 ;
+      RECT 218.100 989.000 222.100 1016.200 ;
     LAYER Metal5 ;
       RECT 84.200 21.600 87.700 25.100 ;
       RECT 47.600 0.000 80.800 27.200 ;
-      RECT 258.200 124.600 261.700 128.100 ;
-      RECT 221.600 103.000 254.800 130.200 ;
-      RECT 276.200 444.250 308.400 456.950 ;
-      RECT 20.000 479.250 52.200 491.950 ;
-      POLYGON 106.825 503.225 106.825 507.975 107.700 507.975 107.700 517.600 110.700 517.600 110.700 507.975 111.575 507.975 111.575 503.225 ;
-      POLYGON 95.750 504.150 95.750 505.600 95.700 505.600 95.700 518.100 98.700 518.100 98.700 505.600 98.650 505.600 98.650 504.150 ;
-      RECT 20.000 519.250 52.200 531.950 ;
-      RECT 276.200 554.250 308.400 566.950 ;
-      RECT 74.200 848.100 77.700 851.600 ;
-      RECT 37.600 846.000 70.800 873.200 ;
-      RECT 258.200 1021.100 261.700 1024.600 ;
-      RECT 221.600 1019.000 254.800 1046.200 ;
+      RECT 254.700 122.600 258.200 126.100 ;
+      RECT 218.100 101.000 251.300 128.200 ;
+      RECT 272.700 429.250 304.900 441.950 ;
+      RECT 20.000 464.250 52.200 476.950 ;
+      POLYGON 106.835 488.235 106.835 492.965 107.700 492.965 107.700 502.600 110.700 502.600 110.700 492.965 111.565 492.965 111.565 488.235 ;
+      POLYGON 96.020 489.420 96.020 490.600 95.700 490.600 95.700 503.100 98.700 503.100 98.700 490.600 98.380 490.600 98.380 489.420 ;
+      RECT 20.000 504.250 52.200 516.950 ;
+      RECT 272.700 539.250 304.900 551.950 ;
+      RECT 74.200 820.100 77.700 823.600 ;
+      RECT 37.600 818.000 70.800 845.200 ;
+      RECT 254.700 991.100 258.200 994.600 ;
+      RECT 218.100 989.000 251.300 1016.200 ;
     LAYER TopMetal1 ;
       RECT 54.530 0.930 65.870 12.270 ;
       RECT 68.530 0.930 79.870 12.270 ;
       RECT 84.200 21.600 87.700 25.100 ;
       RECT 54.530 14.930 65.870 26.270 ;
       RECT 68.530 14.930 79.870 26.270 ;
-      RECT 228.530 103.930 239.870 115.270 ;
-      RECT 242.530 103.930 253.870 115.270 ;
-      RECT 258.200 124.600 261.700 128.100 ;
-      RECT 228.530 117.930 239.870 129.270 ;
-      RECT 242.530 117.930 253.870 129.270 ;
-      RECT 282.880 444.930 294.220 456.270 ;
-      RECT 296.380 444.930 307.720 456.270 ;
-      RECT 276.200 444.250 279.400 456.950 ;
-      RECT 20.680 479.930 32.020 491.270 ;
-      RECT 34.180 479.930 45.520 491.270 ;
-      RECT 49.000 479.250 52.200 491.950 ;
-      POLYGON 95.700 493.100 95.700 495.600 96.300 495.600 96.300 506.470 98.100 506.470 98.100 495.600 98.700 495.600 98.700 493.100 ;
-      RECT 95.700 515.600 98.700 518.100 ;
-      POLYGON 92.200 466.600 92.200 490.600 108.300 490.600 108.300 504.340 107.940 504.340 107.940 506.860 110.460 506.860 110.460 504.340 110.100 504.340 110.100 490.600 206.200 490.600 206.200 520.600 110.700 520.600 110.700 514.600 107.700 514.600 107.700 520.600 78.200 520.600 78.200 530.600 216.200 530.600 216.200 480.600 102.200 480.600 102.200 466.600 ;
-      RECT 20.680 519.930 32.020 531.270 ;
-      RECT 34.180 519.930 45.520 531.270 ;
-      RECT 49.000 519.250 52.200 531.950 ;
-      RECT 282.880 554.930 294.220 566.270 ;
-      RECT 296.380 554.930 307.720 566.270 ;
-      RECT 276.200 554.250 279.400 566.950 ;
-      RECT 74.200 848.100 77.700 851.600 ;
-      RECT 44.530 846.930 55.870 858.270 ;
-      RECT 58.530 846.930 69.870 858.270 ;
-      RECT 44.530 860.930 55.870 872.270 ;
-      RECT 58.530 860.930 69.870 872.270 ;
-      RECT 258.200 1021.100 261.700 1024.600 ;
-      RECT 228.530 1019.930 239.870 1031.270 ;
-      RECT 242.530 1019.930 253.870 1031.270 ;
-      RECT 228.530 1033.930 239.870 1045.270 ;
-      RECT 242.530 1033.930 253.870 1045.270 ;
+      RECT 225.030 101.930 236.370 113.270 ;
+      RECT 239.030 101.930 250.370 113.270 ;
+      RECT 254.700 122.600 258.200 126.100 ;
+      RECT 225.030 115.930 236.370 127.270 ;
+      RECT 239.030 115.930 250.370 127.270 ;
+      RECT 279.380 429.930 290.720 441.270 ;
+      RECT 292.880 429.930 304.220 441.270 ;
+      RECT 272.700 429.250 275.900 441.950 ;
+      RECT 20.680 464.930 32.020 476.270 ;
+      RECT 34.180 464.930 45.520 476.270 ;
+      RECT 49.000 464.250 52.200 476.950 ;
+      POLYGON 95.700 478.100 95.700 480.600 96.300 480.600 96.300 491.580 98.100 491.580 98.100 480.600 98.700 480.600 98.700 478.100 ;
+      RECT 95.700 500.600 98.700 503.100 ;
+      POLYGON 92.200 451.600 92.200 475.600 108.300 475.600 108.300 489.340 107.940 489.340 107.940 491.860 110.460 491.860 110.460 489.340 110.100 489.340 110.100 475.600 202.700 475.600 202.700 505.600 110.700 505.600 110.700 499.600 107.700 499.600 107.700 505.600 78.200 505.600 78.200 515.600 212.700 515.600 212.700 465.600 102.200 465.600 102.200 451.600 ;
+      RECT 20.680 504.930 32.020 516.270 ;
+      RECT 34.180 504.930 45.520 516.270 ;
+      RECT 49.000 504.250 52.200 516.950 ;
+      RECT 279.380 539.930 290.720 551.270 ;
+      RECT 292.880 539.930 304.220 551.270 ;
+      RECT 272.700 539.250 275.900 551.950 ;
+      RECT 74.200 820.100 77.700 823.600 ;
+      RECT 44.530 818.930 55.870 830.270 ;
+      RECT 58.530 818.930 69.870 830.270 ;
+      RECT 44.530 832.930 55.870 844.270 ;
+      RECT 58.530 832.930 69.870 844.270 ;
+      RECT 254.700 991.100 258.200 994.600 ;
+      RECT 225.030 989.930 236.370 1001.270 ;
+      RECT 239.030 989.930 250.370 1001.270 ;
+      RECT 225.030 1003.930 236.370 1015.270 ;
+      RECT 239.030 1003.930 250.370 1015.270 ;
     LAYER TopMetal2 ;
-      POLYGON 305.800 444.600 305.800 444.850 282.800 444.850 282.800 456.350 305.800 456.350 305.800 456.600 326.400 456.600 326.400 444.600 ;
-      POLYGON 228.200 103.600 228.200 129.600 238.200 129.600 238.200 444.600 91.200 444.600 91.200 466.600 92.200 466.600 92.200 470.600 102.200 470.600 102.200 466.600 103.200 466.600 103.200 456.600 276.200 456.600 276.200 456.950 279.400 456.950 279.400 444.250 276.200 444.250 276.200 444.600 244.200 444.600 244.200 129.600 254.200 129.600 254.200 127.600 258.200 127.600 258.200 128.100 261.700 128.100 261.700 127.600 262.200 127.600 262.200 124.600 254.200 124.600 254.200 103.600 ;
-      POLYGON 2.000 479.600 2.000 491.600 22.600 491.600 22.600 491.350 45.600 491.350 45.600 479.850 22.600 479.850 22.600 479.600 ;
-      POLYGON 2.000 519.600 2.000 531.600 22.600 531.600 22.600 531.350 45.600 531.350 45.600 519.850 22.600 519.850 22.600 519.600 ;
-      POLYGON 305.800 554.600 305.800 554.850 282.800 554.850 282.800 566.350 305.800 566.350 305.800 566.600 326.400 566.600 326.400 554.600 ;
-      POLYGON 49.000 519.250 49.000 531.950 52.200 531.950 52.200 531.600 54.200 531.600 54.200 846.600 44.200 846.600 44.200 872.600 70.200 872.600 70.200 851.600 78.200 851.600 78.200 848.600 77.700 848.600 77.700 848.100 74.200 848.100 74.200 848.600 70.200 848.600 70.200 846.600 60.200 846.600 60.200 531.600 78.200 531.600 78.200 530.600 82.200 530.600 82.200 520.600 78.200 520.600 78.200 519.600 52.200 519.600 52.200 519.250 ;
-      POLYGON 54.200 0.600 54.200 26.600 64.200 26.600 64.200 479.600 52.200 479.600 52.200 479.250 49.000 479.250 49.000 491.950 52.200 491.950 52.200 491.600 92.200 491.600 92.200 490.600 95.700 490.600 95.700 495.600 98.700 495.600 98.700 490.600 206.200 490.600 206.200 520.600 98.700 520.600 98.700 515.600 95.700 515.600 95.700 520.600 92.200 520.600 92.200 530.600 91.200 530.600 91.200 566.600 238.200 566.600 238.200 1019.600 228.200 1019.600 228.200 1045.600 254.200 1045.600 254.200 1024.600 262.200 1024.600 262.200 1021.600 261.700 1021.600 261.700 1021.100 258.200 1021.100 258.200 1021.600 254.200 1021.600 254.200 1019.600 244.200 1019.600 244.200 566.600 276.200 566.600 276.200 566.950 279.400 566.950 279.400 554.250 276.200 554.250 276.200 554.600 103.200 554.600 103.200 530.600 216.200 530.600 216.200 480.600 92.200 480.600 92.200 479.600 70.200 479.600 70.200 26.600 80.200 26.600 80.200 24.600 84.200 24.600 84.200 25.100 87.700 25.100 87.700 24.600 88.200 24.600 88.200 21.600 80.200 21.600 80.200 0.600 ;
+      POLYGON 302.300 429.600 302.300 429.850 279.300 429.850 279.300 441.350 302.300 441.350 302.300 441.600 322.900 441.600 322.900 429.600 ;
+      POLYGON 224.700 101.600 224.700 127.600 234.700 127.600 234.700 429.600 91.200 429.600 91.200 451.600 92.200 451.600 92.200 455.600 102.200 455.600 102.200 451.600 103.200 451.600 103.200 441.600 272.700 441.600 272.700 441.950 275.900 441.950 275.900 429.250 272.700 429.250 272.700 429.600 240.700 429.600 240.700 127.600 250.700 127.600 250.700 125.600 254.700 125.600 254.700 126.100 258.200 126.100 258.200 125.600 258.700 125.600 258.700 122.600 250.700 122.600 250.700 101.600 ;
+      POLYGON 2.000 464.600 2.000 476.600 22.600 476.600 22.600 476.350 45.600 476.350 45.600 464.850 22.600 464.850 22.600 464.600 ;
+      POLYGON 2.000 504.600 2.000 516.600 22.600 516.600 22.600 516.350 45.600 516.350 45.600 504.850 22.600 504.850 22.600 504.600 ;
+      POLYGON 302.300 539.600 302.300 539.850 279.300 539.850 279.300 551.350 302.300 551.350 302.300 551.600 322.900 551.600 322.900 539.600 ;
+      POLYGON 49.000 504.250 49.000 516.950 52.200 516.950 52.200 516.600 54.200 516.600 54.200 818.600 44.200 818.600 44.200 844.600 70.200 844.600 70.200 823.600 78.200 823.600 78.200 820.600 77.700 820.600 77.700 820.100 74.200 820.100 74.200 820.600 70.200 820.600 70.200 818.600 60.200 818.600 60.200 516.600 78.200 516.600 78.200 515.600 82.200 515.600 82.200 505.600 78.200 505.600 78.200 504.600 52.200 504.600 52.200 504.250 ;
+      POLYGON 54.200 0.600 54.200 26.600 64.200 26.600 64.200 464.600 52.200 464.600 52.200 464.250 49.000 464.250 49.000 476.950 52.200 476.950 52.200 476.600 92.200 476.600 92.200 475.600 95.700 475.600 95.700 480.600 98.700 480.600 98.700 475.600 202.700 475.600 202.700 505.600 98.700 505.600 98.700 500.600 95.700 500.600 95.700 505.600 92.200 505.600 92.200 515.600 91.200 515.600 91.200 551.600 234.700 551.600 234.700 989.600 224.700 989.600 224.700 1015.600 250.700 1015.600 250.700 994.600 258.700 994.600 258.700 991.600 258.200 991.600 258.200 991.100 254.700 991.100 254.700 991.600 250.700 991.600 250.700 989.600 240.700 989.600 240.700 551.600 272.700 551.600 272.700 551.950 275.900 551.950 275.900 539.250 272.700 539.250 272.700 539.600 103.200 539.600 103.200 515.600 212.700 515.600 212.700 465.600 92.200 465.600 92.200 464.600 70.200 464.600 70.200 26.600 80.200 26.600 80.200 24.600 84.200 24.600 84.200 25.100 87.700 25.100 87.700 24.600 88.200 24.600 88.200 21.600 80.200 21.600 80.200 0.600 ;
   END
 END quad_hybrid
 

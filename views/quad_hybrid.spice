@@ -1,7 +1,7 @@
 * quad_hybrid: LVS view, lines merged into nets
 .subckt quad_hybrid p1 p2 p3 p4 vss
-Xca strip_top strip_top cap_cmim w=1.7e-06 l=1.7e-06
-Xcb strip_bottom strip_bottom cap_cmim w=3.55e-06 l=3.55e-06
+Xca strip_top strip_top cap_cmim w=1.16e-06 l=1.16e-06
+Xcb strip_bottom strip_bottom cap_cmim w=3.53e-06 l=3.53e-06
 Xdc1_0 p1 strip_top cap_cmim w=1.15e-05 l=1.15e-05
 Xdc1_1 p1 strip_top cap_cmim w=1.15e-05 l=1.15e-05
 Xend1_short_0 strip_top vss cap_cmim w=1.2e-05 l=1.2e-05

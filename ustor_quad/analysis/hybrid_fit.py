@@ -6,6 +6,7 @@ import numpy as np
 from scipy.linalg import expm
 from scipy.optimize import least_squares
 
+from .. import kit
 from ..lines import LineParameters, Strip, line_parameters
 
 Z0 = 50.0
@@ -75,9 +76,10 @@ def fit(top_width_um: float = 10.0, bottom_width_um: float = 10.0) -> FitResult:
         return np.array(values)
 
     best = None
-    lower = [50.0, 0.0, 0.0, -100.0, -100.0]
+    smallest_mim_ff = kit.cmim_capacitance(kit.MIM_MIN_SIDE, kit.MIM_MIN_SIDE) * 1e15
+    lower = [50.0, smallest_mim_ff, smallest_mim_ff, -100.0, -100.0]
     upper = [900.0, 500.0, 500.0, 100.0, 100.0]
-    for length, coupling, stub in itertools.product((250.0, 390.0, 500.0), (2.0, 20.0, 80.0), (-5.0, 1.0)):
+    for length, coupling, stub in itertools.product((250.0, 390.0, 500.0), (3.0, 20.0, 80.0), (-5.0, 1.0)):
         result = least_squares(residual, [length, coupling, coupling, stub, stub], bounds=(lower, upper))
         if best is None or result.cost < best.cost:
             best = result

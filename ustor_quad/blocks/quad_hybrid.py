@@ -20,6 +20,7 @@ GROUND_MARGIN_UM = 8.0
 GROUND_MAX_UM = 28.0  # below the 30 um slit rule
 PORTS = ("p1", "p2", "p3", "p4", "vss")
 STEP_UM = 14.0  # TopMetal1 run from a strip end to its TopVia2 step
+MAX_COUPLING_SIDE_UM = 8.0  # room between the fingers inside the fold
 
 
 def mim_side(capacitance_ff: float) -> float:
@@ -61,13 +62,13 @@ class QuadHybrid(Generator):
     top_width_um: float = 10.0
     bottom_width_um: float = 10.0
     arm_pitch_um: float = 40.0
-    pair_length_um: float = 278.0
-    top_coupling_ff: float = 4.6
-    bottom_coupling_ff: float = 19.5
+    pair_length_um: float = 271.0
+    top_coupling_ff: float = 2.2
+    bottom_coupling_ff: float = 19.3
     bottom_tap_um: float = 17.0
     stub_width_um: float = 6.0
-    top_stub_length_um: float = 459.0
-    bottom_stub_length_um: float = 321.0
+    top_stub_length_um: float = 444.0
+    bottom_stub_length_um: float = 308.0
     lead_width_um: float = 12.0
     block_unit_um: float = 11.5
     block_units: int = 2
@@ -85,11 +86,15 @@ class QuadHybrid(Generator):
         require(self.bottom_tap_um >= 14.0, "the bottom coupling tap must clear the top one")
         require(self.top_coupling_ff >= kit.cmim_capacitance(kit.MIM_MIN_SIDE, kit.MIM_MIN_SIDE) * 1e15,
                 "top coupling below the smallest MIM")
-        require(self.bottom_coupling_ff > 0, "bottom coupling must be positive")
+        smallest = kit.cmim_capacitance(kit.MIM_MIN_SIDE, kit.MIM_MIN_SIDE) * 1e15
+        require(self.bottom_coupling_ff >= smallest, "bottom coupling below the smallest MIM")
+        for value in (self.top_coupling_ff, self.bottom_coupling_ff):
+            require(mim_side(value) <= MAX_COUPLING_SIDE_UM, f"a {value} fF coupling MIM does not fit the fold")
         require(self.top_stub_length_um > 60 and self.bottom_stub_length_um > 60, "stubs too short to fold out")
         self.pair()
         self.dc_block()
         self.stub_end()
+        self._layout()
 
     @property
     def cell_name(self) -> str:
@@ -287,7 +292,7 @@ class QuadHybrid(Generator):
         finger = 3.0
         canvas.rect(kit.TOPMETAL2, 5.0 - finger / 2, -half + wt / 2 - 0.1, 5.0 + finger / 2, -10.0)
         canvas.via_array(kit.VIA_RULES[5], 5.0 - finger / 2, -12.5, 5.0 + finger / 2, -10.0)
-        canvas.rect(kit.TOPMETAL1, 5.0 - 0.9, -12.5, 5.0 + 0.9, side / 2 + 0.02)
+        canvas.rect(kit.TOPMETAL1, 5.0 - 0.9, -12.5, 5.0 + 0.9, side / 2 + 0.4)
         canvas.rect(kit.METAL5, 5.0 - 1.5, 0.0, 5.0 + 1.5, 12.5)
         canvas.via_array(kit.VIA_RULES[4], 5.0 - finger / 2, 10.0, 5.0 + finger / 2, 12.5)
         canvas.via_array(kit.VIA_RULES[5], 5.0 - finger / 2, 10.0, 5.0 + finger / 2, 12.5)

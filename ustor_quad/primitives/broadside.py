@@ -44,7 +44,7 @@ class BroadsidePair(Generator):
     def sections(self, name: str, top_nodes: tuple[str, ...], bottom_nodes: tuple[str, ...],
                  cuts_um: tuple[float, ...] = ()) -> list[Line]:
         """The pair as coupled lines split at the given distances from the first point."""
-        require(list(cuts_um) == sorted(cuts_um), "cuts must be in order")
+        require(all(b > a for a, b in zip(cuts_um, cuts_um[1:])), "cuts must be in strictly rising order")
         require(all(0 < c < self.length_um for c in cuts_um), "cut outside the pair")
         require(len(top_nodes) == len(bottom_nodes) == len(cuts_um) + 2, "one node per cut and end")
         bounds = (0.0, *cuts_um, self.length_um)
