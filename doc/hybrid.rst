@@ -332,3 +332,24 @@ hybrid_sp bench exists. Until then the binding rows stand in ``signoff/pending``
 The Metal1 ground is drawn as strips under the lines, each at most 28 um wide, because metal wider
 than 30 um needs slits. The generator checks the merged ground for any part wider than that before
 it writes the cell.
+
+First line model
+----------------
+
+The model netlist (``build/spice/quad_hybrid.spice``) holds every line as an RLCK ladder of
+π-sections, each at most 29.6 um long (a twentieth of the wavelength in oxide at 250 GHz). This is
+a first model, written for this cell, and the full line model with its cross-checks replaces it.
+
+- C per unit length comes from a 2D finite-difference solution of the cross-section on a 0.25 um
+  grid, with the heights and permittivities read from the kit's ITF file. The Metal1 ground is an
+  infinite plane, the substrate surface is grounded, and the side walls and the lid (60 um above
+  the top strip) carry no flux.
+- L is the TEM value from the capacitance with every dielectric replaced by air, so the broadside
+  pair gets its mutual inductance (coupling factor 0.63 for 10 um strips) from the same solution.
+- R is the sheet resistance of the strip with the skin effect at 94 GHz, plus a ground return
+  taken as a sheet three strip widths wide. The temperature coefficient of the metals is not
+  included yet.
+- The grid moves layer boundaries by up to 0.125 um (TopMetal2 over Metal1 becomes 10.0 um instead
+  of 9.73 um), bends are counted by their centre-line length, the ground strips under the drawn
+  lines are treated as a full plane, and coupling between neighbouring lines (the two arms of the
+  fold, a lead beside a stub) is left out.

@@ -7,6 +7,8 @@ from ustor_quad import netlist
 from ustor_quad.lines import LineParameters, Strip, section_count
 from ustor_quad.netlist import Circuit, Device, Line, NetlistError, spice_number
 
+from spice_text import cards, subckts
+
 TOP = Strip("TopMetal2", 10.0)
 BOTTOM = Strip("TopMetal1", 10.0)
 
@@ -28,25 +30,6 @@ def made_up_lines(monkeypatch):
 
 def cap(name, plus, minus):
     return Device(name, "cap_cmim", (plus, minus), (("w", 12e-6), ("l", 12e-6)))
-
-
-def cards(text):
-    return [line.split() for line in text.splitlines() if line and not line.startswith(("*", "."))]
-
-
-def subckts(text):
-    """Body lines of every .subckt, by name."""
-    blocks = {}
-    name = None
-    for line in text.splitlines():
-        if line.startswith(".subckt"):
-            name = line.split()[1]
-            blocks[name] = [line]
-        elif name is not None:
-            blocks[name].append(line)
-            if line.startswith(".ends"):
-                name = None
-    return blocks
 
 
 # DEVICE CARDS

@@ -6,22 +6,10 @@ from ustor_quad.blocks.quad_hybrid import mim_side
 from ustor_quad.generator import ParameterError
 from ustor_quad.lines import section_count
 
+from spice_text import subckts
+
 STRIP_OF_PORT = {1: "strip_top", 2: "strip_top", 3: "strip_bottom", 4: "strip_bottom"}
 SMALLEST_MIM_FF = kit.cmim_capacitance(kit.MIM_MIN_SIDE, kit.MIM_MIN_SIDE) * 1e15
-
-
-def subckts(text):
-    blocks = {}
-    name = None
-    for line in text.splitlines():
-        if line.startswith(".subckt"):
-            name = line.split()[1]
-            blocks[name] = [line]
-        elif name is not None:
-            blocks[name].append(line)
-            if line.startswith(".ends"):
-                name = None
-    return blocks
 
 
 def instances(body):
