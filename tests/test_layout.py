@@ -46,6 +46,13 @@ def test_broadside_pair_draws_both_strips(primitives: dict[str, dict[str, object
     assert primitives["bp"]["labels"] == ["bottom_a", "bottom_b", "top_a", "top_b", "vss"]
 
 
+def test_broadside_ground_opening_is_cut_under_the_pair(primitives: dict[str, dict[str, object]]) -> None:
+    solid = primitives["bp"]["ground_um2"]
+    opened = primitives["bp_open"]["ground_um2"]
+    assert isinstance(solid, float) and isinstance(opened, float)
+    assert solid - opened == pytest.approx(6.0 * 40.0, abs=0.01)  # 6 um opening along the 40 um pair
+
+
 def test_mim_bank_places_every_unit(primitives: dict[str, dict[str, object]]) -> None:
     counts = primitives["bank"]["counts"]
     assert isinstance(counts, dict)

@@ -48,6 +48,12 @@ class Canvas:
         region.merge()
         self.cell.shapes(self.index(layer)).insert(region)
 
+    def rect_minus_path(self, layer: kit.Layer, box: tuple[float, float, float, float],
+                        points: list[Point], width: float) -> None:
+        region = db.Region(db.Box(_dbu(box[0]), _dbu(box[1]), _dbu(box[2]), _dbu(box[3])))
+        cut = db.Path([db.Point(_dbu(x), _dbu(y)) for x, y in points], _dbu(width))
+        self.cell.shapes(self.index(layer)).insert(region - db.Region(cut.polygon()))
+
     def region(self, layer: kit.Layer, region: Any) -> None:
         self.cell.shapes(self.index(layer)).insert(region)
 

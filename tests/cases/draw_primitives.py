@@ -17,6 +17,7 @@ from ustor_quad.primitives import BroadsidePair, MimBank, Microstrip, PolyResist
 cases = [
     Microstrip(6.0, ((0.0, 0.0), (40.0, 0.0)), name="ms"),
     BroadsidePair(10.0, 10.0, ((0.0, 0.0), (40.0, 0.0)), name="bp"),
+    BroadsidePair(10.0, 10.0, ((0.0, 0.0), (40.0, 0.0)), ground_opening_um=6.0, name="bp_open"),
     MimBank(2, 3, 5.0, 4.0, name="bank"),
     PolyResistor(2.0, 3.0, segments=3, name="res"),
 ]
@@ -34,6 +35,7 @@ for generator in cases:
     labels = sorted(t.string for layer in (kit.METAL1, kit.METAL5, kit.TOPMETAL1, kit.TOPMETAL2)
                     for t in db.Texts(canvas.cell.begin_shapes_rec(canvas.index(layer.text()))).each())
     box = canvas.cell.bbox()
-    summary[generator.cell_name] = {"counts": counts, "labels": labels,
+    ground_area = db.Region(canvas.cell.begin_shapes_rec(canvas.index(kit.METAL1))).merged().area()
+    summary[generator.cell_name] = {"counts": counts, "labels": labels, "ground_um2": ground_area * 1e-6,
                                     "bbox": [box.left, box.bottom, box.right, box.top]}
 (out / "summary.json").write_text(json.dumps(summary))

@@ -70,7 +70,8 @@ class BroadsidePair(Generator):
 
     def draw(self, canvas: "Canvas") -> None:
         self.draw_at(canvas)
-        standalone_ground(canvas, self.points, 10.0 + max(self.top_width_um, self.bottom_width_um) / 2)
+        standalone_ground(canvas, self.points, 10.0 + max(self.top_width_um, self.bottom_width_um) / 2,
+                          self.ground_opening_um)
         half = min(self.top_width_um, self.bottom_width_um) / 2
         for suffix, (px, py) in (("a", self.points[0]), ("b", self.points[-1])):
             canvas.pin(kit.TOPMETAL2, f"top_{suffix}", px - half, py - half, px + half, py + half)
