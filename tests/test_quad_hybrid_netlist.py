@@ -150,8 +150,12 @@ def test_model_stub_end(hybrid, model, port):
 def test_model_dc_block(hybrid, model, port):
     cards = instances(subckts(model)["quad_hybrid"])
     feed_nodes, _ = cards[f"feed{port}"]
+    pad_nodes, _ = cards[f"pad{port}"]
+    # the pad runs from the cell edge (the port) to the block's top strap
+    outer, inner = (pad_nodes[0], pad_nodes[1]) if port in (1, 3) else (pad_nodes[1], pad_nodes[0])
+    assert outer == f"p{port}"
     block = {card for name, card in cards.items() if name.startswith(f"dc{port}_")}
-    assert block == {((f"p{port}", feed_nodes[1]), "cap_cmim")}
+    assert block == {((inner, feed_nodes[1]), "cap_cmim")}
 
 
 # PARAMETERS

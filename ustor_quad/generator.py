@@ -94,7 +94,7 @@ def lef_from_cell(canvas: "Canvas", pin_layers: dict[str, kit.Layer], directions
             raise RuntimeError(f"{cell.name}: no label {name} on {layer.name}")
         selected = db.Region()
         for polygon in pin_shapes.each():
-            if any(polygon.inside(db.Point(t.x, t.y)) or polygon.bbox().contains(db.Point(t.x, t.y)) for t in marks):
+            if any(polygon.inside(db.Point(t.x, t.y)) for t in marks):
                 selected.insert(polygon)
         if selected.is_empty():
             raise RuntimeError(f"{cell.name}: label {name} is on no pin shape")

@@ -54,7 +54,7 @@ MACRO quad_hybrid
       POLYGON 254.700 120.800 254.700 126.100 258.200 126.100 258.200 121.100 260.680 121.100 260.680 120.800 ;
       POLYGON 74.200 820.100 74.200 825.400 80.180 825.400 80.180 825.100 77.700 825.100 77.700 820.100 ;
       POLYGON 254.700 991.100 254.700 996.400 260.680 996.400 260.680 996.100 258.200 996.100 258.200 991.100 ;
-      POLYGON 47.600 0.000 47.600 27.200 56.200 27.200 56.200 456.600 52.200 456.600 52.200 460.250 20.000 460.250 20.000 456.600 0.000 456.600 0.000 457.600 2.000 457.600 2.000 461.600 0.000 461.600 0.000 484.600 20.000 484.600 20.000 480.950 52.200 480.950 52.200 484.600 90.200 484.600 90.200 497.600 78.200 497.600 78.200 496.600 52.200 496.600 52.200 500.250 20.000 500.250 20.000 496.600 0.000 496.600 0.000 524.600 20.000 524.600 20.000 520.950 46.200 520.950 46.200 818.000 37.600 818.000 37.600 845.200 70.800 845.200 70.800 828.960 80.180 828.960 80.180 826.660 70.800 826.660 70.800 818.000 68.200 818.000 68.200 524.600 78.200 524.600 78.200 523.600 83.200 523.600 83.200 559.600 226.700 559.600 226.700 989.000 218.100 989.000 218.100 1016.200 251.300 1016.200 251.300 999.960 260.680 999.960 260.680 997.660 251.300 997.660 251.300 989.000 248.700 989.000 248.700 559.600 272.700 559.600 272.700 555.950 304.900 555.950 304.900 559.600 324.900 559.600 324.900 531.600 304.900 531.600 304.900 535.250 272.700 535.250 272.700 531.600 111.200 531.600 111.200 523.600 220.700 523.600 220.700 457.600 110.200 457.600 110.200 451.600 111.200 451.600 111.200 449.600 272.700 449.600 272.700 445.950 304.900 445.950 304.900 449.600 324.900 449.600 324.900 421.600 304.900 421.600 304.900 425.250 272.700 425.250 272.700 421.600 248.700 421.600 248.700 128.200 251.300 128.200 251.300 119.540 260.680 119.540 260.680 117.240 251.300 117.240 251.300 101.000 218.100 101.000 218.100 128.200 226.700 128.200 226.700 421.600 83.200 421.600 83.200 451.600 84.200 451.600 84.200 456.600 78.200 456.600 78.200 27.200 80.800 27.200 80.800 18.540 90.180 18.540 90.180 16.240 80.800 16.240 80.800 0.000 ;
+      POLYGON 47.600 0.000 47.600 27.200 56.200 27.200 56.200 456.600 52.200 456.600 52.200 460.250 22.600 460.250 22.600 456.600 0.000 456.600 0.000 457.600 2.000 457.600 2.000 461.600 0.000 461.600 0.000 484.600 22.600 484.600 22.600 480.950 52.200 480.950 52.200 484.600 90.200 484.600 90.200 497.600 78.200 497.600 78.200 496.600 52.200 496.600 52.200 500.250 22.600 500.250 22.600 496.600 0.000 496.600 0.000 524.600 22.600 524.600 22.600 520.950 46.200 520.950 46.200 818.000 37.600 818.000 37.600 845.200 70.800 845.200 70.800 828.960 80.180 828.960 80.180 826.660 70.800 826.660 70.800 818.000 68.200 818.000 68.200 524.600 78.200 524.600 78.200 523.600 83.200 523.600 83.200 559.600 226.700 559.600 226.700 989.000 218.100 989.000 218.100 1016.200 251.300 1016.200 251.300 999.960 260.680 999.960 260.680 997.660 251.300 997.660 251.300 989.000 248.700 989.000 248.700 559.600 272.700 559.600 272.700 555.950 302.300 555.950 302.300 559.600 324.900 559.600 324.900 531.600 302.300 531.600 302.300 535.250 272.700 535.250 272.700 531.600 111.200 531.600 111.200 523.600 220.700 523.600 220.700 457.600 110.200 457.600 110.200 451.600 111.200 451.600 111.200 449.600 272.700 449.600 272.700 445.950 302.300 445.950 302.300 449.600 324.900 449.600 324.900 421.600 302.300 421.600 302.300 425.250 272.700 425.250 272.700 421.600 248.700 421.600 248.700 128.200 251.300 128.200 251.300 119.540 260.680 119.540 260.680 117.240 251.300 117.240 251.300 101.000 218.100 101.000 218.100 128.200 226.700 128.200 226.700 421.600 83.200 421.600 83.200 451.600 84.200 451.600 84.200 456.600 78.200 456.600 78.200 27.200 80.800 27.200 80.800 18.540 90.180 18.540 90.180 16.240 80.800 16.240 80.800 0.000 ;
     LAYER Metal2 ;
       RECT 84.200 21.600 87.700 25.100 ;
       RECT 47.600 0.000 51.600 27.200 ;

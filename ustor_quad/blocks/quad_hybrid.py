@@ -21,6 +21,7 @@ GROUND_MAX_UM = 28.0  # below the 30 um slit rule
 PORTS = ("p1", "p2", "p3", "p4", "vss")
 STEP_UM = 14.0  # TopMetal1 run from a strip end to its TopVia2 step
 MAX_COUPLING_SIDE_UM = 8.0  # room between the fingers inside the fold
+PAD_OVERLAP_UM = kit.MIM_BOTTOM_ENCLOSURE + 2.0  # pad run onto a DC block's top strap
 
 
 def mim_side(capacitance_ff: float) -> float:
@@ -153,6 +154,14 @@ class QuadHybrid(Generator):
         lines["lead4"] = Microstrip(wl, ((wb / 2, -half - wb / 2 - 14.0), (wb / 2, -outer), j4), name="lead4")
         lines["feed4"] = Microstrip(wl, (j4, (a + wt / 2 + 60.0, -outer)), name="feed4")
         lines["stub4"] = Microstrip(ws, (j4, (j4[0], -outer - self.bottom_stub_length_um)), name="stub4")
+        # pads from the cell edge onto the DC blocks' top straps
+        reach = block_length - PAD_OVERLAP_UM
+        for port in (1, 3):
+            x, y = lines[f"feed{port}"].points[-1]
+            lines[f"pad{port}"] = Microstrip(wl, ((west, y), (x - reach, y)), name=f"pad{port}")
+        for port in (2, 4):
+            x, y = lines[f"feed{port}"].points[-1]
+            lines[f"pad{port}"] = Microstrip(wl, ((x + reach, y), (east, y)), name=f"pad{port}")
         return FloorPlan(lines, west, east, outer)
 
     # NETLIST
@@ -169,6 +178,7 @@ class QuadHybrid(Generator):
             "lead3": ("u3", "j3"), "feed3": ("j3", "d3"), "stub3": ("j3", "s3"),
             "lead2": ("n2", "j2"), "feed2": ("j2", "d2"), "stub2": ("j2", "s2"),
             "lead4": ("u4", "j4"), "feed4": ("j4", "d4"), "stub4": ("j4", "s4"),
+            "pad1": ("p1", "o1"), "pad3": ("p3", "o3"), "pad2": ("o2", "p2"), "pad4": ("o4", "p4"),
         }
         for key, (start, finish) in nodes.items():
             circuit.add(lines[key].line(key, start, finish))
@@ -182,7 +192,7 @@ class QuadHybrid(Generator):
         block = self.dc_block()
         stub_end = self.stub_end()
         for port in range(1, 5):
-            for device in block.devices(f"dc{port}", f"p{port}", f"d{port}"):
+            for device in block.devices(f"dc{port}", f"o{port}", f"d{port}"):
                 circuit.add(device)
             for device in stub_end.devices(f"end{port}", f"s{port}", "vss"):
                 circuit.add(device)
@@ -240,26 +250,19 @@ class QuadHybrid(Generator):
         length = bx2 - bx1
         depth = by2 - by1
         # blocks lie along the leads, the feed (inner side) towards the strip
-        placements = {
-            1: ((-40.0, -half), "west"), 3: ((-40.0, half), "west"),
-            2: ((self.arm_length_um + self.top_width_um / 2 + 60.0, outer), "east"),
-            4: ((self.arm_length_um + self.top_width_um / 2 + 60.0, -outer), "east"),
-        }
-        for port, ((x, y), side) in placements.items():
-            if side == "west":
+        for port in range(1, 5):
+            x, y = lines[f"feed{port}"].points[-1]
+            if port in (1, 3):
                 canvas.place(block_cell, x + bx1, y - (by1 + by2) / 2, rotation=180, mirror=True)
                 ox1, ox2 = x - length, x
+                edge = west
             else:
                 canvas.place(block_cell, x - bx1, y - (by1 + by2) / 2)
                 ox1, ox2 = x, x + length
+                edge = east - 2.0
             ground_box((ox1, y - depth / 2 - 4, ox2, y + depth / 2 + 4))
-            overlap = kit.MIM_BOTTOM_ENCLOSURE + 2.0
-            pin_x1, pin_x2 = (west, ox1 + overlap) if side == "west" else (ox2 - overlap, east)
-            canvas.rect(kit.TOPMETAL2, pin_x1, y - self.lead_width_um / 2, pin_x2, y + self.lead_width_um / 2)
-            edge = pin_x1 if side == "west" else pin_x2 - 2.0
             canvas.pin(kit.TOPMETAL2, f"p{port}", edge, y - self.lead_width_um / 2, edge + 2.0,
                        y + self.lead_width_um / 2)
-            ground_path([(west, y), (ox1, y)] if side == "west" else [(ox2, y), (east, y)], self.lead_width_um)
 
         # STUB ENDS
         end_cell = canvas.child(f"{self.name}_end")
