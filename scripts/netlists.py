@@ -1,7 +1,11 @@
 import sys
 from pathlib import Path
 
-from ustor_quad.blocks import registry
+# The venv's editable install points at the tree it was made in. A copy of the project (a planted
+# fault, a scratch trial) must write its netlists from its own source, so the root goes first.
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from ustor_quad.blocks import registry  # noqa: E402
 
 
 def main(argv: list[str]) -> int:
