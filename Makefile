@@ -4,7 +4,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CELLS := quad_hybrid
 CONFIGS := signoff/quad_hybrid.toml
 
-.PHONY: all venv views gds netlists pex signoff test mypy pytest clean
+.PHONY: all venv views gds netlists pex netcompare signoff test mypy pytest clean
 
 all: views pex
 
@@ -29,7 +29,14 @@ pex: views
 			--schematic build/views/$$cell.spice --out build/pex || exit 1; \
 	done
 
-signoff: views pex
+# the committed LVS view against the model view just written
+netcompare: netlists
+	@for cell in $(CELLS); do \
+		$(PYTHON) -m ustor_quad.netcompare --lvs views/$$cell.spice --model build/spice/$$cell.spice \
+			--cell $$cell || exit 1; \
+	done
+
+signoff: views pex netcompare
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: pytest mypy
