@@ -35,6 +35,11 @@ First review
        line alone.
      - ``tests/test_quad_hybrid_netlist.py`` (four port nets, two strip nets) and signoff lvs of
        quad_hybrid in CI. ``Circuit.merged_nets`` raises when lines alone join two ports.
+       ``make netcompare`` (``ustor_quad.netcompare``, run in CI) checks that the committed LVS
+       view differs from the model view only by line shorts, and ``tests/test_netcompare.py``
+       gives it a moved device, a missing device, a changed size and a line end merged with a
+       third net. The fault coupled_lines_shorted (a TopVia2 between the two strips) is planted
+       on every signoff run and caught by lvs.
    * - 3
      - Collector stubs to vcc in the output hybrid merge both Q2 collectors, both strips and the
        termination into vcc.
@@ -71,8 +76,13 @@ First review
      - Shunt L only, each a shorted stub modelled as a line; checks at 90, 95 and 100 GHz.
      - ``ustor_quad/analysis/hybrid_modes.py`` and its tests check the ideal network at 90, 95
        and 100 GHz with stub models. The hybrid_sp bench judges every GHz from 90 to 100 on the
-       extracted cell, with each stub as a ladder of its drawn length, at the three corners. The
-       scikit-rf cross-check waits for the Release 1 studies.
+       extracted cell, with each stub as a ladder of its drawn length, at the three corners.
+       ``tests/test_cascade.py`` holds the sympy analysis with stub models against a scikit-rf
+       cascade and ngspice sp of one generated netlist at 90, 95 and 100 GHz (doc/cascade.rst).
+       The stub model meets the limits at 90 and 100 GHz once the MIM series resistance is left
+       out, and a lumped inductor misses them 26 to 30 times over. The sympy against netlist
+       comparison misses in \|S11\| at 100 GHz (5.8e-4 against 5.77e-4), a listed miss from the
+       ladder sections and the MIM series resistance.
    * - 8
      - At slow_hot only 0.24 to 0.28 V are left for the PMOS mirror output, so a 1:10 mirror is 4 to
        14 % short.
@@ -98,7 +108,10 @@ First review
      - The figure is the magnitude of the phase of S21/S41 wrapped to (-180, 180] deg.
      - The phase figure of ``hybrid_modes`` is tested (-90 and +90 read 90, a wrap case reads 90).
        ``tests/test_rf.py`` tests the bench's ``rf.phase_deg`` the same way, and 0 and 180 deg
-       read 0 and 180, so the row fails them.
+       read 0 and 180, so the row fails them. ``tests/test_cascade.py`` holds the phase of the
+       sympy analysis against ngspice sp through the bench's deck within 0.5 deg at 90, 95 and
+       100 GHz, so a swapped sense between the two would show. The fault c_doubled, planted on
+       every signoff run, is caught by the phase row (55.19 deg at slow_hot).
    * - 12
      - Branch probes on merged nets land on arbitrary ladder pieces.
      - medium
@@ -156,7 +169,7 @@ has been simulated.
      - A fabricated driver has no way to measure the branch gains calibration needs, because only
        rfin and rfout are reachable and neither branch can be turned off.
      - medium
-     - A static off input per branch pulls its bias reference low; calibration uses |S21| from rfin
+     - A static off input per branch pulls its bias reference low; calibration uses \|S21\| from rfin
        to rfout with the other branch off, and the trim bench follows the same procedure.
      - Pending row ``balanced_driver:spec:branch_off_inputs``.
    * - 5

@@ -681,3 +681,38 @@ Line model
 Every line of the model view and of the extraction takes its R, L, C and coupling terms from
 ``ustor_quad.lines``, described in doc/line_model.rst. The extraction is described in
 doc/extraction.rst.
+
+Planted faults
+--------------
+
+Two faults of the hybrid are planted by signoff's faults check on every run. Each is a patch in
+``tests/faults/`` that signoff applies to a copy of the project, which is then rebuilt with
+``make -o .venv/.installed views pex`` and checked again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Change
+     - Must fail
+     - Figure in the faulted copy
+   * - c_doubled
+     - Both coupling cap_cmim drawn at twice their capacitance (4.4 and 32.6 fF). The committed LVS
+       view and LEF are patched to match.
+     - spec:phase
+     - 55.19 deg at slow_hot (33 of 33 values outside 85 to 95 deg)
+   * - coupled_lines_shorted
+     - A 4 um TopVia2 array halfway along the south arm of the pair, joining the TopMetal2 and
+       TopMetal1 strips.
+     - lvs
+     - one layout net where the schematic has strip_top and strip_bottom
+
+The c_doubled copy was also run through lvs, rebuilt and the whole spec check once, outside CI, with
+``signoff run signoff/quad_hybrid.toml --only lvs,rebuilt,spec`` on a clone with the patch applied.
+LVS and rebuilt pass there, so the fault changes the design and not its consistency. Both hybrid rows
+fail (phase 55.19 to 71.35 deg, worst imbalance 1.45 dB at fast_cold).
+
+The two coupling capacitors have both plates on one LVS net (strip_top for the TopMetal2 one,
+strip_bottom for the TopMetal1 one), so LVS cannot see their size. Only the hybrid rows catch a
+change to them, which c_doubled shows for a factor of two. A smaller change, such as the
+``coupling_mim_grown`` fault still on the pending list, may pass both.

@@ -26,6 +26,16 @@ on each GDS and writes `build/pex/CELL.spice` with each line as a named R ladder
 the `hybrid_sp` bench (`ustor_quad/benches/hybrid_sp.py`) adds the L and K before it runs ngspice's
 sp analysis at each corner.
 
+`.venv/bin/python -m ustor_quad.analysis.cascade` prints the cross-check of the sympy mode
+analysis against a scikit-rf cascade and ngspice sp of the same netlist (`doc/cascade.rst`), and
+`.venv/bin/python -m ustor_quad.analysis.coupled_inductors` the coupled-inductor limit
+(`doc/coupled_inductors.rst`).
+
+`make netcompare` checks that each committed LVS view differs from the model view only by line
+shorts (`ustor_quad.netcompare`); `make signoff` and CI run it. The hybrid's planted faults are
+patches in `tests/faults/`, listed as `[[fault]]` entries in `signoff/quad_hybrid.toml`, which
+signoff applies to a copy of the project on every run.
+
 `.venv/bin/python -m ustor_quad.analysis.hybrid_extracted` draws, extracts and simulates the hybrid
 at the three locked corners outside signoff and prints its figures; with `--tune NAME ...` it tunes
 those values of `QuadHybrid` on the extracted cell.
@@ -49,10 +59,10 @@ limits are copied unchanged into `signoff/` from the shared lock.
 
 | folder | contents |
 |---|---|
-| `ustor_quad/` | kit facts, ITF stack reader, line model, netlists, drawing helpers, extraction, RF figures |
+| `ustor_quad/` | kit facts, ITF stack reader, line model, netlists, drawing helpers, extraction, RF figures, netcompare |
 | `ustor_quad/primitives/` | Microstrip, BroadsidePair, MimBank, PolyResistor |
 | `ustor_quad/blocks/` | quad_hybrid |
-| `ustor_quad/analysis/` | hybrid topology derivation (sympy) and the first numerical fit |
+| `ustor_quad/analysis/` | hybrid topology derivation (sympy), coupled inductors (sympy), scikit-rf cascade cross-check, fits and tuning studies |
 | `ustor_quad/benches/` | signoff command benches (hybrid_sp) |
 | `scripts/` | `draw.py` (KLayout entry point) and `netlists.py` |
 | `signoff/` | configurations, locked limits, pending list |
