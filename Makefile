@@ -4,7 +4,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CELLS := quad_hybrid
 CONFIGS := signoff/quad_hybrid.toml
 
-.PHONY: all venv views gds netlists pex netcompare signoff test mypy pytest clean
+.PHONY: all venv views gds netlists pex netcompare signoff test mypy pytest clean device-msg branch-study
 
 all: views pex
 
@@ -38,6 +38,14 @@ netcompare: netlists
 
 signoff: views pex netcompare
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# STUDIES, outside signoff and CI
+device-msg: venv
+	$(PYTHON) -m ustor_quad.benches.device_msg --out build/device_msg
+
+ATTEMPT ?= three_matched
+branch-study: venv
+	$(PYTHON) -m ustor_quad.analysis.branch_study --attempt $(ATTEMPT)
 
 test: pytest mypy
 

@@ -61,14 +61,25 @@ First review
      - high
      - Budget at the currents used at three corners; resistive stabilisation out of band only; a
        branch study decides two or three stages.
-     - Waits for the branch study and benches/device_msg.
+     - ``make device-msg`` (``ustor_quad/benches/device_msg.py``) prints MSG, K and \|h21\| at
+       94 GHz at the three corners and the study's currents; ``tests/test_device_msg.py`` holds its
+       MSG against \|S21/S12\| from the printed S-parameters within 0.01 dB. The branch study
+       (``make branch-study``, doc/branch.rst) ran two-stage attempts with and without in-band
+       stabilisation and missed 11.5 dB at slow_hot or the stability rules in each, so the branch
+       has three stages. driver_sp at slow_hot on the schematic waits for the driver.
    * - 6
      - The trim moves only current density, to which a matched stage's gain is nearly flat, while
        HBT mismatch acts through area.
      - high
      - Parallel instances as the main lever, nominal bias where the gain law is monotonic, the code
        sweep measured per corner, calibration on any table.
-     - Waits for the trim bench, make mc and the calibration tests.
+     - Each transistor of the branch is eight parallel npn13G2 instances
+       (``tests/test_branch_amplifier.py`` refuses fewer than four). The branch study prints each
+       branch's wave gain at codes 0, 8 and 15 at every corner (doc/branch.rst). In the chosen
+       branch the law is monotonic at every corner but reaches only 0.03 to 0.04 dB above nominal
+       at slow_hot, and in the attempt three_tuned_2ma it was flat above code 8 there, so the case
+       stands until make mc. The trim bench, make mc and the calibration tests wait for
+       the bias and trim block.
    * - 7
      - 286 pH is 169 ohm at 94 GHz, above what a TopMetal2 line over Metal1 can give, and a 62 deg
        stub moves the even-mode phase by about 3 deg at the band edges.
@@ -96,7 +107,12 @@ First review
      - medium
      - mu in double precision from complex S-parameters, printed with 12 digits, a second figure
        above 1 GHz, a resistive DC return at each RF port.
-     - Waits for the driver_sp post-processing tests.
+     - ``rf.mu_load``, ``rf.mu_source`` and ``rf.mu_min`` work in double precision on complex
+       S-parameters, and ``rf.figure_text`` prints mu with 12 digits. ``tests/test_rf.py`` builds
+       two-ports at 1 - 1.4e-7 and 1 + 3e-8 and shows the first failing the row and the second
+       passing, printed on either side of 1. The branch study prints mu_min with 12 digits and a
+       second figure above 1 GHz, with 1 kohm rppd DC returns at rfin and rfout. driver_sp waits
+       for the driver.
    * - 10
      - Holding the PMOS mirror node at vss to kill branch B overdrives the reference at fast_cold.
      - medium
@@ -127,11 +143,11 @@ First review
 Second review
 -------------
 
-These cases were found by reading the plan; nothing was simulated in that review. Every part they
-concern (branch amplifier, bias trim, calibration, trim and driver benches) is not built yet, so no
-simulation could show them here. Each held for the plan as written. The rule below is now part of
-the part's description, and each case stands as a pending row until its part lands and the case
-has been simulated.
+These cases were found by reading the plan; nothing was simulated in that review. They are numbered
+14 to 18 after the first review. Each held for the plan as written, and the rule below is now part
+of the part's description. Each case stands as a pending row until its part lands in the driver
+and the case has been simulated there. The branch study covers what it can before the driver
+exists.
 
 .. list-table::
    :header-rows: 1
@@ -142,7 +158,7 @@ has been simulated.
      - Severity
      - Rule for the part
      - Covered by
-   * - 1
+   * - 14
      - An unstable internal loop (interstage network and shared bias node) at a few GHz, where the
        hybrids' stubs and DC blocks nearly isolate the branches, leaves mu at the ports above 1.
        Linearised sp and op analyses and a 0.32 ns transient do not show it.
@@ -150,32 +166,49 @@ has been simulated.
      - At every corner, with both branches biased, the driving-point impedance at each transistor's
        base and collector is checked for right-half-plane poles, and a kicked transient runs long
        enough (at least ten periods of the lowest resonance found) to show decay.
-     - Pending row ``balanced_driver:spec:internal_stability``.
-   * - 2
+     - ``ustor_quad/stability.py`` fits each driving-point impedance with a vector fit that keeps
+       right half-plane poles, and runs a kicked transient of ten periods of the lowest resonance.
+       ``tests/test_stability.py`` flags a tank with negative resistance and passes the same tank
+       with positive resistance, also just past zero conductance, and fails an undecided fit or an
+       unreadable output. The branch study runs it at every base and collector of both branches at
+       the three corners (doc/branch.rst). Pending row ``balanced_driver:spec:internal_stability``
+       until the driver bench runs it.
+   * - 15
      - Calibration picks the least difference among 256 pairs, which can be a low-gain pair (0/1 at
        slow_hot, about 8.7 dB), while gain, match and mu are judged at mid scale only.
      - high
      - The trim range is sized so that every selectable pair meets gain, S11, S22 and mu; driver_sp
        also prints those figures at the four extreme code pairs so that the rows judge them.
-     - Pending row ``balanced_driver:spec:all_codes``.
-   * - 3
+     - The branch study judges gain, S11, S22 and mu at the pairs 8/8, 0/0, 0/15, 15/0 and 15/15 at
+       each corner and states the trim range that keeps them (doc/branch.rst). Pending row
+       ``balanced_driver:spec:all_codes`` until driver_sp does so on the extracted driver.
+   * - 16
      - Branch gain as a voltage ratio hides input-impedance mismatch: 45 against 50 ohm gives
        -0.47 dB in the ratio with equal absorbed power, so calibration can unbalance the outputs.
      - medium
      - Branch gain is the outgoing wave at branch_x_out over the incident wave at branch_x_in,
        referred to 50 ohm and computed from voltage and current, for calibration and for the row.
-     - Pending row ``balanced_driver:spec:branch_gain_waves``.
-   * - 4
+     - ``rf.wave_gain_db``; ``tests/test_rf.py`` shows a 45 and a 50 ohm branch with equal incident
+       waves reading equal wave gains within 0.01 dB while their voltage ratios differ by
+       20 log10(95/90) = 0.47 dB. ``tests/test_branch_study.py`` checks the sensed waves of a branch
+       between two 50 ohm ports against its \|S21\| from sp within 0.01 dB. Pending row
+       ``balanced_driver:spec:branch_gain_waves`` until the trim bench uses it.
+   * - 17
      - A fabricated driver has no way to measure the branch gains calibration needs, because only
        rfin and rfout are reachable and neither branch can be turned off.
      - medium
      - A static off input per branch pulls its bias reference low; calibration uses \|S21\| from rfin
        to rfout with the other branch off, and the trim bench follows the same procedure.
-     - Pending row ``balanced_driver:spec:branch_off_inputs``.
-   * - 5
+     - Not covered yet; the off inputs belong to the bias and trim block. Pending row
+       ``balanced_driver:spec:branch_off_inputs``.
+   * - 18
      - The post-trim mismatch comes from a table in which the chosen code pair was never simulated
        together; output-hybrid leakage can add about 0.38 dB at the chosen codes.
      - medium
      - After calibration both chosen codes are set in the same ngspice session, the driver is
        simulated once more, and mismatch_db is printed from that run only.
-     - Pending row ``balanced_driver:spec:joint_codes``.
+     - Not covered yet; it belongs to the trim bench. The branch study shows why it matters: in the
+       attempt three_tuned_2ma the two identical branches read 0.58 to 1.07 dB apart in wave gain
+       at the same code, because each sees other ports of the output hybrid. The chosen branch,
+       with its S22 at -14.6 dB or better, reads 0.01 to 0.07 dB apart. Pending row
+       ``balanced_driver:spec:joint_codes``.

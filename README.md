@@ -36,6 +36,14 @@ shorts (`ustor_quad.netcompare`); `make signoff` and CI run it. The hybrid's pla
 patches in `tests/faults/`, listed as `[[fault]]` entries in `signoff/quad_hybrid.toml`, which
 signoff applies to a copy of the project on every run.
 
+The branch study (`doc/branch.rst`) fixes the branch amplifier before its layout. `make device-msg`
+prints MSG, K and |h21| of the npn13G2 transistor at 94 GHz at the three corners, and
+`make branch-study` runs the chosen branch (`ustor_quad.blocks.branch_amplifier`) in the driver
+between two model-view hybrids at every corner: gain, S11, S22 and mu at five trim code pairs,
+each branch's wave gain at codes 0, 8 and 15, and the internal stability check
+(`ustor_quad.stability`) at every base and collector. `make branch-study ATTEMPT=two_stable` runs
+one of the recorded attempts instead. Neither runs in CI; a study run took four to seven minutes here.
+
 `.venv/bin/python -m ustor_quad.analysis.hybrid_extracted` draws, extracts and simulates the hybrid
 at the three locked corners outside signoff and prints its figures; with `--tune NAME ...` it tunes
 those values of `QuadHybrid` on the extracted cell.
@@ -59,11 +67,11 @@ limits are copied unchanged into `signoff/` from the shared lock.
 
 | folder | contents |
 |---|---|
-| `ustor_quad/` | kit facts, ITF stack reader, line model, netlists, drawing helpers, extraction, RF figures, netcompare |
+| `ustor_quad/` | kit facts, ITF stack reader, line model, netlists, drawing helpers, extraction, RF figures, netcompare, internal stability check |
 | `ustor_quad/primitives/` | Microstrip, BroadsidePair, MimBank, PolyResistor |
-| `ustor_quad/blocks/` | quad_hybrid |
-| `ustor_quad/analysis/` | hybrid topology derivation (sympy), coupled inductors (sympy), scikit-rf cascade cross-check, fits and tuning studies |
-| `ustor_quad/benches/` | signoff command benches (hybrid_sp) |
+| `ustor_quad/blocks/` | quad_hybrid; branch_amplifier (model view only, no layout yet) |
+| `ustor_quad/analysis/` | hybrid topology derivation (sympy), coupled inductors (sympy), scikit-rf cascade cross-check, fits and tuning studies, branch study |
+| `ustor_quad/benches/` | signoff command benches (hybrid_sp) and the device bench (device_msg, notes in `benches/device_msg/`) |
 | `scripts/` | `draw.py` (KLayout entry point) and `netlists.py` |
 | `signoff/` | configurations, locked limits, pending list |
 | `views/` | committed LVS netlists and LEF |
