@@ -96,8 +96,8 @@ def header(corner: Corner) -> str:
 class Bias:
     """Study bias: a current into a diode-connected npn13G2 reference for each branch.
 
-    The reference is one instance with a base resistor of `reference_ohm`. Q1 and Q2 see the same
-    node through ballasts of reference_ohm / instances, so each instance carries about the
+    The reference is one instance with a base resistor of `reference_ohm`. Every stage sees the same
+    node through a ballast of reference_ohm / instances, so each instance carries about the
     reference current at every corner. A trim code moves the reference current in equal steps
     about the nominal code.
     """
@@ -225,7 +225,6 @@ def internal(design: Design, hybrid: QuadHybrid, corners: Sequence[Corner], fold
 def wave_vectors(branches: str) -> list[str]:
     return [vector for branch in branches for vector in (f"v(branch_{branch}_in)", f"i(vsense_{branch}_in)",
                                                          f"v(branch_{branch}_out)", f"i(vsense_{branch}_out)")]
-
 
 
 WAVE_OUTPUT = "waves.txt"
