@@ -57,7 +57,7 @@ The bench exits with 1 and prints nothing on stdout if ngspice reports an error,
 
 ## Results
 
-Run on Sun Dec 20 01:02:07 UTC 2026 with `.venv/bin/python -m ustor_quad.benches.device_msg --out /tmp/helper_dev/run4` (ngspice 45). K stayed below 1 at every point, so every `gain_db` is MSG.
+Run on Sun Dec 20 01:02:07 UTC 2026 with `.venv/bin/python -m ustor_quad.benches.device_msg` and its default currents of that time (0.5 to 1.75 mA per instance), written to a scratch folder (ngspice 45). K stayed below 1 at every point, so every `gain_db` is MSG.
 
 | Corner | Ic per instance (mA) | Ic N=8 (mA) | Ic N=4 (mA) | Vbe (V) | Vce (V) | K | MSG (dB) | \|h21\| (dB) |
 |---|---|---|---|---|---|---|---|---|
