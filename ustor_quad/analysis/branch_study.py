@@ -142,6 +142,11 @@ class Design:
 
 CURRENTS_OUTPUT = "currents.txt"
 
+# Plain Newton from zero meets singular steps at the RC dampers' inner nodes and the devices' thermal
+# nodes, so the op goes straight to gmin stepping, and 1 Gohm from every node to ground (rshunt) keeps
+# those nodes defined. Against 50 ohm ports and uA base currents neither moves a figure.
+OP_OPTIONS = ".option rshunt=1e9 noopiter"
+
 
 def branch_deck(design: Design, corner: Corner, code: int, sweeps: Sequence[str], outputs: Sequence[str]) -> str:
     """The branch alone between two 50 ohm ports."""
@@ -214,7 +219,7 @@ def internal(design: Design, hybrid: QuadHybrid, corners: Sequence[Corner], fold
     results = []
     for corner in corners:
         netlist = "\n".join([*driver_netlist(design, hybrid, corner, codes), f"Rsource rfin 0 {Z0:g}",
-                              f"Rload rfout 0 {Z0:g}", ".option rshunt=1e9 noopiter"])
+                              f"Rload rfout 0 {Z0:g}", OP_OPTIONS])
         try:
             results += stability.check_corner(corner.name, header(corner), netlist, internal_nodes(design), folder)
         except stability.StabilityError as error:
@@ -232,11 +237,7 @@ WAVE_OUTPUT = "waves.txt"
 
 def _control(sweeps: Sequence[str], outputs: Sequence[str], vectors: list[str], currents: list[str],
              waves: str) -> str:
-    # Plain Newton from zero meets singular steps at the RC dampers' inner nodes and the devices'
-    # thermal nodes, so the op goes straight to gmin stepping, and 1 Gohm from every node to ground
-    # (rshunt) keeps those nodes defined. Against 50 ohm ports and uA base currents neither moves a
-    # figure.
-    lines = [".option rshunt=1e9 noopiter", ".control", "set num_threads=1", "set numdgt=15", "op"]
+    lines = [OP_OPTIONS, ".control", "set num_threads=1", "set numdgt=15", "op"]
     lines += currents
     for sweep, output in zip(sweeps, outputs):
         lines += [sweep, f"wrdata {output} {' '.join(vectors)}"]
