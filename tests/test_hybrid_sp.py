@@ -209,9 +209,9 @@ def hybrid_data(through_db, coupled_db, through_deg, isolated=0.01, reflection=0
     s = np.zeros((SWEEP.size, 4, 4), dtype=complex)
     s[:, 1, 0] = [cmath.rect(10 ** (level / 20), math.radians(angle)) for level, angle in zip(through_db, through_deg)]
     s[:, 3, 0] = [10 ** (level / 20) for level in coupled_db]
-    s[:, 2, 0] = isolated
+    s[:, 2, 0] = s[:, 3, 1] = isolated
     s[:, 0, 0] = reflection
-    s[:, 1, 1] = s[:, 2, 2] = s[:, 3, 3] = 0.9  # figures use the first column alone
+    s[:, 1, 1] = s[:, 2, 2] = s[:, 3, 3] = 0.05
     return rf.SParameters(SWEEP, s)
 
 
@@ -222,11 +222,21 @@ def named(results, name):
 def test_figures_of_an_ideal_hybrid():
     flat = np.full(SWEEP.size, -3.0103)
     results = figures(hybrid_data(flat, flat, np.full(SWEEP.size, -90.0)))
-    assert len(results) == 11 + 11 + 2 + 4
+    assert [name for name, _ in results] == ["imbalance_db"] * 11 + ["phase_deg"] * 11 + [
+        "excess_loss_db", "s11_db", "worst_imbalance_freq_ghz", "worst_phase_freq_ghz", "worst_excess_loss_freq_ghz",
+        "worst_s11_freq_ghz", "port_match_db", "isolation_db", "excess_loss_94ghz_db", "s22_db", "s33_db", "s44_db",
+        "worst_port_match_port", "worst_port_match_freq_ghz", "worst_isolation_freq_ghz"]
     assert named(results, "imbalance_db") == pytest.approx([0.0] * 11, abs=1e-12)
     assert named(results, "phase_deg") == pytest.approx([90.0] * 11, abs=1e-9)
     assert named(results, "excess_loss_db") == pytest.approx([0.0], abs=1e-4)
-    assert named(results, "s11_db") == pytest.approx([-20 * math.log10(20)], abs=1e-12)
+    assert named(results, "excess_loss_94ghz_db") == pytest.approx([0.0], abs=1e-4)
+    for name in ("s11_db", "s22_db", "s33_db", "s44_db", "port_match_db"):
+        assert named(results, name) == pytest.approx([-20 * math.log10(20)], abs=1e-12)
+    assert named(results, "isolation_db") == pytest.approx([-40.0], abs=1e-12)
+    # on a tie the lowest port and frequency are named
+    assert named(results, "worst_port_match_port") == [1]
+    assert named(results, "worst_port_match_freq_ghz") == [90]
+    assert named(results, "worst_isolation_freq_ghz") == [90]
 
 
 @pytest.mark.parametrize("worst_at", [90, 100, 94])
@@ -265,6 +275,125 @@ def test_figures_raise():
     dead[12, 3, 0] = 0
     with pytest.raises(rf.RfError, match="zero"):
         figures(rf.SParameters(SWEEP, dead))
+
+
+@pytest.mark.parametrize("output, source", [(2, 2), (3, 3), (4, 4), (4, 2)])
+def test_figures_raise_on_a_zero(output, source):
+    with pytest.raises(rf.RfError, match="zero"):
+        figures(changed({(output, source, 99): None}))
+
+
+@pytest.mark.parametrize("ports", [2, 3, 5])
+def test_figures_raise_on_other_port_counts(ports):
+    s = np.full((SWEEP.size, ports, ports), 0.1, dtype=complex)
+    with pytest.raises(BenchError, match=f"a {ports}-port, not a 4-port"):
+        figures(rf.SParameters(SWEEP, s))
+
+
+# FIGURES OF EVERY PORT
+FLAT = hybrid_data(np.full(SWEEP.size, -3.0103), np.full(SWEEP.size, -3.0103), np.full(SWEEP.size, -90.0))
+
+
+def changed(levels):
+    """The flat hybrid with S(output, source) at the given GHz set to a level in dB, or to zero for None."""
+    s = FLAT.s.copy()
+    for (output, source, ghz), level in levels.items():
+        s[ghz - 80, output - 1, source - 1] = 0 if level is None else cmath.rect(10 ** (level / 20), 0.7)
+    return rf.SParameters(SWEEP, s)
+
+
+def match_name(port):
+    return f"s{port}{port}_db"
+
+
+@pytest.mark.parametrize("port", [1, 2, 3, 4])
+@pytest.mark.parametrize("level", [-14.99, -15.01])
+def test_port_match_at_the_limit(port, level):
+    results = figures(changed({(port, port, 97): level}))
+    match = named(results, "port_match_db")
+    assert match == pytest.approx([level], abs=1e-9)
+    assert (match[0] > -15.0) == (level > -15.0)
+    assert named(results, match_name(port)) == pytest.approx([level], abs=1e-9)
+    assert named(results, "worst_port_match_port") == [port]
+    assert named(results, "worst_port_match_freq_ghz") == [97]
+
+
+@pytest.mark.parametrize("levels, port, ghz, worst", [
+    ({(2, 2, 92): -12.0, (4, 4, 96): -12.5}, 2, 92, -12.0),
+    ({(2, 2, 92): -12.5, (4, 4, 96): -12.0}, 4, 96, -12.0),
+    ({(3, 3, 91): -12.0, (3, 3, 99): -12.5}, 3, 91, -12.0),
+    ({(3, 3, 91): -12.5, (3, 3, 99): -12.0}, 3, 99, -12.0),
+    ({(1, 1, 95): -11.0, (3, 3, 93): -11.2}, 1, 95, -11.0),
+    ({(1, 1, 95): -11.2, (3, 3, 93): -11.0}, 3, 93, -11.0),
+    # out of band, and transfers, are left out
+    ({(4, 4, 89): -1.0, (2, 2, 101): -1.0, (2, 4, 94): -1.0, (3, 1, 94): -1.0, (4, 4, 100): -13.0}, 4, 100, -13.0),
+])
+def test_port_match_picks_the_worst(levels, port, ghz, worst):
+    results = figures(changed(levels))
+    assert named(results, "port_match_db") == pytest.approx([worst], abs=1e-9)
+    assert named(results, "worst_port_match_port") == [port]
+    assert named(results, "worst_port_match_freq_ghz") == [ghz]
+    assert named(results, match_name(port)) == pytest.approx([worst], abs=1e-9)
+    for other in {1, 2, 3, 4} - {port}:
+        assert named(results, match_name(other))[0] < worst
+
+
+@pytest.mark.parametrize("output, source", [(3, 1), (4, 2)])
+@pytest.mark.parametrize("level", [-24.99, -25.01])
+def test_isolation_at_the_limit(output, source, level):
+    results = figures(changed({(output, source, 95): level}))
+    isolation = named(results, "isolation_db")
+    assert isolation == pytest.approx([level], abs=1e-9)
+    assert (isolation[0] > -25.0) == (level > -25.0)
+    assert named(results, "worst_isolation_freq_ghz") == [95]
+
+
+@pytest.mark.parametrize("levels, ghz, worst", [
+    ({(3, 1, 93): -20.0, (4, 2, 98): -21.0}, 93, -20.0),
+    ({(3, 1, 93): -21.0, (4, 2, 98): -20.0}, 98, -20.0),
+    ({(4, 2, 91): -20.0, (4, 2, 99): -21.0}, 91, -20.0),
+    ({(4, 2, 91): -21.0, (4, 2, 99): -20.0}, 99, -20.0),
+    ({(3, 1, 90): -22.0, (3, 1, 100): -21.5}, 100, -21.5),
+    # the transposes, the other pairs and the band edges are left out
+    ({(1, 3, 94): -1.0, (2, 4, 94): -1.0, (3, 2, 94): -1.0, (4, 3, 94): -1.0, (3, 1, 89): -1.0,
+      (4, 2, 101): -1.0, (4, 2, 96): -30.0}, 96, -30.0),
+])
+def test_isolation_picks_the_worse(levels, ghz, worst):
+    results = figures(changed(levels))
+    assert named(results, "isolation_db") == pytest.approx([worst], abs=1e-9)
+    assert named(results, "worst_isolation_freq_ghz") == [ghz]
+
+
+def test_excess_loss_at_94ghz():
+    through = -3.2 - 0.01 * np.arange(SWEEP.size)  # a different loss at every point
+    coupled = np.full(SWEEP.size, -3.1)
+    results = figures(hybrid_data(through, coupled, np.full(SWEEP.size, -90.0)))
+    loss = -10 * np.log10(10 ** (through / 10) + 10 ** (coupled / 10))
+    assert named(results, "excess_loss_94ghz_db") == pytest.approx([loss[14]], abs=1e-9)
+    assert named(results, "excess_loss_db") == pytest.approx([loss[20]], abs=1e-9)
+    assert named(results, "worst_excess_loss_freq_ghz") == [100]
+
+
+@pytest.mark.parametrize("port", [3, 4])
+def test_port_match_against_scikit_rf(tmp_path, port):
+    generator = np.random.default_rng(5)
+    s = generator.uniform(0.05, 0.3, (SWEEP.size, 4, 4)) * np.exp(2j * np.pi * generator.random((SWEEP.size, 4, 4)))
+    s[17, port - 1, port - 1] = 0.45 * np.exp(-1.1j)
+    s[17, 0, 0] = 0.4
+    s[4, 0, 0] = s[27, 1, 1] = 0.95  # out of band
+    path = tmp_path / "hybrid.s4p"
+    rf.write_touchstone(path, rf.SParameters(SWEEP, s))
+
+    network = skrf.Network(str(path))
+    in_band = (network.f > 89.5e9) & (network.f < 100.5e9)
+    assert np.count_nonzero(in_band) == 11
+    diagonal = np.array([network.s_db[in_band, index, index].max() for index in range(4)])
+    assert int(diagonal.argmax()) + 1 == port
+
+    results = figures(rf.SParameters(SWEEP, s))
+    assert named(results, "port_match_db") == pytest.approx([diagonal.max()], abs=0.01)
+    assert named(results, "worst_port_match_port") == [port]
+    assert named(results, "worst_port_match_freq_ghz") == [97]
 
 
 # THE BENCH, RUN AS SIGNOFF RUNS IT
@@ -341,6 +470,22 @@ def test_bench_against_nodal_solution(tmp_path, corner):
     assert values["worst_phase_freq_ghz"] == [ghz[np.abs(phase - 90).argmax()]]
     assert values["worst_excess_loss_freq_ghz"] == [ghz[loss.argmax()]]
     assert values["worst_s11_freq_ghz"] == [ghz[match.argmax()]]
+
+    # every port and both isolations
+    matches = 20 * np.log10(np.abs(np.diagonal(expected[BAND], axis1=1, axis2=2)))
+    isolation = 20 * np.log10(np.maximum(np.abs(expected[BAND, 2, 0]), np.abs(expected[BAND, 3, 1])))
+    port = int(matches.max(axis=0).argmax()) + 1
+    assert port == 4
+    assert values["port_match_db"] == pytest.approx([matches.max()], abs=0.01)
+    assert values["isolation_db"] == pytest.approx([isolation.max()], abs=0.01)
+    for other in (2, 3, 4):
+        assert values[f"s{other}{other}_db"] == pytest.approx([matches[:, other - 1].max()], rel=1e-8)
+    assert values["worst_port_match_port"] == [port]
+    assert values["worst_port_match_freq_ghz"] == [ghz[matches[:, port - 1].argmax()]]
+    assert values["worst_isolation_freq_ghz"] == [ghz[isolation.argmax()]]
+    center = expected[14]
+    assert values["excess_loss_94ghz_db"] == pytest.approx(
+        [-10 * math.log10(abs(center[1, 0]) ** 2 + abs(center[3, 0]) ** 2)], rel=1e-8)
     assert (folder / ".spiceinit").is_file()
 
 
@@ -371,6 +516,55 @@ def test_bench_ignores_a_stale_output(tmp_path, monkeypatch):
     assert not output.exists()
     with pytest.raises(rf.RfError, match="no such file"):
         rf.read_wrdata(output, 16, 31)
+
+
+def run_on_output(tmp_path, monkeypatch, case):
+    """The bench's main with ngspice replaced by a copy of a case output."""
+    folder = tmp_path / "run"
+    folder.mkdir()
+    for name, text in (("cells.spice", NETLIST), ("header.spice", "* header\n"), ("sidecar.lk", SIDECAR)):
+        (tmp_path / name).write_text(text)
+    for name, value in (("SIGNOFF_NETLIST", tmp_path / "cells.spice"), ("SIGNOFF_HEADER", tmp_path / "header.spice"),
+                        ("SIGNOFF_DIR", folder), ("SIGNOFF_CORNER", "typical")):
+        monkeypatch.setenv(name, str(value))
+
+    def copied(where, deck):
+        shutil.copyfile(CASES / case, where / "sparams.txt")
+        return where / "sparams.txt"
+
+    monkeypatch.setattr(hybrid_sp, "run_ngspice", copied)
+    return hybrid_sp.main(["--cell", CELL, "--sidecar", str(tmp_path / "sidecar.lk")]), folder
+
+
+def test_run_on_a_stored_output(tmp_path, monkeypatch, capsys):
+    code, folder = run_on_output(tmp_path, monkeypatch, "hybrid_sp_sparams.txt")
+    assert code == 0
+    values = printed(capsys.readouterr().out)
+    _, stored = rf.read_wrdata(CASES / "hybrid_sp_sparams.txt", 16, 31)
+    s = stored.reshape(31, 4, 4)[BAND]
+    matches = 20 * np.log10(np.abs(np.diagonal(s, axis1=1, axis2=2)))
+    isolation = 20 * np.log10(np.maximum(np.abs(s[:, 2, 0]), np.abs(s[:, 3, 1])))
+    assert values["port_match_db"] == pytest.approx([matches.max()], abs=1e-8)
+    assert values["worst_port_match_port"] == [int(matches.max(axis=0).argmax()) + 1] == [4]
+    assert values["isolation_db"] == pytest.approx([isolation.max()], abs=1e-8)
+    assert (folder / f"{CELL}_typical.s4p").is_file()
+
+
+@pytest.mark.parametrize("case, message", [
+    ("hybrid_sp_sparams_garbled.txt", "line 21: cannot read"),
+    ("hybrid_sp_sparams_nan.txt", "line 6: non-finite"),
+    ("hybrid_sp_sparams_short_line.txt", "line 13: 47 columns"),
+    ("hybrid_sp_sparams_four_vectors.txt", "12 columns, expected 48"),
+    ("hybrid_sp_sparams_truncated.txt", "20 lines, expected 31"),
+    ("hybrid_sp_sparams_empty.txt", "empty"),
+])
+def test_run_fails_on_a_bad_output(tmp_path, monkeypatch, capsys, case, message):
+    code, folder = run_on_output(tmp_path, monkeypatch, case)
+    assert code == 1
+    out, err = capsys.readouterr()
+    assert out == ""
+    assert message in err
+    assert not list(folder.glob("*.s4p"))
 
 
 @pytest.mark.parametrize("code, log, message", [

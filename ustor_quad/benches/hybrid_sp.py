@@ -15,11 +15,13 @@ from .. import rf
 KIT = "ihp-sg13g2"
 PORTS = ("p1", "p2", "p3", "p4")
 GROUND = "vss"
-INPUT, THROUGH, COUPLED = 1, 2, 4  # port 3 is isolated
+INPUT, THROUGH, ISOLATED, COUPLED = 1, 2, 3, 4
+ISOLATION = ((ISOLATED, INPUT), (COUPLED, THROUGH))  # output, source
 Z0 = 50.0
 POINTS = 31
 SWEEP = f"sp lin {POINTS} 80G 110G"
 BAND_HZ = np.arange(90, 101) * 1e9
+CENTER_HZ = 94e9
 VECTORS = tuple(f"S_{output}_{source}" for output in range(1, 5) for source in range(1, 5))
 DECK = "hybrid_sp.sp"
 OUTPUT = "sparams.txt"
@@ -289,10 +291,16 @@ def run_ngspice(folder: Path, deck: Path) -> Path:
 
 
 # FIGURES
+def _first_worst(candidates: list[tuple[float, float]]) -> int:
+    """Index of the greatest of (figure, frequency) pairs; the first one on a tie."""
+    return max(range(len(candidates)), key=lambda index: candidates[index][0])
+
+
 def figures(data: rf.SParameters) -> list[tuple[str, float]]:
     if data.ports != len(PORTS):
         raise BenchError(f"a {data.ports}-port, not a {len(PORTS)}-port")
     band = rf.pick(data.frequency, BAND_HZ)
+    center = rf.pick(data.frequency, [CENTER_HZ])
     ghz = data.frequency[band] / 1e9
     through = data.parameter(THROUGH, INPUT)[band]
     coupled = data.parameter(COUPLED, INPUT)[band]
@@ -305,6 +313,15 @@ def figures(data: rf.SParameters) -> list[tuple[str, float]]:
     _, imbalance_at = rf.worst(imbalance, ghz, greatest=True)
     _, phase_at = rf.worst(np.abs(phase - 90.0), ghz, greatest=True)
 
+    # EVERY PORT
+    matches = [rf.worst(rf.magnitude_db(data.parameter(port, port)[band]), ghz, greatest=True)
+               for port in range(1, len(PORTS) + 1)]
+    worst_port = _first_worst(matches)
+    isolations = [rf.worst(rf.magnitude_db(data.parameter(output, source)[band]), ghz, greatest=True)
+                  for output, source in ISOLATION]
+    isolation, isolation_at = isolations[_first_worst(isolations)]
+    center_loss = rf.excess_loss_db(data.parameter(THROUGH, INPUT)[center], data.parameter(COUPLED, INPUT)[center])
+
     return [
         *(("imbalance_db", float(value)) for value in imbalance),
         *(("phase_deg", float(value)) for value in phase),
@@ -314,6 +331,13 @@ def figures(data: rf.SParameters) -> list[tuple[str, float]]:
         ("worst_phase_freq_ghz", phase_at),
         ("worst_excess_loss_freq_ghz", loss_at),
         ("worst_s11_freq_ghz", match_at),
+        ("port_match_db", matches[worst_port][0]),
+        ("isolation_db", isolation),
+        ("excess_loss_94ghz_db", float(center_loss[0])),
+        *((f"s{port}{port}_db", matches[port - 1][0]) for port in range(2, len(PORTS) + 1)),
+        ("worst_port_match_port", float(worst_port + 1)),
+        ("worst_port_match_freq_ghz", matches[worst_port][1]),
+        ("worst_isolation_freq_ghz", isolation_at),
     ]
 
 
