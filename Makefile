@@ -4,7 +4,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CELLS := quad_hybrid
 CONFIGS := signoff/quad_hybrid.toml
 
-.PHONY: all venv views gds netlists pex netcompare signoff test mypy pytest clean device-msg branch-study
+.PHONY: all venv views gds netlists pex netcompare model-check signoff test mypy pytest clean device-msg branch-study
 
 all: views pex
 
@@ -35,6 +35,9 @@ netcompare: netlists
 		$(PYTHON) -m ustor_quad.netcompare --lvs views/$$cell.spice --model build/spice/$$cell.spice \
 			--cell $$cell || exit 1; \
 	done
+
+model-check: netlists pex
+	$(PYTHON) -m ustor_quad.model_check --cell quad_hybrid --model build/spice/quad_hybrid.spice --extracted build/pex/quad_hybrid.spice --sidecar build/pex/quad_hybrid.lk --folder build/model_check
 
 signoff: views pex netcompare
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
