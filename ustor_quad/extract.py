@@ -10,6 +10,7 @@ import klayout.db as db
 from . import kit
 from .lines import EPSILON0, Strip, line_parameters, section_count
 from .netlist import spice_number
+from .plates import plate_terms
 from .stack import load_stack
 
 
@@ -35,7 +36,6 @@ RUN_ASPECT = 2.0       # a rectangle this many times longer than wide is a line
 MERGE_UM = 0.5         # connection points closer than this along a line are one node
 COUPLED_MIN_UM = 5.0   # shorter broadside overlaps are left as crossings
 GROUND_WINDOW_UM = 60.0
-FRINGE_REFERENCE_UM = 10.0
 
 
 def _um(value: int) -> float:
@@ -48,7 +48,40 @@ def _boxes(polygon: Any, layer: kit.Layer) -> list[Any]:
         if not part.is_box():
             raise ExtractionError(f"{layer.name} shape near {part.bbox().center()} is not Manhattan")
         boxes.append(part.bbox())
-    return boxes
+    return _rejoined(boxes)
+
+
+def _settle(pieces: list["Piece"], layer: kit.Layer, other_layer: Any) -> None:
+    """A squat rectangle joined to its neighbours along one axis only is a run along that axis.
+
+    A short piece of a line between two bends, a feed or a pad is squat and would otherwise be a plate,
+    with its inductance lost and its fringe counted all round. Plates over or under the other line
+    layer (MIM straps, landings) stay plates.
+    """
+    for piece in pieces:
+        if piece.kind != "plate" or _um(min(piece.box.width(), piece.box.height())) < kit.MIN_WIDTH[layer.name]:
+            continue
+        if not (other_layer & db.Region(piece.box)).is_empty():
+            continue
+        sides = {_touches(piece.box, other.box) for other in pieces if other is not piece} - {""}
+        if len(sides) == 1:
+            piece.kind = sides.pop()
+
+
+def _rejoined(boxes: list[Any]) -> list[Any]:
+    """Boxes that share their left and right edges and touch are joined again.
+
+    The horizontal decomposition cuts a shape at the height of every corner it has, so a vertical
+    line is chopped wherever a branch far away starts or ends; rejoined, it stays one run.
+    """
+    joined: list[Any] = []
+    for box in sorted(boxes, key=lambda b: (b.left, b.right, b.bottom)):
+        last = joined[-1] if joined else None
+        if last is not None and last.left == box.left and last.right == box.right and last.top == box.bottom:
+            joined[-1] = db.Box(last.left, last.bottom, last.right, box.top)
+        else:
+            joined.append(box)
+    return joined
 
 
 def _kind(box: Any, layer: kit.Layer) -> str:
@@ -59,6 +92,17 @@ def _kind(box: Any, layer: kit.Layer) -> str:
     if box.height() >= RUN_ASPECT * box.width():
         return "y"
     return "plate"
+
+
+def _touches(first: Any, second: Any) -> str:
+    """'x' where two boxes share a vertical edge, 'y' where they share a horizontal one, else ''."""
+    if (first.right == second.left or second.right == first.left) and \
+            min(first.top, second.top) > max(first.bottom, second.bottom):
+        return "x"
+    if (first.top == second.bottom or second.top == first.bottom) and \
+            min(first.right, second.right) > max(first.left, second.left):
+        return "y"
+    return ""
 
 
 # PIECES
@@ -221,6 +265,7 @@ class Extractor:
         for polygon in top.each():
             for box in _boxes(polygon, kit.TOPMETAL2):
                 self._add(kit.TOPMETAL2, db.Polygon(box), _kind(box, kit.TOPMETAL2))
+        _settle(self.by_layer.get(kit.TOPMETAL2.name, []), kit.TOPMETAL2, db.Region())
 
         # TopMetal1 under a TopMetal2 piece is cut along the same rectangle, so that both strips of a
         # broadside pair run the same way and can be coupled section by section
@@ -236,6 +281,7 @@ class Extractor:
         for polygon in (bottom - top).each():
             for box in _boxes(polygon, kit.TOPMETAL1):
                 self._add(kit.TOPMETAL1, db.Polygon(box), _kind(box, kit.TOPMETAL1))
+        _settle(self.by_layer.get(kit.TOPMETAL1.name, []), kit.TOPMETAL1, top)
 
         for layer in LINE_LAYERS:
             parts = self.by_layer.get(layer.name, [])
@@ -589,7 +635,7 @@ class Extractor:
             metal = self.stack.conductor(kit.METAL1.name)
             permittivity = self.stack.permittivity_between(0.0, metal.bottom_um)
             return EPSILON0 * permittivity * area / (metal.bottom_um * 1e-6)
-        plate, fringe = _plate_terms(piece.layer.name)
+        plate, fringe = plate_terms(piece.layer.name)
         return plate * area + fringe * perimeter
 
     # OUTPUT
@@ -658,23 +704,6 @@ class Extractor:
         sidecar += [f"L {name} {spice_number(value)}" for name, value in inductors if name not in shorted]
         sidecar += [f"K {a} {b} {factor:.6f}" for a, b, factor in mutuals if not {a, b} & shorted]
         return Extraction(self.cell_name, self.ports, "\n".join(cards) + "\n", "\n".join(sidecar) + "\n", lengths)
-
-
-_PLATE_CACHE: dict[str, tuple[float, float]] = {}
-
-
-def _plate_terms(layer: str) -> tuple[float, float]:
-    """Capacitance of a plate to the Metal1 ground per area (F/m2) and its fringe per edge length (F/m)."""
-    if layer not in _PLATE_CACHE:
-        stack = load_stack()
-        ground = stack.conductor(kit.METAL1.name)
-        metal = stack.conductor(layer)
-        height = (metal.bottom_um - ground.top_um) * 1e-6
-        plate = EPSILON0 * stack.permittivity_between(ground.top_um, metal.bottom_um) / height
-        line = line_parameters((Strip(layer, FRINGE_REFERENCE_UM),))
-        fringe = (float(line.capacitance[0, 0]) - plate * FRINGE_REFERENCE_UM * 1e-6) / 2
-        _PLATE_CACHE[layer] = (plate, max(fringe, 0.0))
-    return _PLATE_CACHE[layer]
 
 
 def schematic_ports(path: Path, cell: str) -> tuple[str, ...]:

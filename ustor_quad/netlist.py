@@ -90,6 +90,26 @@ class Line:
         return "\n".join(lines)
 
 
+@dataclass(frozen=True)
+class Plate:
+    """Capacitance to ground of a drawn plate or lump, as the extraction counts it; model view only."""
+    name: str
+    node: str
+    farad: float
+
+    def __post_init__(self) -> None:
+        if not self.farad > 0:
+            raise NetlistError(f"plate {self.name}: {self.farad} F")
+
+    def subckt_name(self, cell: str) -> str:
+        return f"{cell}__{self.name}"
+
+    def body(self, cell: str, ground: str) -> str:
+        return "\n".join([f".subckt {self.subckt_name(cell)} a {ground}",
+                          f"C0 a {ground} {spice_number(self.farad)}",
+                          f".ends {self.subckt_name(cell)}"])
+
+
 @dataclass
 class Circuit:
     name: str
@@ -98,13 +118,16 @@ class Circuit:
     aliases: dict[str, str] = field(default_factory=dict)  # LVS net name for the group holding a node
     devices: list[Device] = field(default_factory=list)
     lines: list[Line] = field(default_factory=list)
+    plates: list[Plate] = field(default_factory=list)
 
-    def add(self, item: Device | Line) -> None:
-        names = {d.name for d in self.devices} | {line.name for line in self.lines}
+    def add(self, item: Device | Line | Plate) -> None:
+        names = {d.name for d in self.devices} | {line.name for line in self.lines} | {p.name for p in self.plates}
         if item.name in names:
             raise NetlistError(f"{self.name}: {item.name} is used twice")
         if isinstance(item, Device):
             self.devices.append(item)
+        elif isinstance(item, Plate):
+            self.plates.append(item)
         else:
             self.lines.append(item)
 
@@ -159,11 +182,15 @@ class Circuit:
         blocks = [f"* {self.name}: model view, lines as RLCK ladders"]
         for line in self.lines:
             blocks.append(line.ladder(self.name, "gnd"))
+        for plate in self.plates:
+            blocks.append(plate.body(self.name, "gnd"))
         cards = [f".subckt {self.name} {' '.join(self.ports)}"]
         cards += [d.card() for d in self.devices]
         for line in self.lines:
             nodes = " ".join(list(line.starts) + list(line.ends))
             cards.append(f"X{line.name} {nodes} {self.ground} {line.subckt_name(self.name)}")
+        for plate in self.plates:
+            cards.append(f"X{plate.name} {plate.node} {self.ground} {plate.subckt_name(self.name)}")
         cards.append(f".ends {self.name}")
         blocks.append("\n".join(cards))
         return "\n\n".join(blocks) + "\n"

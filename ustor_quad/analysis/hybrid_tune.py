@@ -280,7 +280,8 @@ def tune(base: QuadHybrid, knobs: Sequence[Knob], weights: Weights, bench: Bench
 START = QuadHybrid(
     top_width_um=10.0, bottom_width_um=10.0, arm_pitch_um=40.0, pair_length_um=271.0, top_coupling_ff=2.2,
     bottom_coupling_ff=19.3, bottom_tap_um=17.0, stub_width_um=6.0, top_stub_length_um=444.0,
-    bottom_stub_length_um=308.0, lead_width_um=12.0, block_unit_um=11.5, block_units=2, short_unit_um=12.0,
+    bottom_stub_length_um=308.0, lead_width_um=12.0, lead_length_um=48.0, block_unit_um=11.5, block_units=2,
+    short_unit_um=12.0,
     short_rows=2, short_columns=2, damper_width_um=6.0, damper_length_um=1.0)
 
 SMALLEST_COUPLING_FF = 2.2  # just above the smallest cap_cmim, 2.13 fF

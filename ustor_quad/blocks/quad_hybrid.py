@@ -7,8 +7,10 @@ from typing import TYPE_CHECKING
 from .. import kit
 from ..generator import Generator, require
 from ..lines import Strip
-from ..netlist import Circuit, Device, Line
+from ..netlist import Circuit, Device, Line, Plate
+from ..plates import box_capacitance
 from ..primitives import BroadsidePair, MimBank, Microstrip, PolyResistor
+from ..primitives.mim import TOP_VIA_INSET_UM
 
 if TYPE_CHECKING:
     from ..canvas import Canvas
@@ -19,10 +21,20 @@ Box = tuple[float, float, float, float]
 GROUND_MARGIN_UM = 8.0
 GROUND_MAX_UM = 28.0  # below the 30 um slit rule
 PORTS = ("p1", "p2", "p3", "p4", "vss")
-STEP_UM = 14.0  # TopMetal1 run from a strip end to its TopVia2 step
+STEP_UM = 14.0  # TopMetal1 run from a strip edge to the end of its TopVia2 step
+STEP_VIA_UM = 4.0
 MAX_COUPLING_SIDE_UM = 8.0  # room between the fingers inside the fold
+LANDING_UM = 12.5  # the top coupling's TopMetal1 landings reach this far from the fold's axis
 PAD_OVERLAP_UM = kit.MIM_BOTTOM_ENCLOSURE + 2.0  # pad run onto a DC block's top strap
-GROUND_GAP_UM = 2.0  # between the ground strips of stub 1 and lead 4
+PIN_UM = 2.0
+BLOCK_FEED_UM = 6.0
+BLOCK_VIA_UM = 3.2  # via stack from a DC block's bottom plate up to its feed
+NEIGHBOUR_WIDTHS = 3.0
+FINGER_UM = 3.0  # TopMetal2 fingers and Metal5 runs of the coupling capacitors
+FINGER_END_UM = 10.0  # the top coupling's TopVia2 landings start this far from the fold's axis
+BOTTOM_LANDING_UM = 12.0  # the bottom coupling's Metal5 reaches this far north of the axis
+BOTTOM_VIA_UM = 9.0  # and its TopVia1 landing starts this far
+FINGER_WIRE_UM = 1.8  # TopMetal1 runs down to the coupling MIMs' top plates
 
 
 def ground_width(width_um: float) -> float:
@@ -39,11 +51,20 @@ def mim_side(capacitance_ff: float) -> float:
 
 
 @dataclass(frozen=True)
+class Port:
+    """Where one port's network lies: strip end, junction, block, pad and pin, with their directions."""
+    number: int
+    junction: Point
+    stub: Point          # unit vector along the stub
+    feed: Point          # unit vector from the junction to the DC block and on to the pin
+    block: Point         # where the feed meets the block's bottom-plate vias
+    pin: Point           # the far end of the pad
+
+
+@dataclass(frozen=True)
 class FloorPlan:
     lines: dict[str, Microstrip]
-    west: float
-    east: float
-    outer: float
+    ports: dict[int, Port]
 
 
 @dataclass(frozen=True)
@@ -57,6 +78,16 @@ class StubEnd:
             self.damper.devices(f"{prefix}_damp", node, ground, ground)
 
 
+def _along(point: Point, direction: Point, distance: float) -> Point:
+    return (point[0] + direction[0] * distance, point[1] + direction[1] * distance)
+
+
+def _orientation(direction: Point) -> tuple[int, bool]:
+    """Rotation and mirror that turn a part drawn along +x so that it runs along the direction."""
+    return {(1.0, 0.0): (0, False), (-1.0, 0.0): (180, True), (0.0, 1.0): (90, False),
+            (0.0, -1.0): (270, True)}[(float(direction[0]), float(direction[1]))]
+
+
 @dataclass(frozen=True)
 class QuadHybrid(Generator):
     """BCSL quadrature hybrid: a folded TopMetal2/TopMetal1 pair, a cap_cmim across each strip,
@@ -64,7 +95,9 @@ class QuadHybrid(Generator):
 
     Port 1 and port 2 are the ends of the TopMetal2 strip, port 4 and port 3 those of the TopMetal1
     strip; port 2 is the through port, port 4 the coupled port and port 3 the isolated port. The
-    default values were tuned on the extracted cell by ustor_quad.analysis.hybrid_extracted.
+    cell is mirror symmetric about the fold's axis, which maps port 1 on port 2 and port 4 on port 3,
+    and every port has the same lead, feed, DC block and pad. The default values were tuned on the
+    extracted cell by ustor_quad.analysis.hybrid_extracted.
     """
     top_width_um: float = 10.0
     bottom_width_um: float = 10.0
@@ -76,9 +109,12 @@ class QuadHybrid(Generator):
     stub_width_um: float = 6.0
     top_stub_length_um: float = 310.4
     bottom_stub_length_um: float = 211.3
-    lead_width_um: float = 12.0
-    block_unit_um: float = 11.8
-    block_units: int = 2
+    lead_width_um: float = 10.0
+    lead_length_um: float = 44.0
+    feed_length_um: float = 10.0
+    pad_length_um: float = 20.0
+    block_unit_um: float = 14.0
+    block_units: int = 1
     short_unit_um: float = 12.0
     short_rows: int = 2
     short_columns: int = 2
@@ -89,15 +125,30 @@ class QuadHybrid(Generator):
     def __post_init__(self) -> None:
         require(self.arm_pitch_um - max(self.top_width_um, self.bottom_width_um) >= 24.0,
                 "the fold leaves no room for the coupling capacitors")
+        # The top coupling lands on TopMetal1 up to LANDING_UM from the axis, on the net of the other arm's
+        # TopMetal2 strip; closer to the TopMetal1 strip it would short the two strips.
+        require(self.arm_pitch_um / 2 - self.bottom_width_um / 2 - LANDING_UM >= kit.MIN_SPACE["TopMetal1"],
+                "the TopMetal1 strip reaches the top coupling's landing")
         require(self.arm_length_um >= 3 * self.bottom_tap_um, "arms too short for the coupling taps")
         require(self.bottom_tap_um >= 14.0, "the bottom coupling tap must clear the top one")
-        require(self.top_coupling_ff >= kit.cmim_capacitance(kit.MIM_MIN_SIDE, kit.MIM_MIN_SIDE) * 1e15,
-                "top coupling below the smallest MIM")
         smallest = kit.cmim_capacitance(kit.MIM_MIN_SIDE, kit.MIM_MIN_SIDE) * 1e15
+        require(self.top_coupling_ff >= smallest, "top coupling below the smallest MIM")
         require(self.bottom_coupling_ff >= smallest, "bottom coupling below the smallest MIM")
         for value in (self.top_coupling_ff, self.bottom_coupling_ff):
             require(mim_side(value) <= MAX_COUPLING_SIDE_UM, f"a {value} fF coupling MIM does not fit the fold")
         require(self.top_stub_length_um > 60 and self.bottom_stub_length_um > 60, "stubs too short to fold out")
+        require(self.lead_length_um - self.bottom_width_um / 2 - STEP_UM - self.stub_width_um / 2
+                >= 2 * self.lead_width_um, "the lead of ports 3 and 4 is too short after its step to be a line")
+        require(self.feed_length_um >= self.stub_width_um / 2 + 2.0, "the feed leaves no room beside the stub")
+        require(self.pad_length_um >= PIN_UM, "the pad is shorter than its pin")
+        # neighbouring lines stay NEIGHBOUR_WIDTHS widths apart, so the extraction may leave their coupling out
+        widest = max(self.top_width_um, self.bottom_width_um, self.stub_width_um)
+        require(self.lead_length_um - self.stub_width_um / 2 - max(self.top_width_um, self.bottom_width_um) / 2
+                >= NEIGHBOUR_WIDTHS * widest, "the stubs of ports 3 and 4 run too close to the arms")
+        column = max(self.lead_width_um, self.block_depth_um) / 2
+        require(self.lead_length_um + self.bottom_width_um / 2 - self.stub_width_um / 2 - column
+                >= NEIGHBOUR_WIDTHS * max(self.stub_width_um, self.lead_width_um),
+                "the stubs of ports 1 and 2 run too close to the feeds of ports 4 and 3")
         self.pair()
         self.dc_block()
         self.stub_end()
@@ -107,9 +158,18 @@ class QuadHybrid(Generator):
     def cell_name(self) -> str:
         return self.name
 
+    def pin_layers(self) -> dict[str, kit.Layer]:
+        # without the circuit, whose plate terms need the line model and SciPy, which KLayout lacks
+        return {port: kit.METAL1 if port == "vss" else kit.TOPMETAL2 for port in PORTS}
+
     @property
     def arm_length_um(self) -> float:
         return (self.pair_length_um - self.arm_pitch_um) / 2
+
+    @property
+    def block_depth_um(self) -> float:
+        _, y1, _, y2 = self.dc_block().bottom_plate()
+        return y2 - y1
 
     # PARTS
     def pair(self) -> BroadsidePair:
@@ -119,7 +179,7 @@ class QuadHybrid(Generator):
                              ((0.0, -half), (a, -half), (a, half), (0.0, half)), name=f"{self.name}_pair")
 
     def dc_block(self) -> MimBank:
-        return MimBank(1, self.block_units, self.block_unit_um, self.block_unit_um, feed_um=6.0,
+        return MimBank(1, self.block_units, self.block_unit_um, self.block_unit_um, feed_um=BLOCK_FEED_UM,
                        name=f"{self.name}_dc")
 
     def stub_end(self) -> StubEnd:
@@ -129,48 +189,36 @@ class QuadHybrid(Generator):
 
     # FLOOR PLAN
     def _layout(self) -> FloorPlan:
-        """Centrelines of every line and the place of every part, in the cell's coordinates."""
-        half = self.arm_pitch_um / 2
-        a = self.arm_length_um
-        wt, wb, wl, ws = self.top_width_um, self.bottom_width_um, self.lead_width_um, self.stub_width_um
-        outer = half + 35.0   # y of the leads that run outside the arms
-        bx1, _, bx2, _ = self.dc_block().bottom_plate()
-        block_length = bx2 - bx1   # along the lead
-        west = -40.0 - block_length - 20.0
-        east = a + wt / 2 + 60.0 + block_length + 20.0
-        lines: dict[str, Microstrip] = {}
+        """Centrelines of every line and the place of every part, in the cell's coordinates.
 
-        # port 1: TopMetal2 south arm end, west
-        # A wide stub moves west so that its ground strip and that of lead 4 stay apart; merged, the
-        # two would form Metal1 wider than the slit rule allows.
-        j1 = (min(-25.0, wb / 2 - ground_width(wl) / 2 - GROUND_GAP_UM - ground_width(ws) / 2), -half)
-        lines["lead1"] = Microstrip(wl, ((0.0, -half), j1), name="lead1")
-        lines["feed1"] = Microstrip(wl, (j1, (-40.0, -half)), name="feed1")
-        lines["stub1"] = Microstrip(ws, (j1, (j1[0], -half - self.top_stub_length_um)), name="stub1")
-        # port 3: TopMetal1 north arm end, west, after a TopVia2 step
-        j3 = (-35.0, half)
-        lines["lead3"] = Microstrip(wl, ((-14.0, half), j3), name="lead3")
-        lines["feed3"] = Microstrip(wl, (j3, (-40.0, half)), name="feed3")
-        lines["stub3"] = Microstrip(ws, (j3, (j3[0], half + self.bottom_stub_length_um)), name="stub3")
-        # port 2: TopMetal2 north arm end, turned north and run east outside the arm
-        j2 = (a + 30.0, outer)
-        lines["lead2"] = Microstrip(wl, ((wt / 2, half + wt / 2), (wt / 2, outer), j2), name="lead2")
-        lines["feed2"] = Microstrip(wl, (j2, (a + wt / 2 + 60.0, outer)), name="feed2")
-        lines["stub2"] = Microstrip(ws, (j2, (j2[0], outer + self.top_stub_length_um)), name="stub2")
-        # port 4: TopMetal1 south arm end, turned south, TopVia2 step, run east outside the arm
-        j4 = (a + 30.0, -outer)
-        lines["lead4"] = Microstrip(wl, ((wb / 2, -half - wb / 2 - 14.0), (wb / 2, -outer), j4), name="lead4")
-        lines["feed4"] = Microstrip(wl, (j4, (a + wt / 2 + 60.0, -outer)), name="feed4")
-        lines["stub4"] = Microstrip(ws, (j4, (j4[0], -outer - self.bottom_stub_length_um)), name="stub4")
-        # pads from the cell edge onto the DC blocks' top straps
-        reach = block_length - PAD_OVERLAP_UM
-        for port in (1, 3):
-            x, y = lines[f"feed{port}"].points[-1]
-            lines[f"pad{port}"] = Microstrip(wl, ((west, y), (x - reach, y)), name=f"pad{port}")
-        for port in (2, 4):
-            x, y = lines[f"feed{port}"].points[-1]
-            lines[f"pad{port}"] = Microstrip(wl, ((x + reach, y), (east, y)), name=f"pad{port}")
-        return FloorPlan(lines, west, east, outer)
+        The south arm's ports are drawn here and mirrored about y = 0 for the north arm: port 1 (TopMetal2)
+        runs west from the strip end with its stub to the south, and port 4 (TopMetal1) steps up to
+        TopMetal2 south of its strip end and runs on south, with its stub to the east.
+        """
+        half = self.arm_pitch_um / 2
+        wb = self.bottom_width_um
+        bx1, _, bx2, _ = self.dc_block().bottom_plate()
+        block_length = bx2 - bx1
+        lines: dict[str, Microstrip] = {}
+        ports: dict[int, Port] = {}
+        for top, bottom, sign in ((1, 4, -1.0), (2, 3, 1.0)):
+            starts = {top: (0.0, sign * half), bottom: (wb / 2, sign * (half + wb / 2 + STEP_UM))}
+            junctions = {top: (-self.lead_length_um, sign * half), bottom: (wb / 2, sign * (half + self.lead_length_um))}
+            stubs = {top: (0.0, sign), bottom: (1.0, 0.0)}
+            feeds = {top: (-1.0, 0.0), bottom: (0.0, sign)}
+            lengths = {top: self.top_stub_length_um, bottom: self.bottom_stub_length_um}
+            for port in (top, bottom):
+                junction, feed = junctions[port], feeds[port]
+                block = _along(junction, feed, self.feed_length_um)
+                pad_start = _along(block, feed, block_length - PAD_OVERLAP_UM)
+                pin = _along(pad_start, feed, self.pad_length_um)
+                lines[f"lead{port}"] = Microstrip(self.lead_width_um, (starts[port], junction), name=f"lead{port}")
+                lines[f"stub{port}"] = Microstrip(self.stub_width_um, (junction, _along(junction, stubs[port], lengths[port])),
+                                                  name=f"stub{port}")
+                lines[f"feed{port}"] = Microstrip(self.lead_width_um, (junction, block), name=f"feed{port}")
+                lines[f"pad{port}"] = Microstrip(self.lead_width_um, (pin, pad_start), name=f"pad{port}")
+                ports[port] = Port(port, junction, stubs[port], feed, block, pin)
+        return FloorPlan(lines, ports)
 
     # NETLIST
     def circuit(self) -> Circuit:
@@ -178,33 +226,84 @@ class QuadHybrid(Generator):
         lines = self._layout().lines
         tap = self.bottom_tap_um
         length = self.pair_length_um
-        for line in self.pair().sections("pair", ("n1", "ta1", "ta2", "n2"), ("n4", "tb4", "tb3", "n3"),
-                                         (tap, length - tap)):
+        # the steps of ports 4 and 3 leave the TopMetal1 strip half its width in from its ends
+        step = self.bottom_width_um / 2
+        for line in self.pair().sections("pair", ("n1", "ta0", "ta1", "ta2", "ta3", "n2"),
+                                         ("e4", "n4", "tb4", "tb3", "n3", "e3"),
+                                         (step, tap, length - tap, length - step)):
             circuit.add(line)
-        nodes = {
-            "lead1": ("n1", "j1"), "feed1": ("j1", "d1"), "stub1": ("j1", "s1"),
-            "lead3": ("u3", "j3"), "feed3": ("j3", "d3"), "stub3": ("j3", "s3"),
-            "lead2": ("n2", "j2"), "feed2": ("j2", "d2"), "stub2": ("j2", "s2"),
-            "lead4": ("u4", "j4"), "feed4": ("j4", "d4"), "stub4": ("j4", "s4"),
-            "pad1": ("p1", "o1"), "pad3": ("p3", "o3"), "pad2": ("o2", "p2"), "pad4": ("o4", "p4"),
-        }
-        for key, (start, finish) in nodes.items():
-            circuit.add(lines[key].line(key, start, finish))
+        for port in range(1, 5):
+            start = f"n{port}" if port in (1, 2) else f"u{port}"
+            for key, (first, second) in {f"lead{port}": (start, f"j{port}"), f"stub{port}": (f"j{port}", f"s{port}"),
+                                         f"feed{port}": (f"j{port}", f"d{port}"),
+                                         f"pad{port}": (f"p{port}", f"o{port}")}.items():
+                circuit.add(lines[key].line(key, first, second))
         for name, start, end in (("step3", "n3", "u3"), ("step4", "n4", "u4")):
             circuit.add(Line(name, (Strip("TopMetal1", self.bottom_width_um),), (start,), (end,), STEP_UM))
 
         top_c = mim_side(self.top_coupling_ff)
         bottom_c = mim_side(self.bottom_coupling_ff)
-        circuit.add(Device("ca", "cap_cmim", ("n1", "n2"), (("w", top_c * 1e-6), ("l", top_c * 1e-6))))
-        circuit.add(Device("cb", "cap_cmim", ("tb4", "tb3"), (("w", bottom_c * 1e-6), ("l", bottom_c * 1e-6))))
+        circuit.add(Device("ca", "cap_cmim", ("ca1", "n2"), (("w", top_c * 1e-6), ("l", top_c * 1e-6))))
+        circuit.add(Device("cb", "cap_cmim", ("cb4", "cb3"), (("w", bottom_c * 1e-6), ("l", bottom_c * 1e-6))))
+        for line in self.coupling_fingers():
+            circuit.add(line)
         block = self.dc_block()
         stub_end = self.stub_end()
+        port_side, strip_side = self.block_plates()
         for port in range(1, 5):
             for device in block.devices(f"dc{port}", f"o{port}", f"d{port}"):
                 circuit.add(device)
             for device in stub_end.devices(f"end{port}", f"s{port}", "vss"):
                 circuit.add(device)
+            circuit.add(Plate(f"plate_o{port}", f"o{port}", port_side))
+            circuit.add(Plate(f"plate_d{port}", f"d{port}", strip_side))
+        for node, farad in self.coupling_plates().items():
+            circuit.add(Plate(f"plate_{node}", node, farad))
         return circuit
+
+    def coupling_fingers(self) -> list[Line]:
+        """The TopMetal1 runs that carry the coupling capacitors to their strips."""
+        half = self.arm_pitch_um / 2
+        wb = self.bottom_width_um
+        top_side = mim_side(self.top_coupling_ff)
+
+        def run(name: str, width: float, start: str, end: str, length: float) -> Line:
+            return Line(name, (Strip("TopMetal1", width),), (start,), (end,), length)
+
+        return [run("finger_a", FINGER_WIRE_UM, "n1", "ca1", LANDING_UM + top_side / 2 + 0.4),
+                run("finger_b4", FINGER_WIRE_UM, "tb4", "cb4", half - wb / 2 + 0.1),
+                run("finger_b3", FINGER_UM, "cb3", "tb3", half - wb / 2 + 0.1 - BOTTOM_VIA_UM)]
+
+    def coupling_plates(self) -> dict[str, float]:
+        """Capacitance to ground of the coupling capacitors' fingers, landings and bottom plates."""
+        half = self.arm_pitch_um / 2
+        wt = self.top_width_um
+        top_side = mim_side(self.top_coupling_ff)
+        bottom_side = mim_side(self.bottom_coupling_ff)
+        finger = box_capacitance("TopMetal2", FINGER_UM, half - wt / 2 - FINGER_END_UM)
+        landing = box_capacitance("TopMetal1", FINGER_UM, LANDING_UM - FINGER_END_UM)
+        north_top = finger + landing + box_capacitance(
+            "Metal5", FINGER_UM, LANDING_UM + top_side / 2 + kit.MIM_BOTTOM_ENCLOSURE)
+        north_bottom = box_capacitance("Metal5", bottom_side + 2 * kit.MIM_BOTTOM_ENCLOSURE,
+                                       BOTTOM_LANDING_UM + bottom_side / 2 + kit.MIM_BOTTOM_ENCLOSURE) \
+            + box_capacitance("TopMetal1", FINGER_UM, BOTTOM_LANDING_UM - BOTTOM_VIA_UM)
+        return {"n1": finger + landing, "n2": north_top, "cb3": north_bottom}
+
+    def block_plates(self) -> tuple[float, float]:
+        """Plate capacitance of a DC block on its port side and on its strip side, as extracted.
+
+        The port side holds the TopMetal1 landing over each unit and the TopMetal2 strap over the
+        units, the strip side the Metal5 bottom plate and the via stack at its feed.
+        """
+        block = self.dc_block()
+        inner = self.block_unit_um - 2 * TOP_VIA_INSET_UM
+        port_side = block.units * box_capacitance("TopMetal1", inner, inner)
+        x1, y1, x2, y2 = block.top_strap()
+        port_side += box_capacitance("TopMetal2", x2 - x1, y2 - y1)
+        bx1, by1, bx2, by2 = block.bottom_plate()
+        strip_side = box_capacitance("Metal5", bx2 - bx1, by2 - by1)
+        strip_side += box_capacitance("TopMetal1", BLOCK_VIA_UM, by2 - by1)
+        return port_side, strip_side
 
     # LAYOUT
     def draw(self, canvas: "Canvas") -> None:
@@ -212,85 +311,86 @@ class QuadHybrid(Generator):
 
         plan = self._layout()
         lines = plan.lines
-        west, east, outer = plan.west, plan.east, plan.outer
         half = self.arm_pitch_um / 2
         ground = db.Region()
+        scale = 1 / kit.DBU_UM
 
         def ground_path(points: list[Point], width: float) -> None:
-            scale = 1 / kit.DBU_UM
             path = db.Path([db.Point(round(x * scale), round(y * scale)) for x, y in points],
                            round(ground_width(width) * scale))
             ground.insert(path.polygon())
 
         def ground_box(box: Box) -> None:
-            scale = 1 / kit.DBU_UM
             ground.insert(db.Box(round(box[0] * scale), round(box[1] * scale),
                                  round(box[2] * scale), round(box[3] * scale)))
+
+        def placed_box(box: Box, x: float, y: float, rotation: int, mirror: bool) -> Box:
+            moved = db.DBox(*box).transformed(db.DCplxTrans(1.0, rotation, mirror, x, y))
+            return (moved.left, moved.bottom, moved.right, moved.top)
 
         # BCSL
         pair = self.pair()
         pair.draw_at(canvas)
         ground_path(list(pair.points), max(self.top_width_um, self.bottom_width_um))
 
-        # LEADS AND STUBS
+        # LEADS, FEEDS, PADS AND STUBS
         for strip in lines.values():
             strip.draw_at(canvas)
             ground_path(list(strip.points), strip.width_um)
 
-        # TOPMETAL1 STEPS TO THE LEADS OF PORTS 3 AND 4
+        # TOPMETAL1 STEPS OF PORTS 3 AND 4
         wb = self.bottom_width_um
-        canvas.rect(kit.TOPMETAL1, -14.0, half - wb / 2, 0.0, half + wb / 2)
-        canvas.via_array(kit.VIA_RULES[5], -14.0, half - wb / 2, -10.0, half + wb / 2)
-        canvas.rect(kit.TOPMETAL1, 0.0, -half - wb / 2 - 14.0, wb, -half + wb / 2)
-        canvas.via_array(kit.VIA_RULES[5], 0.0, -half - wb / 2 - 14.0, wb, -half - wb / 2 - 10.0)
-        ground_path([(-14.0, half), (0.0, half)], wb)
-        ground_path([(wb / 2, -half), (wb / 2, -half - wb / 2 - 14.0)], wb)
+        for sign in (-1.0, 1.0):
+            near, far = sign * (half - wb / 2), sign * (half + wb / 2 + STEP_UM)
+            canvas.rect(kit.TOPMETAL1, 0.0, min(near, far), wb, max(near, far))
+            via = sign * (half + wb / 2 + STEP_UM - STEP_VIA_UM)
+            canvas.via_array(kit.VIA_RULES[5], 0.0, min(via, far), wb, max(via, far))
+            ground_path([(wb / 2, sign * half), (wb / 2, far)], wb)
 
         # COUPLING CAPACITORS
         self._draw_couplings(canvas)
         ground_box((-2.0, -half, 24.0, half))
 
-        # DC BLOCKS AND PORTS
+        # DC BLOCKS AND PINS
         block = self.dc_block()
         block_cell = canvas.child(f"{self.name}_dc")
         self._draw_block(block_cell, block)
         bx1, by1, bx2, by2 = block.bottom_plate()
-        length = bx2 - bx1
-        depth = by2 - by1
-        # blocks lie along the leads, the feed (inner side) towards the strip
-        for port in range(1, 5):
-            x, y = lines[f"feed{port}"].points[-1]
-            if port in (1, 3):
-                canvas.place(block_cell, x + bx1, y - (by1 + by2) / 2, rotation=180, mirror=True)
-                ox1, ox2 = x - length, x
-                edge = west
+        centre = (by1 + by2) / 2
+        for port in plan.ports.values():
+            rotation, mirror = _orientation(port.feed)
+            # the block's feed edge, at (bx1, centre) in its own cell, goes on the feed's end
+            anchor = db.DCplxTrans(1.0, rotation, mirror, 0.0, 0.0) * db.DPoint(bx1, centre)
+            x, y = port.block[0] - anchor.x, port.block[1] - anchor.y
+            canvas.place(block_cell, x, y, rotation=rotation, mirror=mirror)
+            ground_box(placed_box((bx1, by1 - 4.0, bx2, by2 + 4.0), x, y, rotation, mirror))
+            px, py = port.pin
+            inward = _along(port.pin, port.feed, -PIN_UM)
+            side = self.lead_width_um / 2
+            if port.feed[0] != 0:
+                canvas.pin(kit.TOPMETAL2, f"p{port.number}", min(px, inward[0]), py - side, max(px, inward[0]),
+                           py + side)
             else:
-                canvas.place(block_cell, x - bx1, y - (by1 + by2) / 2)
-                ox1, ox2 = x, x + length
-                edge = east - 2.0
-            ground_box((ox1, y - depth / 2 - 4, ox2, y + depth / 2 + 4))
-            canvas.pin(kit.TOPMETAL2, f"p{port}", edge, y - self.lead_width_um / 2, edge + 2.0,
-                       y + self.lead_width_um / 2)
+                canvas.pin(kit.TOPMETAL2, f"p{port.number}", px - side, min(py, inward[1]), px + side,
+                           max(py, inward[1]))
 
         # STUB ENDS
         end_cell = canvas.child(f"{self.name}_end")
         end_ground = self._draw_stub_end(end_cell, self.stub_end())
-        for key in ("stub1", "stub2", "stub3", "stub4"):
-            strip = lines[key]
-            sx, sy = strip.points[-1]
-            ex1, ey1, ex2, ey2 = end_ground
-            if sy > strip.points[0][1]:
-                canvas.place(end_cell, sx, sy)
-                ground_box((sx + ex1, sy + ey1, sx + ex2, sy + ey2))
-            else:
-                canvas.place(end_cell, sx, sy, mirror=True)
-                ground_box((sx + ex1, sy - ey2, sx + ex2, sy - ey1))
+        for port in plan.ports.values():
+            sx, sy = lines[f"stub{port.number}"].points[-1]
+            # the end cell is drawn with its stub arriving from -y; turn its +y onto the stub's direction
+            rotation, mirror = {(0.0, 1.0): (0, False), (0.0, -1.0): (0, True), (1.0, 0.0): (270, False),
+                                (-1.0, 0.0): (90, False)}[(float(port.stub[0]), float(port.stub[1]))]
+            canvas.place(end_cell, sx, sy, rotation=rotation, mirror=mirror)
+            ground_box(placed_box(end_ground, sx, sy, rotation, mirror))
 
         # GROUND
         ground.merge()
         _check_ground(ground)
         canvas.region(kit.METAL1, ground)
-        canvas.pin(kit.METAL1, "vss", west, -half - 13.0, west + 2.0, -half - 9.0)
+        x, y = lines["feed1"].points[0]
+        canvas.pin(kit.METAL1, "vss", x - 2.0, y - half + 3.0, x, y - half + 7.0)
 
     def _draw_couplings(self, canvas: "Canvas") -> None:
         half = self.arm_pitch_um / 2
@@ -302,26 +402,26 @@ class QuadHybrid(Generator):
         canvas.place(mim, x0, -side / 2)
         finger = 3.0
         canvas.rect(kit.TOPMETAL2, 5.0 - finger / 2, -half + wt / 2 - 0.1, 5.0 + finger / 2, -10.0)
-        canvas.via_array(kit.VIA_RULES[5], 5.0 - finger / 2, -12.5, 5.0 + finger / 2, -10.0)
-        canvas.rect(kit.TOPMETAL1, 5.0 - 0.9, -12.5, 5.0 + 0.9, side / 2 + 0.4)
-        canvas.rect(kit.METAL5, 5.0 - 1.5, 0.0, 5.0 + 1.5, 12.5)
-        canvas.via_array(kit.VIA_RULES[4], 5.0 - finger / 2, 10.0, 5.0 + finger / 2, 12.5)
-        canvas.via_array(kit.VIA_RULES[5], 5.0 - finger / 2, 10.0, 5.0 + finger / 2, 12.5)
+        canvas.via_array(kit.VIA_RULES[5], 5.0 - finger / 2, -LANDING_UM, 5.0 + finger / 2, -10.0)
+        canvas.rect(kit.TOPMETAL1, 5.0 - FINGER_WIRE_UM / 2, -LANDING_UM, 5.0 + FINGER_WIRE_UM / 2, side / 2 + 0.4)
+        canvas.rect(kit.METAL5, 5.0 - 1.5, 0.0, 5.0 + 1.5, LANDING_UM)
+        canvas.via_array(kit.VIA_RULES[4], 5.0 - finger / 2, 10.0, 5.0 + finger / 2, LANDING_UM)
+        canvas.via_array(kit.VIA_RULES[5], 5.0 - finger / 2, 10.0, 5.0 + finger / 2, LANDING_UM)
         canvas.rect(kit.TOPMETAL2, 5.0 - finger / 2, 10.0, 5.0 + finger / 2, half - wt / 2 + 0.1)
         # bottom coupling: TopMetal1 finger from the south arm to the MIM top, Metal5 and TopVia1 to the north arm
         side = mim_side(self.bottom_coupling_ff)
         xc = self.bottom_tap_um
         mim = canvas.pcell("cmim", {"w": f"{side}u", "l": f"{side}u"})
         canvas.place(mim, xc - side / 2, -side / 2)
-        canvas.rect(kit.TOPMETAL1, xc - 0.9, -half + wb / 2 - 0.1, xc + 0.9, 0.0)
-        canvas.rect(kit.METAL5, xc - 1.5, 0.0, xc + 1.5, 12.0)
-        canvas.via_array(kit.VIA_RULES[4], xc - 1.5, 9.0, xc + 1.5, 12.0)
-        canvas.rect(kit.TOPMETAL1, xc - 1.5, 9.0, xc + 1.5, half - wb / 2 + 0.1)
+        canvas.rect(kit.TOPMETAL1, xc - FINGER_WIRE_UM / 2, -half + wb / 2 - 0.1, xc + FINGER_WIRE_UM / 2, 0.0)
+        canvas.rect(kit.METAL5, xc - 1.5, 0.0, xc + 1.5, BOTTOM_LANDING_UM)
+        canvas.via_array(kit.VIA_RULES[4], xc - 1.5, BOTTOM_VIA_UM, xc + 1.5, BOTTOM_LANDING_UM)
+        canvas.rect(kit.TOPMETAL1, xc - 1.5, BOTTOM_VIA_UM, xc + 1.5, half - wb / 2 + 0.1)
 
     def _draw_block(self, cell: "Canvas", block: MimBank) -> None:
         block.draw_at(cell)
         fx1, fy1, fx2, fy2 = block.feed()
-        cell.via_stack(kit.METAL5, kit.TOPMETAL2, fx1, fy1, fx1 + 3.2, fy2)
+        cell.via_stack(kit.METAL5, kit.TOPMETAL2, fx1, fy1, fx1 + BLOCK_VIA_UM, fy2)
 
     def _draw_stub_end(self, cell: "Canvas", end: StubEnd) -> Box:
         """Stub end cell, origin where the stub meets the bank's top strap; returns the part to ground."""
