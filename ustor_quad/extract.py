@@ -48,15 +48,40 @@ def _boxes(polygon: Any, layer: kit.Layer) -> list[Any]:
         if not part.is_box():
             raise ExtractionError(f"{layer.name} shape near {part.bbox().center()} is not Manhattan")
         boxes.append(part.bbox())
-    return _rejoined(boxes)
+    return _rejoined(_crossings(_rejoined(boxes)))
+
+
+def _crossings(boxes: list[Any]) -> list[Any]:
+    """A wide box that a line of the same width enters at its top and leaves at its bottom is cut
+    along that line's edges.
+
+    The horizontal decomposition puts the crossing of a vertical line and a branch to its side into the
+    branch's box, so the line would lose the branch's width from its length. Cut out, the crossing is
+    rejoined to the line.
+    """
+    result = list(boxes)
+    for box in boxes:
+        if box.width() <= box.height():
+            continue
+        above = [a for a in boxes if a.bottom == box.top and box.left <= a.left and a.right <= box.right]
+        below = [b for b in boxes if b.top == box.bottom and box.left <= b.left and b.right <= box.right]
+        through = [a for a in above if any(b.left == a.left and b.right == a.right for b in below)]
+        if len(through) != 1:
+            continue
+        line = through[0]
+        result.remove(box)
+        for left, right in ((box.left, line.left), (line.left, line.right), (line.right, box.right)):
+            if right > left:
+                result.append(db.Box(left, box.bottom, right, box.top))
+    return result
 
 
 def _settle(pieces: list["Piece"], layer: kit.Layer, other_layer: Any) -> None:
     """A squat rectangle joined to its neighbours along one axis only is a run along that axis.
 
     A short piece of a line between two bends, a feed or a pad is squat and would otherwise be a plate,
-    with its inductance lost and its fringe counted all round. Plates over or under the other line
-    layer (MIM straps, landings) stay plates.
+    with its inductance lost and its fringe counted all round. Plates over the given region (the
+    straps over MIM units, the landings under TopMetal2) stay plates.
     """
     for piece in pieces:
         if piece.kind != "plate" or _um(min(piece.box.width(), piece.box.height())) < kit.MIN_WIDTH[layer.name]:
@@ -265,7 +290,7 @@ class Extractor:
         for polygon in top.each():
             for box in _boxes(polygon, kit.TOPMETAL2):
                 self._add(kit.TOPMETAL2, db.Polygon(box), _kind(box, kit.TOPMETAL2))
-        _settle(self.by_layer.get(kit.TOPMETAL2.name, []), kit.TOPMETAL2, db.Region())
+        _settle(self.by_layer.get(kit.TOPMETAL2.name, []), kit.TOPMETAL2, self.source.region(kit.MIM))
 
         # TopMetal1 under a TopMetal2 piece is cut along the same rectangle, so that both strips of a
         # broadside pair run the same way and can be coupled section by section

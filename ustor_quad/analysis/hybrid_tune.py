@@ -1,4 +1,5 @@
 import argparse
+import math
 import json
 import shutil
 import sys
@@ -80,6 +81,8 @@ class Summary:
     s11_ghz: float
     s31_db: float
     s31_ghz: float
+    port_match_db: float = math.nan   # worst |Sii| over the four ports
+    port_match_port: int = 0
 
     def meets(self, rows: Rows) -> bool:
         return (abs(self.imbalance_db) <= rows.imbalance_max_db
@@ -104,6 +107,7 @@ class Band:
     loss_db: np.ndarray
     s11: np.ndarray
     s31: np.ndarray
+    others: np.ndarray | None = None   # S22, S33 and S44, one row each
 
     @classmethod
     def of(cls, data: rf.SParameters) -> "Band":
@@ -112,8 +116,10 @@ class Band:
         points = rf.pick(data.frequency, np.array(FREQUENCIES_GHZ, dtype=float) * 1e9)
         through = data.parameter(2, 1)[points]
         coupled = data.parameter(4, 1)[points]
+        others = np.stack([data.parameter(port, port)[points] for port in (2, 3, 4)])
         return cls(data.frequency[points] / 1e9, rf.ratio_db(through, coupled), rf.phase_deg(through, coupled),
-                   rf.excess_loss_db(through, coupled), data.parameter(1, 1)[points], data.parameter(3, 1)[points])
+                   rf.excess_loss_db(through, coupled), data.parameter(1, 1)[points], data.parameter(3, 1)[points],
+                   others)
 
     def summary(self) -> Summary:
         imbalance, imbalance_ghz = largest_magnitude(self.imbalance_db, self.ghz)
@@ -121,8 +127,14 @@ class Band:
         loss = self.loss_db[rf.pick(self.ghz, [float(LOSS_FREQUENCY_GHZ)])[0]]
         s11, s11_ghz = rf.worst(rf.magnitude_db(self.s11), self.ghz, greatest=True)
         s31, s31_ghz = rf.worst(rf.magnitude_db(self.s31), self.ghz, greatest=True)
+        match, port = s11, 1
+        if self.others is not None:
+            for index, row in enumerate(self.others):
+                worst, _ = rf.worst(rf.magnitude_db(row), self.ghz, greatest=True)
+                if worst > match:
+                    match, port = worst, index + 2
         return Summary(imbalance, imbalance_ghz, float(self.phase_deg.min()), float(self.phase_deg.max()),
-                       error, error_ghz, float(loss), s11, s11_ghz, s31, s31_ghz)
+                       error, error_ghz, float(loss), s11, s11_ghz, s31, s31_ghz, match, port)
 
 
 # NGSPICE
@@ -189,6 +201,7 @@ class Weights:
     phase_deg: float = 1.5
     reflection: float = 0.2   # |S11| and |S31|
     loss_db: float = 0.0      # excess loss; zero leaves it out
+    match: float = 0.0        # |S22|, |S33| and |S44|; zero leaves them out
 
 
 def residuals(results: dict[str, rf.SParameters], weights: Weights) -> np.ndarray:
@@ -199,6 +212,10 @@ def residuals(results: dict[str, rf.SParameters], weights: Weights) -> np.ndarra
                   np.abs(band.s11) / weights.reflection, np.abs(band.s31) / weights.reflection]
         if weights.loss_db:
             parts.append(band.loss_db / weights.loss_db)
+        if weights.match:
+            if band.others is None:
+                raise TuneError("the port match of ports 2 to 4 is weighted but not measured")
+            parts += [np.abs(row) / weights.match for row in band.others]
     return np.concatenate(parts)
 
 
@@ -280,7 +297,7 @@ def tune(base: QuadHybrid, knobs: Sequence[Knob], weights: Weights, bench: Bench
 START = QuadHybrid(
     top_width_um=10.0, bottom_width_um=10.0, arm_pitch_um=40.0, pair_length_um=271.0, top_coupling_ff=2.2,
     bottom_coupling_ff=19.3, bottom_tap_um=17.0, stub_width_um=6.0, top_stub_length_um=444.0,
-    bottom_stub_length_um=308.0, lead_width_um=12.0, lead_length_um=48.0, block_unit_um=11.5, block_units=2,
+    bottom_stub_length_um=308.0, lead_width_um=12.0, lead_length_um=60.0, block_unit_um=11.5, block_units=2,
     short_unit_um=12.0,
     short_rows=2, short_columns=2, damper_width_um=6.0, damper_length_um=1.0)
 
@@ -304,13 +321,28 @@ def _widths(top: float, bottom: tuple[float, float], stub: float, lead: float) -
 BLOCK = Knob("block_unit_um", 8.0, 20.0, 0.25)  # a 20 um unit keeps the block's ground under 30 um
 
 
+# the drawn values of 91caf59 in the symmetric floor plan, with one-unit DC blocks
+SYMMETRIC = QuadHybrid(
+    top_width_um=10.0, bottom_width_um=10.0, arm_pitch_um=40.0, pair_length_um=384.0, top_coupling_ff=2.2,
+    bottom_coupling_ff=16.3, bottom_tap_um=17.0, stub_width_um=6.0, top_stub_length_um=310.4,
+    bottom_stub_length_um=211.3, lead_width_um=10.0, lead_length_um=44.0, feed_length_um=10.0, pad_length_um=20.0,
+    block_unit_um=14.0, block_units=1, short_unit_um=12.0, short_rows=2, short_columns=2, damper_width_um=6.0,
+    damper_length_um=1.0)
+
+
+def _ports(shortest_lead_um: float = 42.0) -> tuple[Knob, ...]:
+    return (Knob("lead_length_um", shortest_lead_um, 80.0, 0.5), Knob("feed_length_um", 5.0, 40.0, 0.5),
+            Knob("block_unit_um", 8.0, 20.0, 0.25))
+
+
 @dataclass(frozen=True)
 class Plan:
     title: str
     knobs: tuple[Knob, ...]
     weights: Weights
     evaluations: int                          # bench runs for each start
-    starts: tuple[dict[str, float], ...] = ({},)  # changes to START
+    starts: tuple[dict[str, float], ...] = ({},)  # changes to the base
+    base: QuadHybrid | None = None            # START where not given
 
 
 # Widths up to 12 um keep 8 um of ground strip beside every line (a 28 um strip), which the line
@@ -349,16 +381,25 @@ PLANS: tuple[Plan, ...] = (
           {"pair_length_um": 300.0, "top_coupling_ff": 6.0, "bottom_coupling_ff": 18.0, "top_stub_length_um": 400.0,
            "bottom_stub_length_um": 250.0, "top_width_um": 12.0, "bottom_width_um": 5.0, "stub_width_um": 12.0,
            "block_unit_um": 19.0})),
+    # the symmetric floor plan, with every port's match in the cost
+    Plan("symmetric floor plan: lengths, couplings, lead, feed and block, every port matched",
+         _core(600.0) + _ports(), Weights(loss_db=2.0, match=0.1), 800, base=SYMMETRIC),
+    Plan("as 14 with the match at 0.07 and the loss at 1 dB",
+         _core(600.0) + _ports(), Weights(loss_db=1.0, match=0.07), 800, base=SYMMETRIC),
+    Plan("as 14 with the stub width free",
+         _core(600.0) + _ports(46.0) + (Knob("stub_width_um", 3.0, 10.0, 0.25),), Weights(loss_db=2.0, match=0.1), 800,
+         base=SYMMETRIC),
 )
 
 
 def run_plan(plan: Plan, bench: Bench) -> Result:
     """The best result over the plan's starts, rounded to the knobs' grids and evaluated there."""
+    base = plan.base or START
     if not plan.knobs:
-        return Result(START, float(0.5 * np.sum(residuals(bench.run(START), plan.weights) ** 2)), 1)
+        return Result(base, float(0.5 * np.sum(residuals(bench.run(base), plan.weights) ** 2)), 1)
     best: Result | None = None
     for changes in plan.starts:
-        start = replace(START, **dict[str, Any](changes))
+        start = replace(base, **dict[str, Any](changes))
         result = tune(start, plan.knobs, plan.weights, bench, plan.evaluations)
         if best is None or result.cost < best.cost:
             best = result

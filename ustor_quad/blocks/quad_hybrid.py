@@ -235,9 +235,12 @@ class QuadHybrid(Generator):
         for port in range(1, 5):
             start = f"n{port}" if port in (1, 2) else f"u{port}"
             for key, (first, second) in {f"lead{port}": (start, f"j{port}"), f"stub{port}": (f"j{port}", f"s{port}"),
-                                         f"feed{port}": (f"j{port}", f"d{port}"),
-                                         f"pad{port}": (f"p{port}", f"o{port}")}.items():
+                                         f"feed{port}": (f"j{port}", f"d{port}")}.items():
                 circuit.add(lines[key].line(key, first, second))
+            # the pad's run onto the strap is part of the strap, a plate over the MIM units
+            pad = lines[f"pad{port}"]
+            inside = PAD_OVERLAP_UM - kit.MIM_BOTTOM_ENCLOSURE
+            circuit.add(Line(f"pad{port}", (pad.strip(),), (f"p{port}",), (f"o{port}",), pad.length_um - inside))
         for name, start, end in (("step3", "n3", "u3"), ("step4", "n4", "u4")):
             circuit.add(Line(name, (Strip("TopMetal1", self.bottom_width_um),), (start,), (end,), STEP_UM))
 
