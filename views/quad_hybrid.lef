@@ -6,14 +6,14 @@ MACRO quad_hybrid
   CLASS BLOCK ;
   ORIGIN 0.000 0.000 ;
   FOREIGN quad_hybrid 0.000 0.000 ;
-  SIZE 382.600 BY 749.000 ;
+  SIZE 326.950 BY 553.200 ;
   SYMMETRY X Y ;
   PIN p1
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER TopMetal2 ;
-      RECT 0.000 331.000 2.000 343.000 ;
+      RECT 0.000 251.600 2.000 261.600 ;
     END
   END p1
   PIN p2
@@ -21,7 +21,7 @@ MACRO quad_hybrid
     USE SIGNAL ;
     PORT
       LAYER TopMetal2 ;
-      RECT 380.600 406.000 382.600 418.000 ;
+      RECT 0.000 291.600 2.000 301.600 ;
     END
   END p2
   PIN p3
@@ -29,7 +29,7 @@ MACRO quad_hybrid
     USE SIGNAL ;
     PORT
       LAYER TopMetal2 ;
-      RECT 0.000 371.000 2.000 383.000 ;
+      RECT 122.850 417.450 132.850 419.450 ;
     END
   END p3
   PIN p4
@@ -37,7 +37,7 @@ MACRO quad_hybrid
     USE SIGNAL ;
     PORT
       LAYER TopMetal2 ;
-      RECT 380.600 296.000 382.600 308.000 ;
+      RECT 122.850 133.750 132.850 135.750 ;
     END
   END p4
   PIN vss
@@ -45,102 +45,98 @@ MACRO quad_hybrid
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-      RECT 0.000 324.000 2.000 328.000 ;
+      RECT 78.850 239.600 80.850 243.600 ;
     END
   END vss
   OBS
     LAYER Metal1 ;
-      POLYGON 84.800 19.800 84.800 25.100 88.300 25.100 88.300 20.100 90.780 20.100 90.780 19.800 ;
-      POLYGON 311.800 83.900 311.800 89.200 315.300 89.200 315.300 84.200 317.780 84.200 317.780 83.900 ;
-      POLYGON 74.800 589.800 74.800 595.100 80.780 595.100 80.780 594.800 78.300 594.800 78.300 589.800 ;
-      POLYGON 311.800 723.900 311.800 729.200 317.780 729.200 317.780 728.900 315.300 728.900 315.300 723.900 ;
-      POLYGON 48.200 0.000 48.200 27.200 56.800 27.200 56.800 323.000 52.800 323.000 52.800 326.500 22.600 326.500 22.600 323.000 0.000 323.000 0.000 324.000 2.000 324.000 2.000 328.000 0.000 328.000 0.000 351.000 22.600 351.000 22.600 347.500 52.800 347.500 52.800 351.000 90.800 351.000 90.800 364.000 78.800 364.000 78.800 363.000 52.800 363.000 52.800 366.500 22.600 366.500 22.600 363.000 0.000 363.000 0.000 391.000 22.600 391.000 22.600 387.500 46.800 387.500 46.800 587.700 38.200 587.700 38.200 614.900 71.400 614.900 71.400 598.660 80.780 598.660 80.780 596.360 71.400 596.360 71.400 587.700 68.800 587.700 68.800 391.000 78.800 391.000 78.800 390.000 83.800 390.000 83.800 426.000 283.800 426.000 283.800 721.800 275.200 721.800 275.200 749.000 308.400 749.000 308.400 732.760 317.780 732.760 317.780 730.460 308.400 730.460 308.400 721.800 305.800 721.800 305.800 426.000 329.800 426.000 329.800 422.500 360.000 422.500 360.000 426.000 382.600 426.000 382.600 398.000 360.000 398.000 360.000 401.500 329.800 401.500 329.800 398.000 111.800 398.000 111.800 390.000 277.800 390.000 277.800 324.000 110.800 324.000 110.800 318.000 111.800 318.000 111.800 316.000 329.800 316.000 329.800 312.500 360.000 312.500 360.000 316.000 382.600 316.000 382.600 288.000 360.000 288.000 360.000 291.500 329.800 291.500 329.800 288.000 305.800 288.000 305.800 91.300 308.400 91.300 308.400 82.640 317.780 82.640 317.780 80.340 308.400 80.340 308.400 64.100 275.200 64.100 275.200 91.300 283.800 91.300 283.800 288.000 83.800 288.000 83.800 318.000 84.800 318.000 84.800 323.000 78.800 323.000 78.800 27.200 81.400 27.200 81.400 18.540 90.780 18.540 90.780 16.240 81.400 16.240 81.400 0.000 ;
+      POLYGON 97.850 19.800 97.850 25.100 101.350 25.100 101.350 20.100 103.830 20.100 103.830 19.800 ;
+      POLYGON 306.850 191.620 306.850 194.100 301.850 194.100 301.850 197.600 307.150 197.600 307.150 191.620 ;
+      POLYGON 306.850 315.620 306.850 318.100 301.850 318.100 301.850 321.600 307.150 321.600 307.150 315.620 ;
+      POLYGON 97.850 528.100 97.850 533.400 103.830 533.400 103.830 533.100 101.350 533.100 101.350 528.100 ;
+      POLYGON 61.250 0.000 61.250 27.200 69.850 27.200 69.850 243.600 40.850 243.600 40.850 243.875 20.000 243.875 20.000 243.600 0.000 243.600 0.000 269.600 20.000 269.600 20.000 269.325 40.850 269.325 40.850 269.600 120.850 269.600 120.850 283.600 40.850 283.600 40.850 283.875 20.000 283.875 20.000 283.600 0.000 283.600 0.000 309.600 20.000 309.600 20.000 309.325 40.850 309.325 40.850 309.600 69.850 309.600 69.850 526.000 61.250 526.000 61.250 553.200 94.450 553.200 94.450 536.960 103.830 536.960 103.830 534.660 94.450 534.660 94.450 526.000 91.850 526.000 91.850 309.600 114.850 309.600 114.850 378.600 115.125 378.600 115.125 399.450 114.850 399.450 114.850 419.450 140.850 419.450 140.850 399.450 140.575 399.450 140.575 378.600 140.850 378.600 140.850 349.600 299.750 349.600 299.750 358.200 326.950 358.200 326.950 325.000 310.710 325.000 310.710 315.620 308.410 315.620 308.410 325.000 299.750 325.000 299.750 327.600 140.850 327.600 140.850 309.600 256.850 309.600 256.850 243.600 140.850 243.600 140.850 225.600 299.750 225.600 299.750 234.200 326.950 234.200 326.950 201.000 310.710 201.000 310.710 191.620 308.410 191.620 308.410 201.000 299.750 201.000 299.750 203.600 140.850 203.600 140.850 174.600 140.575 174.600 140.575 153.750 140.850 153.750 140.850 133.750 114.850 133.750 114.850 153.750 115.125 153.750 115.125 174.600 114.850 174.600 114.850 243.600 91.850 243.600 91.850 27.200 94.450 27.200 94.450 18.540 103.830 18.540 103.830 16.240 94.450 16.240 94.450 0.000 ;
     LAYER Metal2 ;
-      RECT 84.800 21.600 88.300 25.100 ;
-      RECT 48.200 0.000 52.200 27.200 ;
-      RECT 311.800 85.700 315.300 89.200 ;
-      RECT 275.200 64.100 279.200 91.300 ;
-      RECT 74.800 589.800 78.300 593.300 ;
-      RECT 38.200 587.700 42.200 614.900 ;
-      RECT 311.800 723.900 315.300 727.400 ;
-      RECT 275.200 721.800 279.200 749.000 ;
+      RECT 97.850 21.600 101.350 25.100 ;
+      RECT 61.250 0.000 65.250 27.200 ;
+      RECT 301.850 194.100 305.350 197.600 ;
+      RECT 299.750 230.200 326.950 234.200 ;
+      RECT 301.850 318.100 305.350 321.600 ;
+      RECT 299.750 354.200 326.950 358.200 ;
+      RECT 97.850 528.100 101.350 531.600 ;
+      RECT 61.250 526.000 65.250 553.200 ;
     LAYER Metal3 ;
-      RECT 84.800 21.600 88.300 25.100 ;
-      RECT 48.200 0.000 52.200 27.200 ;
-      RECT 311.800 85.700 315.300 89.200 ;
-      RECT 275.200 64.100 279.200 91.300 ;
-      RECT 74.800 589.800 78.300 593.300 ;
-      RECT 38.200 587.700 42.200 614.900 ;
-      RECT 311.800 723.900 315.300 727.400 ;
-      RECT 275.200 721.800 279.200 749.000 ;
+      RECT 97.850 21.600 101.350 25.100 ;
+      RECT 61.250 0.000 65.250 27.200 ;
+      RECT 301.850 194.100 305.350 197.600 ;
+      RECT 299.750 230.200 326.950 234.200 ;
+      RECT 301.850 318.100 305.350 321.600 ;
+      RECT 299.750 354.200 326.950 358.200 ;
+      RECT 97.850 528.100 101.350 531.600 ;
+      RECT 61.250 526.000 65.250 553.200 ;
     LAYER Metal4 ;
-      RECT 84.800 21.600 88.300 25.100 ;
-      RECT 48.200 0.000 52.200 27.200 ;
-      RECT 311.800 85.700 315.300 89.200 ;
-      RECT 275.200 64.100 279.200 91.300 ;
-      RECT 74.800 589.800 78.300 593.300 ;
-      RECT 38.200 587.700 42.200 614.900 ;
-      RECT 311.800 723.900 315.300 727.400 ;
-      RECT 275.200 721.800 279.200 749.000 ;
+      RECT 97.850 21.600 101.350 25.100 ;
+      RECT 61.250 0.000 65.250 27.200 ;
+      RECT 301.850 194.100 305.350 197.600 ;
+      RECT 299.750 230.200 326.950 234.200 ;
+      RECT 301.850 318.100 305.350 321.600 ;
+      RECT 299.750 354.200 326.950 358.200 ;
+      RECT 97.850 528.100 101.350 531.600 ;
+      RECT 61.250 526.000 65.250 553.200 ;
     LAYER Metal5 ;
-      RECT 84.800 21.600 88.300 25.100 ;
-      RECT 48.200 0.000 81.400 27.200 ;
-      RECT 311.800 85.700 315.300 89.200 ;
-      RECT 275.200 64.100 308.400 91.300 ;
-      RECT 329.800 295.500 362.600 308.500 ;
-      RECT 20.000 330.500 52.800 343.500 ;
-      POLYGON 107.580 354.780 107.580 359.220 108.300 359.220 108.300 369.000 111.300 369.000 111.300 359.220 112.020 359.220 112.020 354.780 ;
-      POLYGON 96.620 355.820 96.620 357.000 96.300 357.000 96.300 369.500 99.300 369.500 99.300 357.000 98.980 357.000 98.980 355.820 ;
-      RECT 20.000 370.500 52.800 383.500 ;
-      RECT 329.800 405.500 362.600 418.500 ;
-      RECT 74.800 589.800 78.300 593.300 ;
-      RECT 38.200 587.700 71.400 614.900 ;
-      RECT 311.800 723.900 315.300 727.400 ;
-      RECT 275.200 721.800 308.400 749.000 ;
+      RECT 97.850 21.600 101.350 25.100 ;
+      RECT 61.250 0.000 94.450 27.200 ;
+      RECT 119.125 151.150 136.575 174.600 ;
+      RECT 301.850 194.100 305.350 197.600 ;
+      RECT 299.750 201.000 326.950 234.200 ;
+      RECT 17.400 247.875 40.850 265.325 ;
+      POLYGON 134.370 274.120 134.370 279.080 135.350 279.080 135.350 288.600 138.350 288.600 138.350 279.080 139.330 279.080 139.330 274.120 ;
+      POLYGON 126.670 275.420 126.670 276.600 126.350 276.600 126.350 289.100 129.350 289.100 129.350 276.600 129.030 276.600 129.030 275.420 ;
+      RECT 17.400 287.875 40.850 305.325 ;
+      RECT 301.850 318.100 305.350 321.600 ;
+      RECT 299.750 325.000 326.950 358.200 ;
+      RECT 119.125 378.600 136.575 402.050 ;
+      RECT 97.850 528.100 101.350 531.600 ;
+      RECT 61.250 526.000 94.450 553.200 ;
     LAYER TopMetal1 ;
-      RECT 55.130 0.930 66.470 12.270 ;
-      RECT 69.130 0.930 80.470 12.270 ;
-      RECT 84.800 21.600 88.300 25.100 ;
-      RECT 55.130 14.930 66.470 26.270 ;
-      RECT 69.130 14.930 80.470 26.270 ;
-      RECT 282.130 65.030 293.470 76.370 ;
-      RECT 296.130 65.030 307.470 76.370 ;
-      RECT 311.800 85.700 315.300 89.200 ;
-      RECT 282.130 79.030 293.470 90.370 ;
-      RECT 296.130 79.030 307.470 90.370 ;
-      RECT 336.630 296.330 347.970 307.670 ;
-      RECT 350.430 296.330 361.770 307.670 ;
-      RECT 329.800 295.500 333.000 308.500 ;
-      RECT 20.830 331.330 32.170 342.670 ;
-      RECT 34.630 331.330 45.970 342.670 ;
-      RECT 49.600 330.500 52.800 343.500 ;
-      POLYGON 96.300 344.500 96.300 347.000 96.900 347.000 96.900 357.980 98.700 357.980 98.700 347.000 99.300 347.000 99.300 344.500 ;
-      RECT 96.300 367.000 99.300 369.500 ;
-      POLYGON 92.800 318.000 92.800 342.000 108.900 342.000 108.900 355.740 108.540 355.740 108.540 358.260 111.060 358.260 111.060 355.740 110.700 355.740 110.700 342.000 259.800 342.000 259.800 372.000 111.300 372.000 111.300 366.000 108.300 366.000 108.300 372.000 78.800 372.000 78.800 382.000 269.800 382.000 269.800 332.000 102.800 332.000 102.800 318.000 ;
-      RECT 20.830 371.330 32.170 382.670 ;
-      RECT 34.630 371.330 45.970 382.670 ;
-      RECT 49.600 370.500 52.800 383.500 ;
-      RECT 336.630 406.330 347.970 417.670 ;
-      RECT 350.430 406.330 361.770 417.670 ;
-      RECT 329.800 405.500 333.000 418.500 ;
-      RECT 74.800 589.800 78.300 593.300 ;
-      RECT 45.130 588.630 56.470 599.970 ;
-      RECT 59.130 588.630 70.470 599.970 ;
-      RECT 45.130 602.630 56.470 613.970 ;
-      RECT 59.130 602.630 70.470 613.970 ;
-      RECT 311.800 723.900 315.300 727.400 ;
-      RECT 282.130 722.730 293.470 734.070 ;
-      RECT 296.130 722.730 307.470 734.070 ;
-      RECT 282.130 736.730 293.470 748.070 ;
-      RECT 296.130 736.730 307.470 748.070 ;
+      RECT 68.180 0.930 79.520 12.270 ;
+      RECT 82.180 0.930 93.520 12.270 ;
+      RECT 97.850 21.600 101.350 25.100 ;
+      RECT 68.180 14.930 79.520 26.270 ;
+      RECT 82.180 14.930 93.520 26.270 ;
+      RECT 120.075 152.100 135.625 167.650 ;
+      RECT 119.125 171.400 136.575 174.600 ;
+      RECT 301.850 194.100 305.350 197.600 ;
+      RECT 300.680 201.930 312.020 213.270 ;
+      RECT 314.680 201.930 326.020 213.270 ;
+      RECT 300.680 215.930 312.020 227.270 ;
+      RECT 314.680 215.930 326.020 227.270 ;
+      RECT 18.350 248.825 33.900 264.375 ;
+      RECT 37.650 247.875 40.850 265.325 ;
+      POLYGON 126.350 264.100 126.350 266.600 126.950 266.600 126.950 277.580 128.750 277.580 128.750 266.600 129.350 266.600 129.350 264.100 ;
+      RECT 126.350 286.600 129.350 289.100 ;
+      RECT 18.350 288.825 33.900 304.375 ;
+      RECT 37.650 287.875 40.850 305.325 ;
+      POLYGON 122.850 237.600 122.850 261.600 135.950 261.600 135.950 274.710 134.960 274.710 134.960 278.490 138.740 278.490 138.740 274.710 137.750 274.710 137.750 261.600 238.850 261.600 238.850 291.600 138.350 291.600 138.350 285.600 135.350 285.600 135.350 291.600 122.850 291.600 122.850 315.600 132.850 315.600 132.850 301.600 248.850 301.600 248.850 251.600 132.850 251.600 132.850 237.600 ;
+      RECT 301.850 318.100 305.350 321.600 ;
+      RECT 300.680 325.930 312.020 337.270 ;
+      RECT 314.680 325.930 326.020 337.270 ;
+      RECT 300.680 339.930 312.020 351.270 ;
+      RECT 314.680 339.930 326.020 351.270 ;
+      RECT 119.125 378.600 136.575 381.800 ;
+      RECT 120.075 385.550 135.625 401.100 ;
+      RECT 97.850 528.100 101.350 531.600 ;
+      RECT 68.180 526.930 79.520 538.270 ;
+      RECT 82.180 526.930 93.520 538.270 ;
+      RECT 68.180 540.930 79.520 552.270 ;
+      RECT 82.180 540.930 93.520 552.270 ;
     LAYER TopMetal2 ;
-      POLYGON 360.000 296.000 360.000 296.100 336.400 296.100 336.400 307.900 360.000 307.900 360.000 308.000 380.600 308.000 380.600 296.000 ;
-      POLYGON 281.800 64.700 281.800 90.700 291.800 90.700 291.800 296.000 91.800 296.000 91.800 318.000 92.800 318.000 92.800 322.000 102.800 322.000 102.800 318.000 103.800 318.000 103.800 308.000 329.800 308.000 329.800 308.500 333.000 308.500 333.000 295.500 329.800 295.500 329.800 296.000 297.800 296.000 297.800 90.700 307.800 90.700 307.800 88.700 311.800 88.700 311.800 89.200 315.300 89.200 315.300 88.700 315.800 88.700 315.800 85.700 307.800 85.700 307.800 64.700 ;
-      POLYGON 2.000 331.000 2.000 343.000 22.600 343.000 22.600 342.900 46.200 342.900 46.200 331.100 22.600 331.100 22.600 331.000 ;
-      POLYGON 2.000 371.000 2.000 383.000 22.600 383.000 22.600 382.900 46.200 382.900 46.200 371.100 22.600 371.100 22.600 371.000 ;
-      POLYGON 360.000 406.000 360.000 406.100 336.400 406.100 336.400 417.900 360.000 417.900 360.000 418.000 380.600 418.000 380.600 406.000 ;
-      POLYGON 49.600 370.500 49.600 383.500 52.800 383.500 52.800 383.000 54.800 383.000 54.800 588.300 44.800 588.300 44.800 614.300 70.800 614.300 70.800 593.300 78.800 593.300 78.800 590.300 78.300 590.300 78.300 589.800 74.800 589.800 74.800 590.300 70.800 590.300 70.800 588.300 60.800 588.300 60.800 383.000 78.800 383.000 78.800 382.000 82.800 382.000 82.800 372.000 78.800 372.000 78.800 371.000 52.800 371.000 52.800 370.500 ;
-      POLYGON 54.800 0.600 54.800 26.600 64.800 26.600 64.800 331.000 52.800 331.000 52.800 330.500 49.600 330.500 49.600 343.500 52.800 343.500 52.800 343.000 92.800 343.000 92.800 342.000 96.300 342.000 96.300 347.000 99.300 347.000 99.300 342.000 259.800 342.000 259.800 372.000 99.300 372.000 99.300 367.000 96.300 367.000 96.300 372.000 92.800 372.000 92.800 382.000 91.800 382.000 91.800 418.000 291.800 418.000 291.800 722.400 281.800 722.400 281.800 748.400 307.800 748.400 307.800 727.400 315.800 727.400 315.800 724.400 315.300 724.400 315.300 723.900 311.800 723.900 311.800 724.400 307.800 724.400 307.800 722.400 297.800 722.400 297.800 418.000 329.800 418.000 329.800 418.500 333.000 418.500 333.000 405.500 329.800 405.500 329.800 406.000 103.800 406.000 103.800 382.000 269.800 382.000 269.800 332.000 92.800 332.000 92.800 331.000 70.800 331.000 70.800 26.600 80.800 26.600 80.800 24.600 84.800 24.600 84.800 25.100 88.300 25.100 88.300 24.600 88.800 24.600 88.800 21.600 80.800 21.600 80.800 0.600 ;
+      POLYGON 122.850 135.750 122.850 151.750 119.725 151.750 119.725 168.000 135.975 168.000 135.975 151.750 132.850 151.750 132.850 135.750 ;
+      POLYGON 119.125 171.400 119.125 174.600 122.850 174.600 122.850 241.600 132.850 241.600 132.850 217.600 300.350 217.600 300.350 227.600 326.350 227.600 326.350 201.600 305.350 201.600 305.350 193.600 302.350 193.600 302.350 194.100 301.850 194.100 301.850 197.600 302.350 197.600 302.350 201.600 300.350 201.600 300.350 211.600 132.850 211.600 132.850 174.600 136.575 174.600 136.575 171.400 ;
+      POLYGON 18.000 248.475 18.000 251.600 2.000 251.600 2.000 261.600 18.000 261.600 18.000 264.725 34.250 264.725 34.250 248.475 ;
+      POLYGON 18.000 288.475 18.000 291.600 2.000 291.600 2.000 301.600 18.000 301.600 18.000 304.725 34.250 304.725 34.250 288.475 ;
+      POLYGON 122.850 311.600 122.850 378.600 119.125 378.600 119.125 381.800 136.575 381.800 136.575 378.600 132.850 378.600 132.850 341.600 300.350 341.600 300.350 351.600 326.350 351.600 326.350 325.600 305.350 325.600 305.350 317.600 302.350 317.600 302.350 318.100 301.850 318.100 301.850 321.600 302.350 321.600 302.350 325.600 300.350 325.600 300.350 335.600 132.850 335.600 132.850 311.600 ;
+      POLYGON 119.725 385.200 119.725 401.450 122.850 401.450 122.850 417.450 132.850 417.450 132.850 401.450 135.975 401.450 135.975 385.200 ;
+      POLYGON 67.850 0.600 67.850 26.600 77.850 26.600 77.850 251.600 40.850 251.600 40.850 247.875 37.650 247.875 37.650 265.325 40.850 265.325 40.850 261.600 126.350 261.600 126.350 266.600 129.350 266.600 129.350 261.600 238.850 261.600 238.850 291.600 129.350 291.600 129.350 286.600 126.350 286.600 126.350 291.600 40.850 291.600 40.850 287.875 37.650 287.875 37.650 305.325 40.850 305.325 40.850 301.600 77.850 301.600 77.850 526.600 67.850 526.600 67.850 552.600 93.850 552.600 93.850 531.600 101.850 531.600 101.850 528.600 101.350 528.600 101.350 528.100 97.850 528.100 97.850 528.600 93.850 528.600 93.850 526.600 83.850 526.600 83.850 301.600 248.850 301.600 248.850 251.600 83.850 251.600 83.850 26.600 93.850 26.600 93.850 24.600 97.850 24.600 97.850 25.100 101.350 25.100 101.350 24.600 101.850 24.600 101.850 21.600 93.850 21.600 93.850 0.600 ;
   END
 END quad_hybrid
 

@@ -80,12 +80,28 @@ class LineInstance:
 
 
 @dataclass(frozen=True)
+class PlateBody:
+    """A plate subcircuit read back as one capacitor from its node to its ground port."""
+    name: str
+    ports: tuple[str, str]  # node, ground
+    farad: float
+
+
+@dataclass(frozen=True)
+class PlateInstance:
+    name: str
+    node: str
+    farad: float
+
+
+@dataclass(frozen=True)
 class Netlist:
     cell: str
     ports: tuple[str, ...]  # RF ports in order, ground left out
     ground: str
     devices: tuple[KitDevice, ...]
     lines: tuple[LineInstance, ...]
+    plates: tuple[PlateInstance, ...] = ()
 
 
 @dataclass(frozen=True)
@@ -178,7 +194,8 @@ def _blocks(text: str) -> dict[str, _Block]:
 def _ladder(block: _Block) -> Ladder:
     where = f".subckt {block.name}"
     if len(block.ports) < 3 or len(block.ports) % 2 == 0 or len(set(block.ports)) != len(block.ports):
-        raise CascadeError(f"{where}: ports {' '.join(block.ports)} are not N starts, N ends and a ground")
+        raise CascadeError(f"{where}: ports {' '.join(block.ports)} are not N starts, N ends and a ground, "
+                           "nor a plate's node and ground")
     count = (len(block.ports) - 1) // 2
     starts, ends, ground = block.ports[:count], block.ports[count:2 * count], block.ports[-1]
 
@@ -297,7 +314,30 @@ def _ladder(block: _Block) -> Ladder:
     return Ladder(block.name, block.ports, resistance, tc1, inductance, capacitance)
 
 
-def _instance(card: _Card, ladders: dict[str, Ladder], ground: str) -> KitDevice | LineInstance:
+def _plate(block: _Block) -> PlateBody:
+    where = f".subckt {block.name}"
+    node, ground = block.ports
+    if node == ground:
+        raise CascadeError(f"{where}: a plate with its node on its ground port")
+    if len(block.cards) != 1:
+        raise CascadeError(f"{where}: a plate holds {len(block.cards)} cards, not exactly one capacitor")
+    card = block.cards[0]
+    words = card.words
+    if words[0][0] != "c" or len(words) != 4:
+        raise CascadeError(f"{card.where}: cannot read {' '.join(words)!r} as the capacitor of a plate")
+    if {words[1], words[2]} != {node, ground}:
+        raise CascadeError(f"{card.where}: the plate capacitor lies on {words[1]} and {words[2]}, "
+                           f"not on {node} and {ground}")
+    farad = _number(words[3], card.where)
+    if farad <= 0:
+        raise CascadeError(f"{card.where}: plate capacitance is not positive")
+    return PlateBody(block.name, (node, ground), farad)
+
+
+Body = Ladder | PlateBody
+
+
+def _instance(card: _Card, bodies: dict[str, Body], ground: str) -> KitDevice | LineInstance | PlateInstance:
     words = card.words
     if words[0][0] != "x":
         raise CascadeError(f"{card.where}: {words[0]} is not a subcircuit instance, and only X cards are modelled "
@@ -319,21 +359,25 @@ def _instance(card: _Card, ladders: dict[str, Ladder], ground: str) -> KitDevice
         if values["w"] <= 0 or values["l"] <= 0:
             raise CascadeError(f"{card.where}: {model} of zero or negative size")
         return KitDevice(name, model, nodes, values["w"] * 1e6, values["l"] * 1e6)
-    if model not in ladders:
+    if model not in bodies:
         raise CascadeError(f"{card.where}: {model} is neither a kit device that is modelled nor a .subckt "
                            "of the netlist")
-    ladder = ladders[model]
+    body = bodies[model]
     if values:
-        raise CascadeError(f"{card.where}: parameters on a line instance are not modelled")
-    if len(nodes) != len(ladder.ports):
-        raise CascadeError(f"{card.where}: {len(nodes)} nodes for the {len(ladder.ports)} ports of {model}")
+        raise CascadeError(f"{card.where}: parameters on a subcircuit instance are not modelled")
+    if len(nodes) != len(body.ports):
+        raise CascadeError(f"{card.where}: {len(nodes)} nodes for the {len(body.ports)} ports of {model}")
     if nodes[-1] != ground:
         raise CascadeError(f"{card.where}: the ground terminal of {model} is on {nodes[-1]}, not {ground}")
-    return LineInstance(name, ladder, nodes)
+    if isinstance(body, PlateBody):
+        if nodes[0] == ground:
+            raise CascadeError(f"{card.where}: plate {model} has both ends on {ground}")
+        return PlateInstance(name, nodes[0], body.farad)
+    return LineInstance(name, body, nodes)
 
 
 def read_netlist(text: str, cell: str, ground: str = GROUND) -> Netlist:
-    """The model view of a cell as kit devices and ladder lines; every card must be read."""
+    """The model view of a cell as kit devices, ladder lines and plates; every card must be read."""
     blocks = _blocks(text)
     cell, ground = cell.lower(), ground.lower()
     if cell not in blocks:
@@ -343,25 +387,33 @@ def read_netlist(text: str, cell: str, ground: str = GROUND) -> Netlist:
         raise CascadeError(f".subckt {cell} has no {ground} port")
     if len(set(top.ports)) != len(top.ports):
         raise CascadeError(f".subckt {cell} names a port twice")
-    ladders = {name: _ladder(block) for name, block in blocks.items()}
+    # a two-port subcircuit can only be a plate, so a garbled plate is never read as a ladder
+    bodies: dict[str, Body] = {name: _plate(block) if len(block.ports) == 2 else _ladder(block)
+                               for name, block in blocks.items()}
 
     devices: list[KitDevice] = []
     lines: list[LineInstance] = []
+    plates: list[PlateInstance] = []
     names: set[str] = set()
+    used: set[str] = set()
     for card in top.cards:
-        item = _instance(card, ladders, ground)
+        item = _instance(card, bodies, ground)
         if item.name in names:
             raise CascadeError(f"{card.where}: X{item.name} is defined twice")
         names.add(item.name)
         if isinstance(item, KitDevice):
             devices.append(item)
+            continue
+        used.add(card.words[-1] if "=" not in card.words[-1] else "")
+        if isinstance(item, PlateInstance):
+            plates.append(item)
         else:
             lines.append(item)
-    unused = sorted(set(ladders) - {line.ladder.name for line in lines})
+    unused = sorted(set(bodies) - used)
     if unused:
         raise CascadeError(f".subckt {', '.join(unused)} not used by {cell}")
     ports = tuple(port for port in top.ports if port != ground)
-    return Netlist(cell, ports, ground, tuple(devices), tuple(lines))
+    return Netlist(cell, ports, ground, tuple(devices), tuple(lines), tuple(plates))
 
 
 def load_netlist(path: Path, cell: str, ground: str = GROUND) -> Netlist:

@@ -108,6 +108,7 @@ class Band:
     s11: np.ndarray
     s31: np.ndarray
     others: np.ndarray | None = None   # S22, S33 and S44, one row each
+    s42: np.ndarray | None = None
 
     @classmethod
     def of(cls, data: rf.SParameters) -> "Band":
@@ -119,7 +120,7 @@ class Band:
         others = np.stack([data.parameter(port, port)[points] for port in (2, 3, 4)])
         return cls(data.frequency[points] / 1e9, rf.ratio_db(through, coupled), rf.phase_deg(through, coupled),
                    rf.excess_loss_db(through, coupled), data.parameter(1, 1)[points], data.parameter(3, 1)[points],
-                   others)
+                   others, data.parameter(4, 2)[points])
 
     def summary(self) -> Summary:
         imbalance, imbalance_ghz = largest_magnitude(self.imbalance_db, self.ghz)
@@ -202,6 +203,7 @@ class Weights:
     reflection: float = 0.2   # |S11| and |S31|
     loss_db: float = 0.0      # excess loss; zero leaves it out
     match: float = 0.0        # |S22|, |S33| and |S44|; zero leaves them out
+    isolation: float = 0.0    # |S31| and |S42| once more; zero leaves them out
 
 
 def residuals(results: dict[str, rf.SParameters], weights: Weights) -> np.ndarray:
@@ -216,6 +218,10 @@ def residuals(results: dict[str, rf.SParameters], weights: Weights) -> np.ndarra
             if band.others is None:
                 raise TuneError("the port match of ports 2 to 4 is weighted but not measured")
             parts += [np.abs(row) / weights.match for row in band.others]
+        if weights.isolation:
+            if band.s42 is None:
+                raise TuneError("the isolation is weighted but S42 is not measured")
+            parts += [np.abs(band.s31) / weights.isolation, np.abs(band.s42) / weights.isolation]
     return np.concatenate(parts)
 
 
@@ -330,8 +336,8 @@ SYMMETRIC = QuadHybrid(
     damper_length_um=1.0)
 
 
-def _ports(shortest_lead_um: float = 42.0) -> tuple[Knob, ...]:
-    return (Knob("lead_length_um", shortest_lead_um, 80.0, 0.5), Knob("feed_length_um", 5.0, 40.0, 0.5),
+def _ports(shortest_lead_um: float = 42.0, longest_feed_um: float = 40.0) -> tuple[Knob, ...]:
+    return (Knob("lead_length_um", shortest_lead_um, 80.0, 0.5), Knob("feed_length_um", 5.0, longest_feed_um, 0.5),
             Knob("block_unit_um", 8.0, 20.0, 0.25))
 
 
@@ -389,6 +395,10 @@ PLANS: tuple[Plan, ...] = (
     Plan("as 14 with the stub width free",
          _core(600.0) + _ports(46.0) + (Knob("stub_width_um", 3.0, 10.0, 0.25),), Weights(loss_db=2.0, match=0.1), 800,
          base=SYMMETRIC),
+    Plan("as 15 with feeds up to 80 um", _core(600.0) + _ports(longest_feed_um=80.0), Weights(loss_db=1.0, match=0.07),
+         800, base=SYMMETRIC),
+    Plan("as 17 with the isolation at 0.05", _core(600.0) + _ports(longest_feed_um=80.0),
+         Weights(loss_db=1.0, match=0.07, isolation=0.05), 800, base=SYMMETRIC),
 )
 
 
