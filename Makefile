@@ -17,8 +17,11 @@ venv: .venv/.installed
 
 views: gds netlists
 
+# The kit's PCell library writes a preprocessed module under a fixed name in the temp folder, so
+# KLayout runs side by side (signoff's fault copies) each get a temp folder of their own.
 gds:
-	$(KLAYOUT) -zz -r scripts/draw.py -rd root=$(CURDIR) -rd build=build
+	@scratch=$$(mktemp -d) && TMPDIR=$$scratch $(KLAYOUT) -zz -r scripts/draw.py -rd root=$(CURDIR) -rd build=build; \
+		status=$$?; rm -rf $$scratch; exit $$status
 
 netlists: venv
 	$(PYTHON) scripts/netlists.py build

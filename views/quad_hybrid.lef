@@ -6,14 +6,14 @@ MACRO quad_hybrid
   CLASS BLOCK ;
   ORIGIN 0.000 0.000 ;
   FOREIGN quad_hybrid 0.000 0.000 ;
-  SIZE 326.950 BY 553.200 ;
+  SIZE 431.950 BY 703.200 ;
   SYMMETRY X Y ;
   PIN p1
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER TopMetal2 ;
-      RECT 0.000 251.600 2.000 261.600 ;
+      RECT 0.000 326.600 2.000 336.600 ;
     END
   END p1
   PIN p2
@@ -21,7 +21,7 @@ MACRO quad_hybrid
     USE SIGNAL ;
     PORT
       LAYER TopMetal2 ;
-      RECT 0.000 291.600 2.000 301.600 ;
+      RECT 0.000 366.600 2.000 376.600 ;
     END
   END p2
   PIN p3
@@ -29,7 +29,7 @@ MACRO quad_hybrid
     USE SIGNAL ;
     PORT
       LAYER TopMetal2 ;
-      RECT 122.850 417.450 132.850 419.450 ;
+      RECT 157.350 526.950 167.350 528.950 ;
     END
   END p3
   PIN p4
@@ -37,7 +37,7 @@ MACRO quad_hybrid
     USE SIGNAL ;
     PORT
       LAYER TopMetal2 ;
-      RECT 122.850 133.750 132.850 135.750 ;
+      RECT 157.350 174.250 167.350 176.250 ;
     END
   END p4
   PIN vss
@@ -45,98 +45,98 @@ MACRO quad_hybrid
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-      RECT 78.850 239.600 80.850 243.600 ;
+      RECT 113.350 314.600 115.350 318.600 ;
     END
   END vss
   OBS
     LAYER Metal1 ;
-      POLYGON 97.850 19.800 97.850 25.100 101.350 25.100 101.350 20.100 103.830 20.100 103.830 19.800 ;
-      POLYGON 306.850 191.620 306.850 194.100 301.850 194.100 301.850 197.600 307.150 197.600 307.150 191.620 ;
-      POLYGON 306.850 315.620 306.850 318.100 301.850 318.100 301.850 321.600 307.150 321.600 307.150 315.620 ;
-      POLYGON 97.850 528.100 97.850 533.400 103.830 533.400 103.830 533.100 101.350 533.100 101.350 528.100 ;
-      POLYGON 61.250 0.000 61.250 27.200 69.850 27.200 69.850 243.600 40.850 243.600 40.850 243.875 20.000 243.875 20.000 243.600 0.000 243.600 0.000 269.600 20.000 269.600 20.000 269.325 40.850 269.325 40.850 269.600 120.850 269.600 120.850 283.600 40.850 283.600 40.850 283.875 20.000 283.875 20.000 283.600 0.000 283.600 0.000 309.600 20.000 309.600 20.000 309.325 40.850 309.325 40.850 309.600 69.850 309.600 69.850 526.000 61.250 526.000 61.250 553.200 94.450 553.200 94.450 536.960 103.830 536.960 103.830 534.660 94.450 534.660 94.450 526.000 91.850 526.000 91.850 309.600 114.850 309.600 114.850 378.600 115.125 378.600 115.125 399.450 114.850 399.450 114.850 419.450 140.850 419.450 140.850 399.450 140.575 399.450 140.575 378.600 140.850 378.600 140.850 349.600 299.750 349.600 299.750 358.200 326.950 358.200 326.950 325.000 310.710 325.000 310.710 315.620 308.410 315.620 308.410 325.000 299.750 325.000 299.750 327.600 140.850 327.600 140.850 309.600 256.850 309.600 256.850 243.600 140.850 243.600 140.850 225.600 299.750 225.600 299.750 234.200 326.950 234.200 326.950 201.000 310.710 201.000 310.710 191.620 308.410 191.620 308.410 201.000 299.750 201.000 299.750 203.600 140.850 203.600 140.850 174.600 140.575 174.600 140.575 153.750 140.850 153.750 140.850 133.750 114.850 133.750 114.850 153.750 115.125 153.750 115.125 174.600 114.850 174.600 114.850 243.600 91.850 243.600 91.850 27.200 94.450 27.200 94.450 18.540 103.830 18.540 103.830 16.240 94.450 16.240 94.450 0.000 ;
+      POLYGON 132.350 19.800 132.350 25.100 135.850 25.100 135.850 20.100 138.330 20.100 138.330 19.800 ;
+      POLYGON 411.850 266.620 411.850 269.100 406.850 269.100 406.850 272.600 412.150 272.600 412.150 266.620 ;
+      POLYGON 411.850 390.620 411.850 393.100 406.850 393.100 406.850 396.600 412.150 396.600 412.150 390.620 ;
+      POLYGON 132.350 678.100 132.350 683.400 138.330 683.400 138.330 683.100 135.850 683.100 135.850 678.100 ;
+      POLYGON 95.750 0.000 95.750 27.200 104.350 27.200 104.350 318.600 35.350 318.600 35.350 321.625 20.000 321.625 20.000 318.600 0.000 318.600 0.000 344.600 20.000 344.600 20.000 341.575 35.350 341.575 35.350 344.600 155.350 344.600 155.350 358.600 35.350 358.600 35.350 361.625 20.000 361.625 20.000 358.600 0.000 358.600 0.000 384.600 20.000 384.600 20.000 381.575 35.350 381.575 35.350 384.600 104.350 384.600 104.350 676.000 95.750 676.000 95.750 703.200 128.950 703.200 128.950 686.960 138.330 686.960 138.330 684.660 128.950 684.660 128.950 676.000 126.350 676.000 126.350 384.600 149.350 384.600 149.350 493.600 152.375 493.600 152.375 508.950 149.350 508.950 149.350 528.950 175.350 528.950 175.350 508.950 172.325 508.950 172.325 493.600 175.350 493.600 175.350 424.600 404.750 424.600 404.750 433.200 431.950 433.200 431.950 400.000 415.710 400.000 415.710 390.620 413.410 390.620 413.410 400.000 404.750 400.000 404.750 402.600 175.350 402.600 175.350 384.600 318.350 384.600 318.350 318.600 175.350 318.600 175.350 300.600 404.750 300.600 404.750 309.200 431.950 309.200 431.950 276.000 415.710 276.000 415.710 266.620 413.410 266.620 413.410 276.000 404.750 276.000 404.750 278.600 175.350 278.600 175.350 209.600 172.325 209.600 172.325 194.250 175.350 194.250 175.350 174.250 149.350 174.250 149.350 194.250 152.375 194.250 152.375 209.600 149.350 209.600 149.350 318.600 126.350 318.600 126.350 27.200 128.950 27.200 128.950 18.540 138.330 18.540 138.330 16.240 128.950 16.240 128.950 0.000 ;
     LAYER Metal2 ;
-      RECT 97.850 21.600 101.350 25.100 ;
-      RECT 61.250 0.000 65.250 27.200 ;
-      RECT 301.850 194.100 305.350 197.600 ;
-      RECT 299.750 230.200 326.950 234.200 ;
-      RECT 301.850 318.100 305.350 321.600 ;
-      RECT 299.750 354.200 326.950 358.200 ;
-      RECT 97.850 528.100 101.350 531.600 ;
-      RECT 61.250 526.000 65.250 553.200 ;
+      RECT 132.350 21.600 135.850 25.100 ;
+      RECT 95.750 0.000 99.750 27.200 ;
+      RECT 406.850 269.100 410.350 272.600 ;
+      RECT 404.750 305.200 431.950 309.200 ;
+      RECT 406.850 393.100 410.350 396.600 ;
+      RECT 404.750 429.200 431.950 433.200 ;
+      RECT 132.350 678.100 135.850 681.600 ;
+      RECT 95.750 676.000 99.750 703.200 ;
     LAYER Metal3 ;
-      RECT 97.850 21.600 101.350 25.100 ;
-      RECT 61.250 0.000 65.250 27.200 ;
-      RECT 301.850 194.100 305.350 197.600 ;
-      RECT 299.750 230.200 326.950 234.200 ;
-      RECT 301.850 318.100 305.350 321.600 ;
-      RECT 299.750 354.200 326.950 358.200 ;
-      RECT 97.850 528.100 101.350 531.600 ;
-      RECT 61.250 526.000 65.250 553.200 ;
+      RECT 132.350 21.600 135.850 25.100 ;
+      RECT 95.750 0.000 99.750 27.200 ;
+      RECT 406.850 269.100 410.350 272.600 ;
+      RECT 404.750 305.200 431.950 309.200 ;
+      RECT 406.850 393.100 410.350 396.600 ;
+      RECT 404.750 429.200 431.950 433.200 ;
+      RECT 132.350 678.100 135.850 681.600 ;
+      RECT 95.750 676.000 99.750 703.200 ;
     LAYER Metal4 ;
-      RECT 97.850 21.600 101.350 25.100 ;
-      RECT 61.250 0.000 65.250 27.200 ;
-      RECT 301.850 194.100 305.350 197.600 ;
-      RECT 299.750 230.200 326.950 234.200 ;
-      RECT 301.850 318.100 305.350 321.600 ;
-      RECT 299.750 354.200 326.950 358.200 ;
-      RECT 97.850 528.100 101.350 531.600 ;
-      RECT 61.250 526.000 65.250 553.200 ;
+      RECT 132.350 21.600 135.850 25.100 ;
+      RECT 95.750 0.000 99.750 27.200 ;
+      RECT 406.850 269.100 410.350 272.600 ;
+      RECT 404.750 305.200 431.950 309.200 ;
+      RECT 406.850 393.100 410.350 396.600 ;
+      RECT 404.750 429.200 431.950 433.200 ;
+      RECT 132.350 678.100 135.850 681.600 ;
+      RECT 95.750 676.000 99.750 703.200 ;
     LAYER Metal5 ;
-      RECT 97.850 21.600 101.350 25.100 ;
-      RECT 61.250 0.000 94.450 27.200 ;
-      RECT 119.125 151.150 136.575 174.600 ;
-      RECT 301.850 194.100 305.350 197.600 ;
-      RECT 299.750 201.000 326.950 234.200 ;
-      RECT 17.400 247.875 40.850 265.325 ;
-      POLYGON 134.370 274.120 134.370 279.080 135.350 279.080 135.350 288.600 138.350 288.600 138.350 279.080 139.330 279.080 139.330 274.120 ;
-      POLYGON 126.670 275.420 126.670 276.600 126.350 276.600 126.350 289.100 129.350 289.100 129.350 276.600 129.030 276.600 129.030 275.420 ;
-      RECT 17.400 287.875 40.850 305.325 ;
-      RECT 301.850 318.100 305.350 321.600 ;
-      RECT 299.750 325.000 326.950 358.200 ;
-      RECT 119.125 378.600 136.575 402.050 ;
-      RECT 97.850 528.100 101.350 531.600 ;
-      RECT 61.250 526.000 94.450 553.200 ;
+      RECT 132.350 21.600 135.850 25.100 ;
+      RECT 95.750 0.000 128.950 27.200 ;
+      RECT 156.375 191.650 168.325 209.600 ;
+      RECT 406.850 269.100 410.350 272.600 ;
+      RECT 404.750 276.000 431.950 309.200 ;
+      RECT 17.400 325.625 35.350 337.575 ;
+      POLYGON 169.200 349.450 169.200 353.750 169.850 353.750 169.850 363.600 172.850 363.600 172.850 353.750 173.500 353.750 173.500 349.450 ;
+      POLYGON 161.170 350.420 161.170 351.600 160.850 351.600 160.850 364.100 163.850 364.100 163.850 351.600 163.530 351.600 163.530 350.420 ;
+      RECT 17.400 365.625 35.350 377.575 ;
+      RECT 406.850 393.100 410.350 396.600 ;
+      RECT 404.750 400.000 431.950 433.200 ;
+      RECT 156.375 493.600 168.325 511.550 ;
+      RECT 132.350 678.100 135.850 681.600 ;
+      RECT 95.750 676.000 128.950 703.200 ;
     LAYER TopMetal1 ;
-      RECT 68.180 0.930 79.520 12.270 ;
-      RECT 82.180 0.930 93.520 12.270 ;
-      RECT 97.850 21.600 101.350 25.100 ;
-      RECT 68.180 14.930 79.520 26.270 ;
-      RECT 82.180 14.930 93.520 26.270 ;
-      RECT 120.075 152.100 135.625 167.650 ;
-      RECT 119.125 171.400 136.575 174.600 ;
-      RECT 301.850 194.100 305.350 197.600 ;
-      RECT 300.680 201.930 312.020 213.270 ;
-      RECT 314.680 201.930 326.020 213.270 ;
-      RECT 300.680 215.930 312.020 227.270 ;
-      RECT 314.680 215.930 326.020 227.270 ;
-      RECT 18.350 248.825 33.900 264.375 ;
-      RECT 37.650 247.875 40.850 265.325 ;
-      POLYGON 126.350 264.100 126.350 266.600 126.950 266.600 126.950 277.580 128.750 277.580 128.750 266.600 129.350 266.600 129.350 264.100 ;
-      RECT 126.350 286.600 129.350 289.100 ;
-      RECT 18.350 288.825 33.900 304.375 ;
-      RECT 37.650 287.875 40.850 305.325 ;
-      POLYGON 122.850 237.600 122.850 261.600 135.950 261.600 135.950 274.710 134.960 274.710 134.960 278.490 138.740 278.490 138.740 274.710 137.750 274.710 137.750 261.600 238.850 261.600 238.850 291.600 138.350 291.600 138.350 285.600 135.350 285.600 135.350 291.600 122.850 291.600 122.850 315.600 132.850 315.600 132.850 301.600 248.850 301.600 248.850 251.600 132.850 251.600 132.850 237.600 ;
-      RECT 301.850 318.100 305.350 321.600 ;
-      RECT 300.680 325.930 312.020 337.270 ;
-      RECT 314.680 325.930 326.020 337.270 ;
-      RECT 300.680 339.930 312.020 351.270 ;
-      RECT 314.680 339.930 326.020 351.270 ;
-      RECT 119.125 378.600 136.575 381.800 ;
-      RECT 120.075 385.550 135.625 401.100 ;
-      RECT 97.850 528.100 101.350 531.600 ;
-      RECT 68.180 526.930 79.520 538.270 ;
-      RECT 82.180 526.930 93.520 538.270 ;
-      RECT 68.180 540.930 79.520 552.270 ;
-      RECT 82.180 540.930 93.520 552.270 ;
+      RECT 102.680 0.930 114.020 12.270 ;
+      RECT 116.680 0.930 128.020 12.270 ;
+      RECT 132.350 21.600 135.850 25.100 ;
+      RECT 102.680 14.930 114.020 26.270 ;
+      RECT 116.680 14.930 128.020 26.270 ;
+      RECT 157.310 192.585 167.390 202.665 ;
+      RECT 156.375 206.400 168.325 209.600 ;
+      RECT 406.850 269.100 410.350 272.600 ;
+      RECT 405.680 276.930 417.020 288.270 ;
+      RECT 419.680 276.930 431.020 288.270 ;
+      RECT 405.680 290.930 417.020 302.270 ;
+      RECT 419.680 290.930 431.020 302.270 ;
+      RECT 18.335 326.560 28.415 336.640 ;
+      RECT 32.150 325.625 35.350 337.575 ;
+      POLYGON 160.850 339.100 160.850 341.600 161.450 341.600 161.450 352.580 163.250 352.580 163.250 341.600 163.850 341.600 163.850 339.100 ;
+      RECT 160.850 361.600 163.850 364.100 ;
+      RECT 18.335 366.560 28.415 376.640 ;
+      RECT 32.150 365.625 35.350 377.575 ;
+      POLYGON 157.350 312.600 157.350 336.600 170.450 336.600 170.450 350.340 170.090 350.340 170.090 352.860 172.610 352.860 172.610 350.340 172.250 350.340 172.250 336.600 300.350 336.600 300.350 366.600 172.850 366.600 172.850 360.600 169.850 360.600 169.850 366.600 157.350 366.600 157.350 390.600 167.350 390.600 167.350 376.600 310.350 376.600 310.350 326.600 167.350 326.600 167.350 312.600 ;
+      RECT 406.850 393.100 410.350 396.600 ;
+      RECT 405.680 400.930 417.020 412.270 ;
+      RECT 419.680 400.930 431.020 412.270 ;
+      RECT 405.680 414.930 417.020 426.270 ;
+      RECT 419.680 414.930 431.020 426.270 ;
+      RECT 156.375 493.600 168.325 496.800 ;
+      RECT 157.310 500.535 167.390 510.615 ;
+      RECT 132.350 678.100 135.850 681.600 ;
+      RECT 102.680 676.930 114.020 688.270 ;
+      RECT 116.680 676.930 128.020 688.270 ;
+      RECT 102.680 690.930 114.020 702.270 ;
+      RECT 116.680 690.930 128.020 702.270 ;
     LAYER TopMetal2 ;
-      POLYGON 122.850 135.750 122.850 151.750 119.725 151.750 119.725 168.000 135.975 168.000 135.975 151.750 132.850 151.750 132.850 135.750 ;
-      POLYGON 119.125 171.400 119.125 174.600 122.850 174.600 122.850 241.600 132.850 241.600 132.850 217.600 300.350 217.600 300.350 227.600 326.350 227.600 326.350 201.600 305.350 201.600 305.350 193.600 302.350 193.600 302.350 194.100 301.850 194.100 301.850 197.600 302.350 197.600 302.350 201.600 300.350 201.600 300.350 211.600 132.850 211.600 132.850 174.600 136.575 174.600 136.575 171.400 ;
-      POLYGON 18.000 248.475 18.000 251.600 2.000 251.600 2.000 261.600 18.000 261.600 18.000 264.725 34.250 264.725 34.250 248.475 ;
-      POLYGON 18.000 288.475 18.000 291.600 2.000 291.600 2.000 301.600 18.000 301.600 18.000 304.725 34.250 304.725 34.250 288.475 ;
-      POLYGON 122.850 311.600 122.850 378.600 119.125 378.600 119.125 381.800 136.575 381.800 136.575 378.600 132.850 378.600 132.850 341.600 300.350 341.600 300.350 351.600 326.350 351.600 326.350 325.600 305.350 325.600 305.350 317.600 302.350 317.600 302.350 318.100 301.850 318.100 301.850 321.600 302.350 321.600 302.350 325.600 300.350 325.600 300.350 335.600 132.850 335.600 132.850 311.600 ;
-      POLYGON 119.725 385.200 119.725 401.450 122.850 401.450 122.850 417.450 132.850 417.450 132.850 401.450 135.975 401.450 135.975 385.200 ;
-      POLYGON 67.850 0.600 67.850 26.600 77.850 26.600 77.850 251.600 40.850 251.600 40.850 247.875 37.650 247.875 37.650 265.325 40.850 265.325 40.850 261.600 126.350 261.600 126.350 266.600 129.350 266.600 129.350 261.600 238.850 261.600 238.850 291.600 129.350 291.600 129.350 286.600 126.350 286.600 126.350 291.600 40.850 291.600 40.850 287.875 37.650 287.875 37.650 305.325 40.850 305.325 40.850 301.600 77.850 301.600 77.850 526.600 67.850 526.600 67.850 552.600 93.850 552.600 93.850 531.600 101.850 531.600 101.850 528.600 101.350 528.600 101.350 528.100 97.850 528.100 97.850 528.600 93.850 528.600 93.850 526.600 83.850 526.600 83.850 301.600 248.850 301.600 248.850 251.600 83.850 251.600 83.850 26.600 93.850 26.600 93.850 24.600 97.850 24.600 97.850 25.100 101.350 25.100 101.350 24.600 101.850 24.600 101.850 21.600 93.850 21.600 93.850 0.600 ;
+      POLYGON 157.350 176.250 157.350 192.250 156.975 192.250 156.975 203.000 167.725 203.000 167.725 192.250 167.350 192.250 167.350 176.250 ;
+      POLYGON 156.375 206.400 156.375 209.600 157.350 209.600 157.350 316.600 167.350 316.600 167.350 292.600 405.350 292.600 405.350 302.600 431.350 302.600 431.350 276.600 410.350 276.600 410.350 268.600 407.350 268.600 407.350 269.100 406.850 269.100 406.850 272.600 407.350 272.600 407.350 276.600 405.350 276.600 405.350 286.600 167.350 286.600 167.350 209.600 168.325 209.600 168.325 206.400 ;
+      POLYGON 18.000 326.225 18.000 326.600 2.000 326.600 2.000 336.600 18.000 336.600 18.000 336.975 28.750 336.975 28.750 326.225 ;
+      POLYGON 18.000 366.225 18.000 366.600 2.000 366.600 2.000 376.600 18.000 376.600 18.000 376.975 28.750 376.975 28.750 366.225 ;
+      POLYGON 157.350 386.600 157.350 493.600 156.375 493.600 156.375 496.800 168.325 496.800 168.325 493.600 167.350 493.600 167.350 416.600 405.350 416.600 405.350 426.600 431.350 426.600 431.350 400.600 410.350 400.600 410.350 392.600 407.350 392.600 407.350 393.100 406.850 393.100 406.850 396.600 407.350 396.600 407.350 400.600 405.350 400.600 405.350 410.600 167.350 410.600 167.350 386.600 ;
+      POLYGON 156.975 500.200 156.975 510.950 157.350 510.950 157.350 526.950 167.350 526.950 167.350 510.950 167.725 510.950 167.725 500.200 ;
+      POLYGON 102.350 0.600 102.350 26.600 112.350 26.600 112.350 326.600 35.350 326.600 35.350 325.625 32.150 325.625 32.150 337.575 35.350 337.575 35.350 336.600 160.850 336.600 160.850 341.600 163.850 341.600 163.850 336.600 300.350 336.600 300.350 366.600 163.850 366.600 163.850 361.600 160.850 361.600 160.850 366.600 35.350 366.600 35.350 365.625 32.150 365.625 32.150 377.575 35.350 377.575 35.350 376.600 112.350 376.600 112.350 676.600 102.350 676.600 102.350 702.600 128.350 702.600 128.350 681.600 136.350 681.600 136.350 678.600 135.850 678.600 135.850 678.100 132.350 678.100 132.350 678.600 128.350 678.600 128.350 676.600 118.350 676.600 118.350 376.600 310.350 376.600 310.350 326.600 118.350 326.600 118.350 26.600 128.350 26.600 128.350 24.600 132.350 24.600 132.350 25.100 135.850 25.100 135.850 24.600 136.350 24.600 136.350 21.600 128.350 21.600 128.350 0.600 ;
   END
 END quad_hybrid
 

@@ -3,7 +3,7 @@ import math
 import sys
 import tempfile
 from collections.abc import Callable, Iterable, Sequence
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field, fields, replace
 from functools import lru_cache
 from pathlib import Path
 from typing import Any, Literal
@@ -90,8 +90,12 @@ class PlateBody:
 @dataclass(frozen=True)
 class PlateInstance:
     name: str
+    body: PlateBody
     node: str
-    farad: float
+
+    @property
+    def farad(self) -> float:
+        return self.body.farad
 
 
 @dataclass(frozen=True)
@@ -372,7 +376,7 @@ def _instance(card: _Card, bodies: dict[str, Body], ground: str) -> KitDevice | 
     if isinstance(body, PlateBody):
         if nodes[0] == ground:
             raise CascadeError(f"{card.where}: plate {model} has both ends on {ground}")
-        return PlateInstance(name, nodes[0], body.farad)
+        return PlateInstance(name, body, nodes[0])
     return LineInstance(name, body, nodes)
 
 
@@ -395,7 +399,6 @@ def read_netlist(text: str, cell: str, ground: str = GROUND) -> Netlist:
     lines: list[LineInstance] = []
     plates: list[PlateInstance] = []
     names: set[str] = set()
-    used: set[str] = set()
     for card in top.cards:
         item = _instance(card, bodies, ground)
         if item.name in names:
@@ -403,12 +406,11 @@ def read_netlist(text: str, cell: str, ground: str = GROUND) -> Netlist:
         names.add(item.name)
         if isinstance(item, KitDevice):
             devices.append(item)
-            continue
-        used.add(card.words[-1] if "=" not in card.words[-1] else "")
-        if isinstance(item, PlateInstance):
+        elif isinstance(item, PlateInstance):
             plates.append(item)
         else:
             lines.append(item)
+    used = {line.ladder.name for line in lines} | {plate.body.name for plate in plates}
     unused = sorted(set(bodies) - used)
     if unused:
         raise CascadeError(f".subckt {', '.join(unused)} not used by {cell}")
@@ -491,6 +493,13 @@ def _device_network(device: KitDevice, frequency: Any, values: KitValues) -> Any
     return skrf.circuit.Circuit.SeriesImpedance(frequency, impedance, name=f"x{device.name}", z0=Z0)
 
 
+def plate_network(plate: PlateInstance, frequency: Any) -> Any:
+    """The plate as a one-port, its capacitance from the port to ground."""
+    omega = 2 * np.pi * np.asarray(frequency.f)
+    impedance = (1 / (1j * omega * plate.farad))[:, None, None]
+    return skrf.Network(frequency=frequency, s=skrf.network.z2s(impedance, Z0), z0=Z0, name=f"x{plate.name}")
+
+
 def network(netlist: Netlist, frequencies: Sequence[float] | np.ndarray, values: KitValues = KitValues()) -> Any:
     """scikit-rf Circuit of the cell, the RF ports in order at 50 ohm and ground as the reference."""
     frequency = _frequency(frequencies)
@@ -505,6 +514,8 @@ def network(netlist: Netlist, frequencies: Sequence[float] | np.ndarray, values:
         attach(_device_network(device, frequency, values), device.nodes[:2])
     for line in netlist.lines:
         attach(ladder_network(line.ladder, frequency, values.temperature_c, f"x{line.name}"), line.nodes[:-1])
+    for plate in netlist.plates:
+        attach(plate_network(plate, frequency), (plate.node,))
 
     connections = []
     for port in netlist.ports:
@@ -552,7 +563,31 @@ def merged(netlist: Netlist, groups: Iterable[Iterable[str]]) -> Netlist:
                 parent[node] = root
     devices = tuple(replace(device, nodes=tuple(find(node) for node in device.nodes)) for device in netlist.devices)
     lines = tuple(replace(line, nodes=tuple(find(node) for node in line.nodes)) for line in netlist.lines)
-    return replace(netlist, devices=devices, lines=lines)
+    plates = tuple(replace(plate, node=find(plate.node)) for plate in netlist.plates)
+    return replace(netlist, devices=devices, lines=lines, plates=plates)
+
+
+def moved(netlist: Netlist, moves: dict[str, str], kept: Iterable[str]) -> Netlist:
+    """Every element but the kept lines taken off each node of moves and put on the node it maps to."""
+    kept_lines = {name.lower() for name in kept}
+    found = {line.name for line in netlist.lines if line.name in kept_lines}
+    if found != kept_lines:
+        raise CascadeError(f"no line named {', '.join(sorted(kept_lines - found))} in {netlist.cell}")
+    nodes = {node for line in netlist.lines for node in line.nodes}
+    missing = sorted((set(moves) | set(moves.values())) - nodes)
+    if missing:
+        raise CascadeError(f"no line of {netlist.cell} reaches {', '.join(missing)}")
+    if set(moves) & {netlist.ground, *netlist.ports}:
+        raise CascadeError("a port or the ground cannot be moved")
+
+    def move(node: str) -> str:
+        return moves.get(node, node)
+
+    devices = tuple(replace(device, nodes=tuple(move(node) for node in device.nodes)) for device in netlist.devices)
+    lines = tuple(line if line.name in kept_lines else replace(line, nodes=tuple(move(node) for node in line.nodes))
+                  for line in netlist.lines)
+    plates = tuple(replace(plate, node=move(plate.node)) for plate in netlist.plates)
+    return replace(netlist, devices=devices, lines=lines, plates=plates)
 
 
 def shorted(netlist: Netlist, names: Iterable[str]) -> Netlist:
@@ -576,6 +611,10 @@ def without_devices(netlist: Netlist, names: Iterable[str]) -> Netlist:
     if found != wanted:
         raise CascadeError(f"no device named {', '.join(sorted(wanted - found))} in {netlist.cell}")
     return replace(netlist, devices=tuple(device for device in netlist.devices if device.name not in wanted))
+
+
+def without_plates(netlist: Netlist) -> Netlist:
+    return replace(netlist, plates=())
 
 
 def with_ladder(netlist: Netlist, names: Iterable[str], change: Callable[[Ladder], Ladder]) -> Netlist:
@@ -995,12 +1034,17 @@ Change = Callable[[Netlist, KitValues], tuple[Netlist, KitValues]]
 def reductions(netlist: Netlist, point: SymmetricPoint) -> tuple[tuple[str, Change], ...]:
     """Steps from the drawn model view to the symmetric point, in the order of the walk."""
     pieces = [line.name for line in netlist.lines if line.name.startswith(("lead", "feed", "pad", "step"))]
+    fingers = [line.name for line in netlist.lines if line.name.startswith("finger")]
     ends = [device.name for device in netlist.devices if device.name.startswith("end")]
     pairs = [line.name for line in netlist.lines if line.name.startswith("pair")]
     stubs = [line.name for line in netlist.lines if line.name.startswith("stub")]
-    if not (pieces and ends and pairs and len(stubs) == 4):
-        raise CascadeError(f"{netlist.cell} lacks the leads, stub ends, pair or stubs of a QuadHybrid")
-    coupling_nodes = {"ca": ("n1", "n2"), "cb": ("n4", "n3")}  # strip ends of the TopMetal2 and TopMetal1 strips
+    if not (pieces and fingers and netlist.plates and ends and pairs and len(stubs) == 4):
+        raise CascadeError(f"{netlist.cell} lacks the leads, coupling fingers, plates, stub ends, pair or stubs "
+                           "of a QuadHybrid")
+    # The TopMetal1 strip runs past its ports n4 and n3 to open ends e4 and e3. The walk moves the ports of
+    # ports 4 and 3 and the coupling there, so the pair is one four-port with every port at a strip end.
+    strip_ports = {"n4": "e4", "n3": "e3"}
+    coupling_nodes = {"ca": ("n1", "n2"), "cb": ("e4", "e3")}
 
     def lossless_lines(netlist: Netlist, values: KitValues) -> tuple[Netlist, KitValues]:
         return without_line_loss(netlist), values
@@ -1008,8 +1052,17 @@ def reductions(netlist: Netlist, point: SymmetricPoint) -> tuple[tuple[str, Chan
     def lossless_mim(netlist: Netlist, values: KitValues) -> tuple[Netlist, KitValues]:
         return netlist, replace(values, mim_resistance=0.0)
 
+    def no_plates(netlist: Netlist, values: KitValues) -> tuple[Netlist, KitValues]:
+        return without_plates(netlist), values
+
     def no_leads(netlist: Netlist, values: KitValues) -> tuple[Netlist, KitValues]:
         return shorted(netlist, pieces), values
+
+    def no_fingers(netlist: Netlist, values: KitValues) -> tuple[Netlist, KitValues]:
+        return shorted(netlist, fingers), values
+
+    def ports_at_ends(netlist: Netlist, values: KitValues) -> tuple[Netlist, KitValues]:
+        return moved(netlist, strip_ports, pairs), values
 
     def ideal_ends(netlist: Netlist, values: KitValues) -> tuple[Netlist, KitValues]:
         stub_ends = {line.nodes[1] for line in netlist.lines if line.name in stubs}
@@ -1033,9 +1086,10 @@ def reductions(netlist: Netlist, point: SymmetricPoint) -> tuple[tuple[str, Chan
         return with_ladder(netlist, stubs, change), values
 
     return (("line R at zero", lossless_lines), ("MIM series R at zero", lossless_mim),
-            ("leads, feeds, pads and steps shorted", no_leads), ("stub ends shorted to vss", ideal_ends),
-            ("strips made equal", equal_strips), ("couplings equal, at the strip ends", equal_couplings),
-            ("stubs equal", equal_stubs))
+            ("plates removed", no_plates), ("leads, feeds, pads and steps shorted", no_leads),
+            ("coupling fingers shorted", no_fingers), ("TopMetal1 ports at the strip ends", ports_at_ends),
+            ("stub ends shorted to vss", ideal_ends), ("strips made equal", equal_strips),
+            ("couplings equal, at the strip ends", equal_couplings), ("stubs equal", equal_stubs))
 
 
 def _parallel(data: rf.SParameters) -> tuple[float, float]:
@@ -1187,9 +1241,11 @@ def report(folder: Path) -> tuple[str, bool]:
               f"largest |S| difference, ngspice against scikit-rf, over all 16 entries: {first.entries:.1e}", "",
               "how the residual splits", worst_table(first.notes), ""]
 
-    second = check_b(folder / "check_b")
+    hybrid = QuadHybrid()
+    second = check_b(folder / "check_b", hybrid)
     point = second.point
-    lines += ["CROSS-CHECK B: QuadHybrid() model view, typical corner", "",
+    values = ", ".join(f"{item.name} {getattr(hybrid, item.name)}" for item in fields(hybrid))
+    lines += ["CROSS-CHECK B: QuadHybrid() model view, typical corner", f"generator values: {values}", "",
               figure_table(second.sources, ["scikit-rf", "ngspice", "sympy"]), "",
               worst_table([second.comparison]),
               f"largest |S| difference, ngspice against scikit-rf, over all 16 entries: {second.entries:.1e}", "",

@@ -35,6 +35,10 @@ def draw(values: dict[str, Any], folder: Path) -> Path:
     values_file.write_text(json.dumps({CELL: values}))
     environment = dict(os.environ)
     environment["KLAYOUT_PATH"] = str(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout")
+    # the kit's PCell library writes a module of a fixed name into the temp folder: one folder per run
+    scratch = folder / "tmp"
+    scratch.mkdir(exist_ok=True)
+    environment["TMPDIR"] = str(scratch)
     done = subprocess.run([klayout, "-zz", "-r", str(ROOT / "scripts" / "draw.py"), "-rd", f"root={ROOT}",
                            "-rd", f"build={folder}", "-rd", f"cells={CELL}", "-rd", f"values={values_file}"],
                           capture_output=True, text=True, env=environment, check=False)

@@ -96,24 +96,24 @@ class QuadHybrid(Generator):
     Port 1 and port 2 are the ends of the TopMetal2 strip, port 4 and port 3 those of the TopMetal1
     strip; port 2 is the through port, port 4 the coupled port and port 3 the isolated port. The
     cell is mirror symmetric about the fold's axis, which maps port 1 on port 2 and port 4 on port 3,
-    and every port has the same lead, feed, DC block and pad. The default values were tuned on the
-    extracted cell by ustor_quad.analysis.hybrid_extracted.
+    and every port has the same lead, feed, DC block and pad. The default values are those of tuning
+    attempt 18 of ustor_quad.analysis.hybrid_tune, checked on the extracted cell.
     """
     top_width_um: float = 10.0
     bottom_width_um: float = 10.0
     arm_pitch_um: float = 40.0
-    pair_length_um: float = 282.0
+    pair_length_um: float = 336.0
     top_coupling_ff: float = 2.2
-    bottom_coupling_ff: float = 21.8
+    bottom_coupling_ff: float = 14.9
     bottom_tap_um: float = 14.0
     stub_width_um: float = 6.0
-    top_stub_length_um: float = 230.0
-    bottom_stub_length_um: float = 172.5
+    top_stub_length_um: float = 305.0
+    bottom_stub_length_um: float = 243.0
     lead_width_um: float = 10.0
     lead_length_um: float = 42.0
-    feed_length_um: float = 40.0
+    feed_length_um: float = 80.0
     pad_length_um: float = 20.0
-    block_unit_um: float = 16.25
+    block_unit_um: float = 10.75
     block_units: int = 1
     short_unit_um: float = 12.0
     short_rows: int = 2
