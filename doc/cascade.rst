@@ -15,9 +15,9 @@ Every figure in this note was printed by::
 
    .venv/bin/python -m ustor_quad.analysis.cascade
 
-which runs the ngspice analyses in a temporary folder (``--folder`` keeps them) and took about 13 s
-on one core. It exits with 1 while a same-element comparison is outside its limit, which is the
-case today (see Misses).
+which runs the ngspice analyses in a temporary folder (``--folder`` keeps them) and took about 17 s
+with ``OMP_NUM_THREADS=1``. It exits with 1 while a same-element comparison is outside its limit,
+which is the case today (see Misses).
 
 The cascade
 -----------
@@ -34,6 +34,9 @@ from it.
   cap_carea (1.5 fF/um² at typical).
 - An rppd is the resistance of ``kit.rppd_resistance``. Its body capacitance to the third
   terminal is left out.
+- A subcircuit with two ports is a plate (``quad_hybrid__plate_o1`` and the like). Its body must be
+  exactly one capacitor across those two ports, and each instance becomes a one-port of that
+  capacitance from its node to ground.
 - The cell is joined with ``skrf.Circuit``: p1 to p4 are 50 ohm ports in that order and vss is
   the ground.
 - Ladder resistors are scaled by their tc1 at the chosen temperature. The temperature
@@ -41,10 +44,11 @@ from it.
   they vanish.
 
 The reader never skips a card. It fails on a card it cannot read (a unit suffix included), an
-element other than R, L, K and C in a line subcircuit, a cell card other than an X of cap_cmim,
-rppd or a line subcircuit, a kit device with parameters other than w and l, a missing or unused
-``.subckt``, R and L cards that do not form one chain per strip, a K across sections, a C off a
-section boundary and a missing file.
+element other than R, L, K and C in a line subcircuit, a plate subcircuit holding anything but one
+capacitor across its two ports, a plate instance on vss, a cell card other than an X of cap_cmim,
+rppd, a line or a plate subcircuit, a kit device with parameters other than w and l, a missing or
+unused ``.subckt``, R and L cards that do not form one chain per strip, a K across sections, a C off
+a section boundary and a missing file.
 
 Limits
 ------
@@ -214,8 +218,38 @@ the MIM series resistance, which sympy does not hold.
 Cross-check B: the drawn hybrid
 -------------------------------
 
-The second netlist is ``QuadHybrid().model_spice()``, the model view of the drawn cell with its
-line loss, leads, feeds, pads, TopMetal1 steps, stub-end banks and dampers.
+The second netlist is ``QuadHybrid().model_spice()``, the model view of the drawn cell. The floor
+plan is mirror symmetric about the fold's axis:
+
+- Every port has a lead, a feed, a one-unit DC block and a pad. Ports 4 and 3 first step from the
+  TopMetal1 strip up to TopMetal2 through 14 um of TopMetal1 (``step4``, ``step3``).
+- The TopMetal1 strip runs half its width (5 um) past ports 4 and 3 to open ends, nodes e4 and e3.
+- The coupling capacitors reach the strips through short TopMetal1 runs (``finger_a``,
+  ``finger_b4`` and ``finger_b3``), with the MIMs on nodes ca1, cb4 and cb3.
+- Eleven plates hold the capacitance to ground that the extraction counts for both sides of each
+  DC block and for the coupling landings (on n1, n2 and cb3).
+- Line loss, stub-end banks and dampers are modelled as drawn.
+
+The hybrid's default values are being retuned, so every figure in this section belongs to one set
+of them. The run above printed these, which are the defaults of commit bcf9e05:
+
+.. list-table:: Generator values of the run
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - pair_length_um, top_width_um, bottom_width_um, arm_pitch_um
+     - 336.0, 10.0, 10.0, 40.0
+   * - top_coupling_ff, bottom_coupling_ff, bottom_tap_um
+     - 2.2, 14.9, 14.0
+   * - top_stub_length_um, bottom_stub_length_um, stub_width_um
+     - 305.0, 243.0, 6.0
+   * - lead_length_um, feed_length_um, pad_length_um, lead_width_um
+     - 42.0, 80.0, 20.0, 10.0
+   * - block_unit_um, block_units
+     - 10.75, 1
+   * - short_unit_um, short_rows, short_columns, damper_width_um, damper_length_um
+     - 12.0, 2, 2, 6.0, 1.0
 
 .. list-table:: Cross-check B, figures
    :header-rows: 1
@@ -227,34 +261,34 @@ line loss, leads, feeds, pads, TopMetal1 steps, stub-end banks and dampers.
      - sympy at the symmetric point
    * - \|S21\| (dB)
      - 90 / 95 / 100
-     - −4.5945 / −4.4358 / −4.3958
-     - −4.5944 / −4.4358 / −4.3958
-     - −3.8685 / −3.8155 / −3.7894
+     - −4.4774 / −4.5969 / −4.7424
+     - −4.4774 / −4.5969 / −4.7424
+     - −3.2826 / −3.3478 / −3.4485
    * - \|S41\| (dB)
      - 90 / 95 / 100
-     - −5.8834 / −5.7478 / −5.6049
-     - −5.8833 / −5.7477 / −5.6048
-     - −2.6832 / −2.5446 / −2.4355
+     - −4.8520 / −4.6349 / −4.4707
+     - −4.8520 / −4.6349 / −4.4707
+     - −3.0264 / −2.8436 / −2.6735
    * - imbalance (dB)
      - 90 / 95 / 100
-     - 1.2889 / 1.3120 / 1.2090
-     - 1.2889 / 1.3119 / 1.2090
-     - −1.1853 / −1.2709 / −1.3539
+     - 0.3746 / 0.0380 / −0.2717
+     - 0.3746 / 0.0380 / −0.2717
+     - −0.2562 / −0.5043 / −0.7750
    * - phase (deg)
      - 90 / 95 / 100
-     - 77.9230 / 79.7665 / 81.3728
-     - 77.9235 / 79.7670 / 81.3732
-     - 89.4710 / 89.5047 / 89.7376
+     - 90.3221 / 89.7893 / 88.9441
+     - 90.3221 / 89.7892 / 88.9440
+     - 88.5248 / 89.0131 / 89.5740
    * - \|S11\| (dB)
      - 90 / 95 / 100
-     - −20.36 / −24.22 / −24.49
-     - −20.36 / −24.22 / −24.49
-     - −15.43 / −17.97 / −21.88
+     - −20.04 / −18.42 / −16.94
+     - −20.04 / −18.42 / −16.93
+     - −17.85 / −20.42 / −24.27
    * - \|S31\| (dB)
      - 90 / 95 / 100
-     - −11.32 / −12.05 / −12.91
-     - −11.32 / −12.05 / −12.91
-     - −16.60 / −19.19 / −23.12
+     - −23.29 / −26.31 / −28.38
+     - −23.29 / −26.31 / −28.38
+     - −18.01 / −20.58 / −24.05
 
 .. list-table:: Cross-check B, worst difference per figure (frequency in GHz)
    :header-rows: 1
@@ -268,20 +302,20 @@ line loss, leads, feeds, pads, TopMetal1 steps, stub-end banks and dampers.
      - \|S31\|
      - Limits met
    * - ngspice − scikit-rf
-     - 7.0e-5 dB (90)
-     - 6.9e-5 dB (95)
-     - −4.9e-5 dB (100)
-     - 5.1e-4 deg (90)
-     - −6.4e-6 (90)
-     - −1.4e-4 dB (100)
+     - 4.3e-5 dB (90)
+     - 2.5e-5 dB (90)
+     - 1.8e-5 dB (90)
+     - −7.3e-5 deg (100)
+     - 2.2e-4 dB (95)
+     - −5.7e-6 (90)
      - yes
 
-The two simulators agree to 1.4e-5 in every entry, and the damper accounts for all of it. Alone in
+The two simulators agree to 1.0e-5 in every entry, and the damper accounts for all of it. Alone in
 ngspice, the 6 um by 1 um rppd reads 54.911 ohm in parallel with 0.566 fF at 95 GHz, against the
 54.957 ohm of ``kit.rppd_resistance`` in the cascade. With the ngspice values put into the
-cascade the difference falls to 3.4e-9. The body capacitance sits beside 872 fF of stub-end bank,
-and removing the dampers altogether moves the imbalance by at most 0.004 dB, the phase by 0.02 deg
-and \|S21\| by 0.009 dB.
+cascade the difference falls to 2.5e-9. The body capacitance sits beside 872 fF of stub-end bank,
+and removing the dampers altogether moves the imbalance by at most 0.001 dB, the phase by 0.01 deg
+and \|S21\| by 0.006 dB.
 
 Symmetric point
 ~~~~~~~~~~~~~~~
@@ -291,20 +325,27 @@ symmetric network:
 
 - The 10 um over 10 um pair of ``line_parameters`` with both strips given the mean self inductance
   and the mean capacitance to ground, the coupling terms kept. This gives Z\ :sub:`e` = 74.23 ohm
-  and Z\ :sub:`o` = 16.28 ohm, and the 384 um pair is 84.34 deg long in the even mode and 88.54 deg
+  and Z\ :sub:`o` = 16.28 ohm, and the 336 um pair is 73.80 deg long in the even mode and 77.47 deg
   in the odd mode at 95 GHz. θ is a symbol in ``half_circuit_abcd``, so each mode takes its own
   length.
-- C = 9.234 fF across each strip at its ends, the mean of the drawn 2.2 fF and 16.3 fF.
-- Four stubs of 70.55 ohm (6 um TopMetal2) and 54.13 deg, the mean of the drawn 310.4 and
-  211.3 um, shorted to vss.
-- DC blocks of 421.5 fF (two 11.8 um units), no loss, no leads.
+- C = 8.558 fF across each strip at its ends, the mean of the drawn 2.204 fF and 14.911 fF.
+- Four stubs of 70.55 ohm (6 um TopMetal2) and 56.86 deg, the mean of the drawn 305 and 243 um,
+  shorted to vss.
+- DC blocks of 175.06 fF (one 10.75 um unit), no loss, no leads and no plates.
 
-This point is not a solution of the design equations. The stubs' susceptance (10.25 mS) is about
-twice ω\ :sub:`0`\ C (5.51 mS), and the point has −1.2 to −1.4 dB of imbalance and \|S11\| up to
-−15.4 dB.
+This point is not a solution of the design equations. The stubs' susceptance (9.25 mS) is about
+1.8 times ω\ :sub:`0`\ C (5.11 mS), and the point has −0.26 to −0.78 dB of imbalance and \|S11\|
+up to −17.85 dB.
 
 We then take the drawn model view to that point in the cascade, one change at a time. Each row
-below holds all the changes above it.
+below holds all the changes above it. The new parts of the floor plan are taken out as follows:
+
+- The plates are removed, because sympy holds no capacitance to ground at the ports or strips.
+- The coupling fingers are shorted like the leads, so ca lies on n1 and n2 and cb on the taps.
+- Every element on n4 and n3 other than the pair is moved to the open ends e4 and e3. The pair then
+  is one four-port with its ports at the four strip ends, as in sympy, and its 5 um end sections
+  stay in place.
+- "Couplings equal, at the strip ends" puts ca on n1 and n2 and cb on e4 and e3.
 
 .. list-table:: Walk from the drawn model view to the symmetric point (scikit-rf)
    :header-rows: 1
@@ -315,59 +356,75 @@ below holds all the changes above it.
      - \|S11\| (dB) 90 / 95 / 100 GHz
      - \|S21\|, \|S41\| (dB) at 95 GHz
    * - drawn model view
-     - 1.289 / 1.312 / 1.209
-     - 77.92 / 79.77 / 81.37
-     - −20.36 / −24.22 / −24.49
-     - −4.436, −5.748
+     - 0.375 / 0.038 / −0.272
+     - 90.32 / 89.79 / 88.94
+     - −20.04 / −18.42 / −16.94
+     - −4.597, −4.635
    * - line R at zero
-     - 1.241 / 1.116 / 0.793
-     - 77.29 / 79.81 / 81.67
-     - −17.72 / −20.53 / −20.80
-     - −3.004, −4.120
+     - 0.132 / −0.288 / −0.676
+     - 89.39 / 88.48 / 86.99
+     - −18.30 / −17.90 / −17.16
+     - −3.249, −2.961
    * - MIM series R at zero
-     - 1.239 / 1.114 / 0.791
-     - 77.30 / 79.82 / 81.68
-     - −17.72 / −20.53 / −20.79
-     - −2.998, −4.112
+     - 0.130 / −0.290 / −0.677
+     - 89.40 / 88.48 / 87.00
+     - −18.32 / −17.92 / −17.17
+     - −3.239, −2.949
+   * - plates removed
+     - −0.382 / −0.538 / −0.728
+     - 82.62 / 81.85 / 81.24
+     - −14.00 / −15.59 / −17.71
+     - −3.546, −3.007
    * - leads, feeds, pads and steps shorted
-     - −1.090 / −1.087 / −1.106
-     - 87.39 / 85.73 / 84.42
-     - −13.24 / −15.17 / −17.80
-     - −3.832, −2.745
+     - −0.057 / −0.281 / −0.563
+     - 83.85 / 83.35 / 82.82
+     - −18.06 / −21.50 / −27.57
+     - −3.249, −2.968
+   * - coupling fingers shorted
+     - −0.014 / −0.194 / −0.421
+     - 84.93 / 84.53 / 84.24
+     - −16.27 / −18.64 / −22.11
+     - −3.249, −3.054
+   * - TopMetal1 ports at the strip ends
+     - 0.000 / −0.169 / −0.384
+     - 84.38 / 83.95 / 83.65
+     - −16.52 / −19.00 / −22.69
+     - −3.227, −3.058
    * - stub ends shorted to vss (banks and dampers out)
-     - −0.971 / −1.001 / −1.054
-     - 86.71 / 85.35 / 84.20
-     - −14.04 / −16.09 / −18.94
-     - −3.732, −2.731
+     - 0.099 / −0.104 / −0.350
+     - 84.25 / 83.98 / 83.74
+     - −17.56 / −20.28 / −24.53
+     - −3.163, −3.059
    * - strips made equal
-     - −1.176 / −1.266 / −1.341
-     - 94.05 / 91.85 / 89.81
-     - −12.57 / −13.83 / −15.19
-     - −3.950, −2.684
+     - −0.235 / −0.474 / −0.735
+     - 89.67 / 88.73 / 87.77
+     - −14.18 / −15.05 / −15.84
+     - −3.442, −2.969
    * - couplings equal, at the strip ends
-     - −1.241 / −1.326 / −1.392
-     - 101.57 / 101.01 / 100.93
-     - −14.27 / −16.70 / −20.46
-     - −3.879, −2.553
+     - −0.320 / −0.554 / −0.806
+     - 94.90 / 95.15 / 95.61
+     - −16.44 / −18.88 / −22.71
+     - −3.391, −2.837
    * - stubs equal
-     - −1.187 / −1.274 / −1.358
-     - 89.48 / 89.51 / 89.74
-     - −15.47 / −18.03 / −21.98
-     - −3.815, −2.542
+     - −0.259 / −0.509 / −0.781
+     - 88.54 / 89.03 / 89.58
+     - −17.91 / −20.52 / −24.46
+     - −3.348, −2.840
    * - sympy at the symmetric point
-     - −1.185 / −1.271 / −1.354
-     - 89.47 / 89.50 / 89.74
-     - −15.43 / −17.97 / −21.88
-     - −3.815, −2.545
+     - −0.256 / −0.504 / −0.775
+     - 88.52 / 89.01 / 89.57
+     - −17.85 / −20.42 / −24.27
+     - −3.348, −2.844
    * - sympy with θ = 90 deg in both modes
-     - −1.148 / −1.209 / −1.266
-     - 89.44 / 89.57 / 89.84
-     - −17.21 / −20.77 / −27.25
-     - −3.722, −2.513
+     - −0.649 / −0.807 / −0.966
+     - 89.17 / 89.84 / 90.33
+     - −21.48 / −25.28 / −25.47
+     - −3.461, −2.654
 
-The walk ends on the sympy result. The largest difference is 9.0e-4 in \|S11\| at 100 GHz, 0.004 dB
-and 0.009 deg, and with every ladder section split 16 times it falls to 3.2e-6 in \|S11\| and
-6e-5 deg. So the cascade of the reduced netlist and the sympy analysis hold the same network, and
+The walk ends on the sympy result. The largest difference is 1.3e-3 in \|S11\| and \|S31\| at
+100 GHz, 0.006 dB of imbalance and 0.014 deg, which is the ladder discretisation seen in
+cross-check A. With every ladder section split 16 times it falls to 4.9e-6 in \|S11\|, 3e-5 dB and
+2e-5 deg. So the cascade of the reduced netlist and the sympy analysis hold the same network, and
 the whole gap between the drawn model view and sympy lies in the parts removed along the way.
 
 The terms interact, so the order of the walk changes the size of each step. The table below takes
@@ -381,75 +438,100 @@ each change alone on the drawn model view.
      - Phase (deg) 90 / 95 / 100 GHz
      - \|S21\|, \|S41\| (dB) at 95 GHz
    * - line R at zero
-     - −0.047 / −0.196 / −0.416
-     - −0.64 / +0.04 / +0.29
-     - +1.432, +1.628
+     - −0.242 / −0.326 / −0.404
+     - −0.94 / −1.31 / −1.95
+     - +1.348, +1.674
    * - MIM series R at zero
      - −0.002 / −0.002 / −0.002
      - +0.01 / +0.01 / +0.01
-     - +0.006, +0.008
+     - +0.010, +0.012
+   * - plates removed
+     - −0.568 / −0.362 / −0.186
+     - −6.56 / −6.96 / −6.80
+     - −0.267, +0.095
    * - leads, feeds, pads and steps shorted
-     - −2.064 / −2.116 / −2.013
-     - +12.55 / +9.10 / +6.28
-     - −0.416, +1.700
+     - +0.386 / +0.268 / +0.076
+     - +0.17 / +0.86 / +1.10
+     - +0.395, +0.127
+   * - coupling fingers shorted
+     - +0.037 / +0.053 / +0.063
+     - +1.38 / +1.64 / +1.98
+     - +0.031, −0.022
+   * - TopMetal1 ports at the strip ends
+     - +0.012 / +0.022 / +0.032
+     - −0.56 / −0.59 / −0.63
+     - +0.009, −0.013
    * - stub ends shorted to vss
-     - −0.001 / −0.047 / −0.076
-     - +0.78 / +0.67 / +0.49
-     - +0.057, +0.104
+     - +0.025 / +0.012 / +0.006
+     - −0.08 / −0.08 / −0.11
+     - +0.041, +0.029
    * - strips made equal
-     - −1.291 / −1.208 / −1.098
-     - +3.83 / +2.64 / +1.57
-     - −0.604, +0.604
+     - −0.176 / −0.151 / −0.103
+     - +4.04 / +3.63 / +3.26
+     - −0.063, +0.088
    * - couplings equal, at the strip ends
-     - −0.623 / −0.725 / −0.839
-     - +9.04 / +10.94 / +13.13
-     - −0.654, +0.071
+     - −0.635 / −0.734 / −0.849
+     - +6.02 / +7.27 / +8.69
+     - −0.637, +0.097
    * - stubs equal
-     - −0.541 / −0.650 / −0.736
-     - −6.38 / −6.58 / −7.07
-     - −0.321, +0.329
+     - −0.009 / +0.008 / +0.034
+     - −5.50 / −5.44 / −5.42
+     - +0.003, −0.005
    * - rppd dampers removed
-     - +0.004 / +0.004 / +0.003
-     - −0.00 / +0.01 / +0.02
-     - +0.009, +0.006
+     - −0.001 / −0.000 / −0.001
+     - −0.01 / −0.00 / −0.00
+     - +0.006, +0.007
 
 Where the drawn model view and sympy differ, and why:
 
-- The leads are the largest term. The leads of ports 2 and 4 are 227 and 213 um of 55 ohm line
-  (about 47 and 44 deg at 95 GHz), those of ports 1 and 3 are 25 and 21 um, so the stubs and DC
-  blocks of the through and coupled ports sit far from the strip ends. Shorting the leads, feeds,
-  pads and steps alone moves the imbalance by about −2.1 dB and the phase by +6 to +13 deg.
-- The strips differ. The TopMetal1 strip lies 4.93 um over the Metal1 ground and the TopMetal2 strip
-  higher, so their self impedances are 29.4 and 40.2 ohm. Making them equal moves the imbalance by
-  −1.1 to −1.3 dB and the phase by +1.6 to +3.8 deg.
-- The couplings differ (2.2 fF at the TopMetal2 strip ends, 16.3 fF at taps 17 um in on the
-  TopMetal1 strip), and so do the stubs (310.4 um at ports 1 and 2, 211.3 um at ports 3 and 4).
-  These values come from the tuning on the extracted cell (doc/hybrid.rst), where the unequal
-  strips and the leads were already in place. Made equal alone, the couplings move the phase by
-  +9 to +13 deg and the stubs by −6 to −7 deg.
-- Line loss takes 1.43 dB from \|S21\| and 1.63 dB from \|S41\| at 95 GHz and up to 0.42 dB of
-  imbalance at 100 GHz. sympy is lossless. The kit MIM series resistance, the stub-end banks and
-  the dampers are small terms (at most 0.08 dB of imbalance and 0.8 deg).
-- The model view carries no plate capacitance from the DC blocks to ground, and neither does
-  sympy. The drawn values were tuned on the extracted cell, which does hold it (doc/hybrid.rst), so
-  the model view misses the hybrid rows (up to 1.31 dB and down to 77.9 deg at these three
-  points) while the extracted cell meets them. Nothing in this note checks the extracted cell.
+- The couplings differ (2.2 fF across the TopMetal2 strip ends, 14.9 fF at taps 14 um from the
+  TopMetal2 ends, 9 um inside ports 4 and 3). Made equal and put at the strip ends alone, they
+  move the imbalance by −0.64 to −0.85 dB and the phase by +6 to +9 deg.
+- The plates load the ports and strip ends with 4.4 fF on the port side of each DC block, 6.4 fF
+  on its strip side and 1.1 to 3.0 fF at the coupling landings. Removing them alone moves the phase
+  by −6.6 to −7.0 deg and the imbalance by up to −0.57 dB. The drawn values were tuned on the
+  extracted cell, which holds this load.
+- The stubs differ (305 um at ports 1 and 2, 243 um at ports 3 and 4). Made equal alone, they move
+  the phase by about −5.5 deg and the imbalance by at most 0.03 dB.
+- The strips differ. The TopMetal1 strip lies nearer the Metal1 ground than the TopMetal2 strip,
+  so their self impedances are 29.4 and 40.2 ohm. Making them equal moves the phase by +3.3 to
+  +4.0 deg and the imbalance by −0.10 to −0.18 dB, and lowers \|S11\| by 8 to 15 dB.
+- Line loss takes 1.35 dB from \|S21\| and 1.67 dB from \|S41\| at 95 GHz and up to 0.40 dB of
+  imbalance at 100 GHz. sympy is lossless.
+- Every port has an 80 um feed and an 18 um pad. Ports 1 and 2 have a 42 um lead, ports 4 and 3 a
+  14 um TopMetal1 step and a 23 um lead. Shorted alone, these move the imbalance by up to +0.39 dB
+  and the phase by up to +1.1 deg. The coupling fingers add +1.4 to +2.0 deg, and the 5 um open ends of the TopMetal1
+  strip about −0.6 deg.
+- The kit MIM series resistance, the stub-end banks and the dampers are small terms (at most
+  0.03 dB of imbalance and 0.11 deg).
+
+Nothing in this note checks the extracted cell.
 
 Tests
 -----
 
 ``tests/test_cascade.py`` runs cross-check A and B once each at typical, with four ngspice runs in
-all, and took about 13 s on one core (``OMP_NUM_THREADS=1``). It holds:
+all, and took about 16 s with ``OMP_NUM_THREADS=1``. Where a default value of the generator would
+do, the tests use a relation instead, so that retuning does not break them. They hold:
 
 - every same-element comparison of both cross-checks, figure by figure, and every matrix entry;
 - ngspice with zero ladder resistors, which must differ from the cascade;
-- the walk's end against sympy with split sections, and the damper values in both simulators;
+- the walk's end against sympy with split sections, the walk's end within 0.01 dB of the sympy
+  imbalance at every check frequency while the drawn model view misses it by more than 0.1 dB,
+  and the damper values in both simulators;
+- the reduced netlist at the end of the walk, which must hold only the pair and the stubs, with
+  every other element on a strip end or off the strips;
+- a walk on a netlist without plates or fingers and a move onto a missing node, a port or a
+  missing line, each of which must fail;
 - the stub model against a lumped inductor at 90 and 100 GHz;
-- two hand calculations through the same reader: a 10 um cap_cmim in series from p1 to p2
-  (``tests/cases/cascade_series_cap.spice``, S21 = 100/(100 + 0.055 + 1/jωC) with C = 151.6 fF)
-  and a 3 dB quarter-wave coupled pair (Z\ :sub:`e` 120.7 ohm, Z\ :sub:`o` 20.7 ohm), whose port-1
-  column must be (0, −j/√2, 0, 1/√2) within 3e-3;
-- 20 broken netlists, a missing cell and a missing file, each of which must fail;
+- three hand calculations through the same reader: a 10 um cap_cmim in series from p1 to p2
+  (``tests/cases/cascade_series_cap.spice``, S21 = 100/(100 + 0.055 + 1/jωC) with C = 151.6 fF),
+  two plates of 20 fF and 5 fF on p1 and p2 (``tests/cases/cascade_plates.spice``, the second
+  written from ground), whose Y matrix must be diag(jω·20 fF, jω·5 fF) within 1e-12 S, and a 3 dB
+  quarter-wave coupled pair (Z\ :sub:`e` 120.7 ohm, Z\ :sub:`o` 20.7 ohm), whose port-1 column
+  must be (0, −j/√2, 0, 1/√2) within 3e-3;
+- 31 broken netlists (eleven of them about plates), a missing cell and a missing file, each of
+  which must fail;
 - the difference rules just past each limit, and the worst-value pickers with unequal values in
   both orders.
 
@@ -461,3 +543,8 @@ Misses
 The sympy analysis against both netlists misses in \|S11\| at 100 GHz, with 5.8e-4 against the
 limit of 5.77e-4. The cause is the ladder discretisation (5.7e-4) and the MIM series resistance,
 as shown above. Both cases stay in ``tests/test_cascade.py`` as strict expected failures.
+
+``test_walk_covers_the_differences`` was written for a drawn model view above +1 dB of imbalance
+at 90 GHz and a symmetric point below −1 dB. Since the symmetric floor plan and its plates, neither
+holds (+0.37 and −0.26 dB in the run above), so it stays as a strict expected failure.
+``test_walk_closes_the_gap`` checks the same closure without those bounds.

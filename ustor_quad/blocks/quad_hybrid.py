@@ -273,7 +273,7 @@ class QuadHybrid(Generator):
         def run(name: str, width: float, start: str, end: str, length: float) -> Line:
             return Line(name, (Strip("TopMetal1", width),), (start,), (end,), length)
 
-        return [run("finger_a", FINGER_WIRE_UM, "n1", "ca1", LANDING_UM + top_side / 2 + 0.4),
+        return [run("finger_a", FINGER_WIRE_UM, "n1", "ca1", FINGER_END_UM + top_side / 2 + 0.4),
                 run("finger_b4", FINGER_WIRE_UM, "tb4", "cb4", half - wb / 2 + 0.1),
                 run("finger_b3", FINGER_UM, "cb3", "tb3", half - wb / 2 + 0.1 - BOTTOM_VIA_UM)]
 
@@ -287,9 +287,9 @@ class QuadHybrid(Generator):
         landing = box_capacitance("TopMetal1", FINGER_UM, LANDING_UM - FINGER_END_UM)
         north_top = finger + landing + box_capacitance(
             "Metal5", FINGER_UM, LANDING_UM + top_side / 2 + kit.MIM_BOTTOM_ENCLOSURE)
+        # the bottom coupling's TopVia1 landing is part of finger_b3, which carries its own capacitance
         north_bottom = box_capacitance("Metal5", bottom_side + 2 * kit.MIM_BOTTOM_ENCLOSURE,
-                                       BOTTOM_LANDING_UM + bottom_side / 2 + kit.MIM_BOTTOM_ENCLOSURE) \
-            + box_capacitance("TopMetal1", FINGER_UM, BOTTOM_LANDING_UM - BOTTOM_VIA_UM)
+                                       BOTTOM_LANDING_UM + bottom_side / 2 + kit.MIM_BOTTOM_ENCLOSURE)
         return {"n1": finger + landing, "n2": north_top, "cb3": north_bottom}
 
     def block_plates(self) -> tuple[float, float]:
