@@ -6,7 +6,8 @@ import klayout.db as db
 import pytest
 
 from ustor_quad import kit
-from ustor_quad.extract import ExtractionError, extract, main, schematic_ports
+from ustor_quad.extract import (ExtractionError, Extractor, Piece, _crossings, _kind, _rejoined, _settle, extract, main,
+                               schematic_ports)
 from ustor_quad.lines import Strip, line_parameters
 
 from test_layout import ROOT, run_klayout
@@ -257,3 +258,139 @@ def test_command_writes_both_files_and_fails_on_a_missing_layout(tmp_path: Path)
     assert (tmp_path / "pex" / "probe.spice").is_file() and (tmp_path / "pex" / "probe.lk").is_file()
     assert main(["probe", "--gds", str(tmp_path / "none.gds"), "--schematic", str(schematic),
                  "--out", str(tmp_path / "pex")]) == 1
+
+
+# READING THE DECOMPOSITION
+def boxes_of(*corners: tuple[float, float, float, float]) -> list[db.Box]:
+    return [db.Box(um(x1), um(y1), um(x2), um(y2)) for x1, y1, x2, y2 in corners]
+
+
+def corners_of(boxes: list[db.Box]) -> set[tuple[float, float, float, float]]:
+    return {(b.left * kit.DBU_UM, b.bottom * kit.DBU_UM, b.right * kit.DBU_UM, b.top * kit.DBU_UM) for b in boxes}
+
+
+def rounded(corners: set[tuple[float, float, float, float]]) -> set[tuple[float, ...]]:
+    return {tuple(round(value, 6) for value in box) for box in corners}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_rejoined_joins_a_chopped_run(reverse: bool) -> None:
+    boxes = boxes_of((0, 0, 10, 40), (0, 40, 10, 100), (0, 100, 10, 130))
+    joined = _rejoined(boxes[::-1] if reverse else boxes)
+    assert rounded(corners_of(joined)) == {(0, 0, 10, 130)}
+
+
+@pytest.mark.parametrize("corners", [
+    ((0, 0, 10, 40), (0, 40, 10.01, 100)),      # right edges apart
+    ((0, 0, 10, 40), (-0.01, 40, 10, 100)),     # left edges apart
+    ((0, 0, 10, 40), (0, 40.01, 10, 100)),      # a gap
+    ((0, 0, 10, 40), (10, 0, 20, 40)),          # side by side
+])
+def test_rejoined_leaves_other_boxes(corners: tuple[tuple[float, float, float, float], ...]) -> None:
+    for order in (corners, corners[::-1]):
+        assert rounded(corners_of(_rejoined(boxes_of(*order)))) == rounded(set(order))
+
+
+CROSS = ((0, 0, 10, 100), (-50, 100, 60, 106), (0, 106, 10, 200))
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_crossings_cut_a_crossing_along_the_line(reverse: bool) -> None:
+    boxes = boxes_of(*(CROSS[::-1] if reverse else CROSS))
+    cut = _crossings(boxes)
+    assert rounded(corners_of(cut)) == {(0, 0, 10, 100), (0, 106, 10, 200), (-50, 100, 0, 106), (0, 100, 10, 106),
+                                        (10, 100, 60, 106)}
+    assert rounded(corners_of(_rejoined(cut))) == {(0, 0, 10, 200), (-50, 100, 0, 106), (10, 100, 60, 106)}
+
+
+def test_crossings_cut_a_crossing_at_the_branch_end() -> None:
+    cut = _crossings(boxes_of((0, 0, 10, 100), (0, 100, 60, 106), (0, 106, 10, 200)))
+    assert rounded(corners_of(cut)) == {(0, 0, 10, 100), (0, 106, 10, 200), (0, 100, 10, 106), (10, 100, 60, 106)}
+
+
+@pytest.mark.parametrize("corners", [
+    ((-50, 100, 60, 106), (0, 106, 10, 200)),                          # a line above only
+    ((0, 0, 10, 100), (-50, 100, 60, 106)),                            # a line below only
+    ((0, 0, 8, 100), (-50, 100, 60, 106), (0, 106, 10, 200)),          # another width below
+    ((0.01, 0, 10, 100), (-50, 100, 60, 106), (0, 106, 10, 200)),      # shifted below
+    ((0, 0, 10, 100), (-50, 100, 60, 106), (0, 106, 10, 200), (30, 0, 40, 100), (30, 106, 40, 200)),  # two lines
+    ((0, 0, 10, 100), (-3, 100, 13, 116), (0, 116, 10, 200)),          # as tall as wide
+])
+def test_crossings_leave_other_boxes(corners: tuple[tuple[float, float, float, float], ...]) -> None:
+    for order in (corners, corners[::-1]):
+        assert rounded(corners_of(_crossings(boxes_of(*order)))) == rounded(set(order))
+
+
+def test_crossings_cut_a_box_just_wider_than_tall() -> None:
+    cut = _crossings(boxes_of((0, 0, 10, 100), (-3, 100, 13, 115.99), (0, 115.99, 10, 200)))
+    assert (0, 100, 10, 115.99) in rounded(corners_of(cut))
+
+
+def pieces_of(layer: kit.Layer, *corners: tuple[float, float, float, float]) -> list[Piece]:
+    return [Piece(index, layer, db.Polygon(box), _kind(box, layer)) for index, box in enumerate(boxes_of(*corners))]
+
+
+def settled(layer: kit.Layer, corners: tuple[tuple[float, float, float, float], ...],
+            other: db.Region | None = None) -> list[str]:
+    """Kinds after settling, in the order of the corners, for the pieces given in both orders."""
+    results = []
+    for reverse in (False, True):
+        pieces = pieces_of(layer, *corners)
+        _settle(pieces[::-1] if reverse else pieces, layer, other if other is not None else db.Region())
+        results.append([piece.kind for piece in pieces])
+    assert results[0] == results[1]
+    return results[0]
+
+
+@pytest.mark.parametrize("corners, kinds", [
+    (((0, 0, 10, 10), (10, 0, 60, 10)), ["x", "x"]),
+    (((-50, 0, 0, 10), (0, 0, 10, 10), (10, 0, 60, 10)), ["x", "x", "x"]),
+    (((0, 0, 10, 10), (0, 10, 10, 60)), ["y", "y"]),
+    (((0, 0, 10, 10), (2, -50, 8, 0)), ["y", "y"]),
+    (((0, 0, 10, 10), (10, 0, 60, 10), (0, 10, 10, 60)), ["plate", "x", "y"]),
+    (((0, 0, 10, 10),), ["plate"]),
+    (((0, 0, 10, 10), (10, 10, 60, 20)), ["plate", "x"]),           # touching at a corner only
+])
+def test_settle_squat_pieces(corners: tuple[tuple[float, float, float, float], ...], kinds: list[str]) -> None:
+    assert settled(kit.TOPMETAL2, corners) == kinds
+
+
+@pytest.mark.parametrize("layer, side, kind", [
+    (kit.TOPMETAL2, 2.0, "x"), (kit.TOPMETAL2, 1.99, "plate"),
+    (kit.TOPMETAL1, 1.64, "x"), (kit.TOPMETAL1, 1.63, "plate"),
+])
+def test_settle_needs_the_minimum_width(layer: kit.Layer, side: float, kind: str) -> None:
+    assert settled(layer, ((0, 0, side, side), (side, 0, 60, side)))[0] == kind
+
+
+@pytest.mark.parametrize("region, kind", [
+    ((2, 2, 8, 8), "plate"),
+    ((9.99, 0, 20, 10), "plate"),     # overlapping by 10 nm
+    ((-10, 0, 0, 10), "x"),           # abutting only
+    ((0, 10, 10, 20), "x"),
+])
+def test_settle_leaves_plates_over_the_other_region(region: tuple[float, float, float, float], kind: str) -> None:
+    other = db.Region(boxes_of(region)[0])
+    assert settled(kit.TOPMETAL2, ((0, 0, 10, 10), (10, 0, 60, 10)), other)[0] == kind
+
+
+# A VERTICAL LINE WITH BRANCHES
+@pytest.mark.parametrize("branches", [
+    ((10.0, 100.0, 60.0, 106.0),),
+    ((-50.0, 100.0, 0.0, 106.0), (10.0, 100.0, 60.0, 106.0)),
+], ids=["one_side", "both_sides"])
+def test_vertical_line_keeps_its_length_at_a_branch(tmp_path: Path, branches) -> None:  # type: ignore[no-untyped-def]
+    layout, cell = new_cell()
+    box(layout, cell, kit.TOPMETAL2, 0.0, 0.0, WIDTH_UM, LINE_UM)
+    for corners in branches:
+        box(layout, cell, kit.TOPMETAL2, *corners)
+    box(layout, cell, kit.METAL1, -70.0, -10.0, 80.0, LINE_UM + 10.0)
+    label(layout, cell, kit.TOPMETAL2, "a", WIDTH_UM / 2, 1.0)
+    label(layout, cell, kit.METAL1, "vss", -69.0, 0.0)
+    extractor = Extractor(write(layout, tmp_path), "probe", ("a", "vss"))
+    result = extractor.run()
+    vertical = [piece for piece in extractor.pieces if piece.layer == kit.TOPMETAL2 and piece.kind == "y"]
+    assert vertical
+    assert sum(result.line_length_um[f"t{piece.index}"] for piece in vertical) == pytest.approx(LINE_UM, abs=0.5)
+    branch = [piece for piece in extractor.pieces if piece.layer == kit.TOPMETAL2 and piece.kind == "x"]
+    assert sorted(result.line_length_um[f"t{piece.index}"] for piece in branch) == pytest.approx([50.0] * len(branches))

@@ -6,7 +6,9 @@ from pathlib import Path
 
 import pytest
 
+from ustor_quad import kit
 from ustor_quad.blocks import QuadHybrid
+from ustor_quad.blocks.quad_hybrid import LANDING_UM
 from ustor_quad.generator import ParameterError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -90,8 +92,13 @@ def test_hybrid_committed_views_match_generator() -> None:
     assert (ROOT / "views" / "quad_hybrid.spice").read_text() == QuadHybrid().lvs_spice()
 
 
+def smallest_pitch(hybrid: QuadHybrid) -> float:
+    landing = 2 * (hybrid.bottom_width_um / 2 + LANDING_UM + kit.MIN_SPACE["TopMetal1"])
+    return max(landing, max(hybrid.top_width_um, hybrid.bottom_width_um) + 24.0)
+
+
 @pytest.mark.parametrize("change", [
-    {"arm_pitch_um": 33.9},
+    {"arm_pitch_um": smallest_pitch(QuadHybrid()) - 0.1},
     {"bottom_tap_um": 13.9},
     {"top_coupling_ff": 1.0},
     {"bottom_coupling_ff": 0.0},
@@ -103,7 +110,7 @@ def test_hybrid_rejects_parameters_past_its_rules(change: dict[str, float]) -> N
 
 
 @pytest.mark.parametrize("change", [
-    {"arm_pitch_um": 34.0},
+    {"arm_pitch_um": smallest_pitch(QuadHybrid())},
     {"bottom_tap_um": 14.0},
     {"top_coupling_ff": 2.4},
     {"top_stub_length_um": 60.1},

@@ -4,6 +4,7 @@ import pytest
 
 from ustor_quad.blocks import QuadHybrid
 from ustor_quad.netcompare import NetcompareError, compare, compare_files, main, parse, spice_value
+from ustor_quad.netlist import spice_number
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -12,14 +13,37 @@ SMALL_LVS = CASES / "netcompare_small_lvs.spice"
 
 
 @pytest.fixture(scope="module")
-def hybrid_views() -> tuple[str, str]:
-    circuit = QuadHybrid().circuit()
-    return circuit.lvs_spice(), circuit.model_spice()
+def hybrid_circuit():
+    return QuadHybrid().circuit()
+
+
+@pytest.fixture(scope="module")
+def hybrid_views(hybrid_circuit) -> tuple[str, str]:
+    return hybrid_circuit.lvs_spice(), hybrid_circuit.model_spice()
 
 
 def changed(text: str, old: str, new: str) -> str:
     assert text.count(old) == 1, f"{old!r} occurs {text.count(old)} times"
     return text.replace(old, new)
+
+
+def card(text: str, name: str) -> str:
+    """The one card of instance X<name> in a view."""
+    found = [line for line in text.splitlines() if line.split()[:1] == [f"X{name}"]]
+    assert len(found) == 1, f"X{name} occurs {len(found)} times"
+    return found[0]
+
+
+def parameter(line: str, key: str) -> str:
+    values = [word.split("=", 1)[1] for word in line.split() if word.startswith(f"{key}=")]
+    assert len(values) == 1, f"{key} occurs {len(values)} times in {line!r}"
+    return values[0]
+
+
+def expected_counts(circuit) -> tuple[int, int, int]:
+    """Devices, line instances (plates included) and strips of the generator's circuit."""
+    return (len(circuit.devices), len(circuit.lines) + len(circuit.plates),
+            sum(len(line.strips) for line in circuit.lines))
 
 
 def check(lvs: str, model: str, cell: str | None = None):
@@ -50,18 +74,21 @@ def test_spice_value_garbled(text):
 
 
 # CLEAN PAIRS
-def test_hybrid_views_same(hybrid_views):
+def test_hybrid_views_same(hybrid_circuit, hybrid_views):
     result = check(*hybrid_views)
     assert result.same, texts(result)
-    assert (result.cell, result.devices, result.line_instances, result.strips) == ("quad_hybrid", 30, 21, 24)
+    assert (result.cell, result.devices, result.line_instances, result.strips) == (
+        "quad_hybrid", *expected_counts(hybrid_circuit))
 
 
-def test_committed_lvs_view_against_fresh_model(hybrid_views, tmp_path, capsys):
+def test_committed_lvs_view_against_fresh_model(hybrid_circuit, hybrid_views, tmp_path, capsys):
     model = tmp_path / "quad_hybrid.spice"
     model.write_text(hybrid_views[1])
     status = main(["--lvs", str(ROOT / "views" / "quad_hybrid.spice"), "--model", str(model), "--cell", "quad_hybrid"])
     assert status == 0
-    assert capsys.readouterr().out.strip().startswith("netcompare quad_hybrid: same up to 24 line shorts")
+    devices, instances, strips = expected_counts(hybrid_circuit)
+    assert capsys.readouterr().out == (f"netcompare quad_hybrid: same up to {strips} line shorts "
+                                       f"(one per strip, {instances} line instances, {devices} devices)\n")
 
 
 def test_small_pair_same(capsys):
@@ -109,13 +136,13 @@ def test_small_pair_device_moved():
 # DEVICES MISSING
 def test_device_missing_in_lvs_view(hybrid_views):
     lvs, model = hybrid_views
-    result = check(changed(lvs, "Xca strip_top strip_top cap_cmim w=1.16e-06 l=1.16e-06\n", ""), model)
+    result = check(changed(lvs, card(lvs, "ca") + "\n", ""), model)
     assert texts(result) == ["Xca (cap_cmim) is in the model view only"]
 
 
 def test_device_missing_in_model_view(hybrid_views):
     lvs, model = hybrid_views
-    result = check(lvs, changed(model, "Xend3_short_2 s3 vss cap_cmim w=1.2e-05 l=1.2e-05\n", ""))
+    result = check(lvs, changed(model, card(model, "end3_short_2") + "\n", ""))
     assert texts(result) == ["Xend3_short_2 (cap_cmim) is in the LVS view only"]
 
 
@@ -132,26 +159,34 @@ def test_device_pin_count_changed(hybrid_views):
 
 
 # DEVICE SIZES
-@pytest.mark.parametrize("view, old, new, expected", [
-    ("lvs", "Xcb strip_bottom strip_bottom cap_cmim w=3.24e-06", "Xcb strip_bottom strip_bottom cap_cmim w=3.25e-06",
-     "Xcb: w is 3.24e-06 in the model view and 3.25e-06 in the LVS view"),
-    ("model", "Xend4_damp_0 s4 vss vss rppd w=6e-06 l=1e-06", "Xend4_damp_0 s4 vss vss rppd w=6e-06 l=2e-06",
-     "Xend4_damp_0: l is 2e-06 in the model view and 1e-06 in the LVS view"),
-    ("lvs", "Xdc2_1 p2 strip_top cap_cmim w=1.18e-05 l=1.18e-05", "Xdc2_1 p2 strip_top cap_cmim w=1.18e-05",
-     "Xdc2_1: l is in the model view only"),
-    ("model", "Xdc2_1 o2 d2 cap_cmim w=1.18e-05 l=1.18e-05", "Xdc2_1 o2 d2 cap_cmim l=1.18e-05",
-     "Xdc2_1: w is in the LVS view only"),
-    ("lvs", "Xend2_damp_0 strip_top vss vss rppd w=6e-06 l=1e-06",
-     "Xend2_damp_0 strip_top vss vss rppd w=6e-06 l=1e-06 m=2",
-     "Xend2_damp_0: m is in the LVS view only"),
+@pytest.mark.parametrize("view, name, key, scale", [("lvs", "cb", "w", 1.01), ("model", "end4_damp_0", "l", 2.0)])
+def test_device_size_changed(hybrid_views, view, name, key, scale):
+    views = dict(zip(("lvs", "model"), hybrid_views))
+    old = card(views[view], name)
+    value = spice_value(parameter(old, key))
+    views[view] = changed(views[view], old, old.replace(f"{key}={parameter(old, key)}",
+                                                        f"{key}={spice_number(value * scale)}"))
+    sizes = {side: spice_value(parameter(card(text, name), key)) for side, text in views.items()}
+    assert sizes[view] != value
+    assert texts(check(views["lvs"], views["model"])) == [
+        f"X{name}: {key} is {sizes['model']!r} in the model view and {sizes['lvs']!r} in the LVS view"]
+
+
+@pytest.mark.parametrize("view, name, key, expected", [
+    ("lvs", "dc2_0", "l", "Xdc2_0: l is in the model view only"),
+    ("model", "dc2_0", "w", "Xdc2_0: w is in the LVS view only"),
 ])
-def test_device_size_changed(hybrid_views, view, old, new, expected):
+def test_device_size_dropped(hybrid_views, view, name, key, expected):
+    views = dict(zip(("lvs", "model"), hybrid_views))
+    old = card(views[view], name)
+    views[view] = changed(views[view], old, old.replace(f" {key}={parameter(old, key)}", ""))
+    assert texts(check(views["lvs"], views["model"])) == [expected]
+
+
+def test_device_size_added(hybrid_views):
     lvs, model = hybrid_views
-    if view == "lvs":
-        lvs = changed(lvs, old, new)
-    else:
-        model = changed(model, old, new)
-    assert texts(check(lvs, model)) == [expected]
+    old = card(lvs, "end2_damp_0")
+    assert texts(check(changed(lvs, old, old + " m=2"), model)) == ["Xend2_damp_0: m is in the LVS view only"]
 
 
 # TOLERANCE
@@ -217,8 +252,10 @@ def test_two_lvs_nets_for_one_model_net(hybrid_views):
 
 def test_every_difference_reported(hybrid_views):
     lvs, model = hybrid_views
-    lvs = changed(lvs, "Xca strip_top strip_top cap_cmim w=1.16e-06 l=1.16e-06\n", "")
-    lvs = changed(lvs, "Xcb strip_bottom strip_bottom cap_cmim w=3.24e-06", "Xcb strip_bottom strip_bottom cap_cmim w=3e-06")
+    lvs = changed(lvs, card(lvs, "ca") + "\n", "")
+    bottom = card(lvs, "cb")
+    width = parameter(bottom, "w")
+    lvs = changed(lvs, bottom, bottom.replace(f"w={width}", f"w={spice_number(spice_value(width) * 0.9)}"))
     lvs = changed(lvs, "Xend4_short_0 strip_bottom vss", "Xend4_short_0 strip_top vss")
     assert kinds(check(lvs, model)) == {"device", "parameter", "net"}
 

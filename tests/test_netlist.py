@@ -5,7 +5,7 @@ import pytest
 
 from ustor_quad import netlist
 from ustor_quad.lines import LineParameters, Strip, section_count
-from ustor_quad.netlist import Circuit, Device, Line, NetlistError, spice_number
+from ustor_quad.netlist import Circuit, Device, Line, NetlistError, Plate, spice_number
 
 from spice_text import cards, subckts
 
@@ -296,3 +296,47 @@ def test_model_view_one_ladder_per_line(made_up_lines):
         "Xfirst x y vss cell__first",
         "Xsecond y u z v vss cell__second",
     ]
+
+
+# PLATES
+def test_plate_in_the_model_view(made_up_lines):
+    circuit = Circuit("cell", ("a", "vss"))
+    circuit.add(Line("feed", (TOP,), ("a",), ("x",), 20.0))
+    circuit.add(Plate("landing", "x", 3.5e-15))
+    text = circuit.model_spice()
+    blocks = subckts(text)
+    assert blocks["cell__landing"] == [".subckt cell__landing a gnd", "C0 a gnd 3.5e-15", ".ends cell__landing"]
+    assert ["Xlanding", "x", "vss", "cell__landing"] in cards(text)
+
+
+def test_plate_left_out_of_the_lvs_view():
+    circuit = Circuit("cell", ("a", "b", "vss"))
+    circuit.add(cap("c1", "a", "b"))
+    circuit.add(Plate("landing", "a", 3.5e-15))
+    text = circuit.lvs_spice()
+    assert cards(text) == [["Xc1", "a", "b", "cap_cmim", "w=1.2e-05", "l=1.2e-05"]]
+    assert "landing" not in text
+
+
+@pytest.mark.parametrize("farad", [0.0, -1e-15, math.nan])
+def test_plate_without_capacitance(farad):
+    with pytest.raises(NetlistError, match="plate bad"):
+        Plate("bad", "a", farad)
+
+
+def test_smallest_plate():
+    assert Plate("least", "a", 1e-21).farad == 1e-21
+
+
+@pytest.mark.parametrize("first, second", [
+    (Plate("same", "a", 1e-15), cap("same", "a", "b")),
+    (cap("same", "a", "b"), Plate("same", "b", 1e-15)),
+    (Plate("same", "a", 1e-15), Line("same", (TOP,), ("a",), ("b",), 10.0)),
+    (Line("same", (TOP,), ("a",), ("b",), 10.0), Plate("same", "a", 1e-15)),
+    (Plate("same", "a", 1e-15), Plate("same", "b", 2e-15)),
+])
+def test_plate_name_clash(first, second):
+    circuit = Circuit("cell", ("a",))
+    circuit.add(first)
+    with pytest.raises(NetlistError, match="same is used twice"):
+        circuit.add(second)

@@ -2,7 +2,7 @@ import pytest
 
 from ustor_quad import kit
 from ustor_quad.blocks import QuadHybrid
-from ustor_quad.blocks.quad_hybrid import mim_side
+from ustor_quad.blocks.quad_hybrid import LANDING_UM, mim_side
 from ustor_quad.generator import ParameterError
 from ustor_quad.lines import section_count
 
@@ -10,6 +10,11 @@ from spice_text import subckts
 
 STRIP_OF_PORT = {1: "strip_top", 2: "strip_top", 3: "strip_bottom", 4: "strip_bottom"}
 SMALLEST_MIM_FF = kit.cmim_capacitance(kit.MIM_MIN_SIDE, kit.MIM_MIN_SIDE) * 1e15
+DEFAULT = QuadHybrid()
+SHORTEST_PAIR_UM = DEFAULT.arm_pitch_um + 6 * DEFAULT.bottom_tap_um  # arms of three taps
+# a TopMetal2 strip 6 um wider than the TopMetal1 one, so that the room between the arms binds before the landing
+WIDE_TOP = {"arm_pitch_um": 40.0, "top_width_um": 16.0, "bottom_width_um": 10.0, "stub_width_um": 6.0,
+            "lead_length_um": 80.0}
 
 
 def instances(body):
@@ -57,9 +62,9 @@ def test_lvs_nets_distinct(circuit):
 
 def test_lvs_strips(circuit):
     nets = circuit.merged_nets()
-    for node in ("n1", "ta1", "ta2", "n2", "j1", "j2", "d1", "d2", "s1", "s2"):
+    for node in ("n1", "ta0", "ta1", "ta2", "ta3", "n2", "ca1", "j1", "j2", "d1", "d2", "s1", "s2"):
         assert nets[node] == "strip_top", node
-    for node in ("n4", "tb4", "tb3", "n3", "u3", "u4", "j3", "j4", "d3", "d4", "s3", "s4"):
+    for node in ("e4", "n4", "tb4", "tb3", "n3", "e3", "cb4", "cb3", "u3", "u4", "j3", "j4", "d3", "d4", "s3", "s4"):
         assert nets[node] == "strip_bottom", node
 
 
@@ -67,6 +72,7 @@ def test_lvs_has_no_lines(circuit, lvs):
     cards = instances(subckts(lvs)["quad_hybrid"])
     assert set(cards) == {device.name for device in circuit.devices}
     assert not {line.name for line in circuit.lines} & set(cards)
+    assert not {plate.name for plate in circuit.plates} & set(cards)
     assert {model for _, model in cards.values()} == {"cap_cmim", "rppd"}
 
 
@@ -101,7 +107,7 @@ def test_lvs_matches_model_devices(circuit, lvs, model):
 # MODEL VIEW
 def test_model_one_ladder_per_line(circuit, model):
     blocks = subckts(model)
-    names = {line.name for line in circuit.lines}
+    names = {line.name for line in circuit.lines} | {plate.name for plate in circuit.plates}
     assert set(blocks) == {f"quad_hybrid__{name}" for name in names} | {"quad_hybrid"}
     cards = instances(blocks["quad_hybrid"])
     for line in circuit.lines:
@@ -121,12 +127,28 @@ def test_model_sections(circuit, model):
         assert len(couplings) == (count if len(line.strips) == 2 else 0), line.name
 
 
+def test_model_plates(circuit, model):
+    blocks = subckts(model)
+    cards = instances(blocks["quad_hybrid"])
+    assert circuit.plates
+    for plate in circuit.plates:
+        assert cards[plate.name] == ((plate.node, "vss"), f"quad_hybrid__{plate.name}")
+        body = blocks[f"quad_hybrid__{plate.name}"][1:-1]
+        assert len(body) == 1 and body[0].startswith("C")
+        assert float(body[0].split()[-1]) == pytest.approx(plate.farad, rel=1e-5)
+
+
 def test_model_pair_sections(hybrid, circuit):
     pair = [line for line in circuit.lines if line.name.startswith("pair_")]
+    step = hybrid.bottom_width_um / 2
+    tap = hybrid.bottom_tap_um
     assert [line.length_um for line in pair] == pytest.approx(
-        [hybrid.bottom_tap_um, hybrid.pair_length_um - 2 * hybrid.bottom_tap_um, hybrid.bottom_tap_um])
-    assert pair[0].starts == ("n1", "n4")
-    assert pair[-1].ends == ("n2", "n3")
+        [step, tap - step, hybrid.pair_length_um - 2 * tap, tap - step, step])
+    assert pair[0].starts == ("n1", "e4")
+    assert pair[-1].ends == ("n2", "e3")
+    # the TopMetal1 strip's ends are open, its ports step off half its width in
+    assert (pair[0].ends[1], pair[-1].starts[1]) == ("n4", "n3")
+    assert {line.name for line in circuit.lines if {"e3", "e4"} & set(line.starts + line.ends)} == {"pair_0", "pair_4"}
 
 
 @pytest.mark.parametrize("port", [1, 2, 3, 4])
@@ -151,8 +173,8 @@ def test_model_dc_block(hybrid, model, port):
     cards = instances(subckts(model)["quad_hybrid"])
     feed_nodes, _ = cards[f"feed{port}"]
     pad_nodes, _ = cards[f"pad{port}"]
-    # the pad runs from the cell edge (the port) to the block's top strap
-    outer, inner = (pad_nodes[0], pad_nodes[1]) if port in (1, 3) else (pad_nodes[1], pad_nodes[0])
+    # the pad runs from the pin to the block's top strap
+    outer, inner = pad_nodes[:2]
     assert outer == f"p{port}"
     block = {card for name, card in cards.items() if name.startswith(f"dc{port}_")}
     assert block == {((inner, feed_nodes[1]), "cap_cmim")}
@@ -167,10 +189,10 @@ def test_coupling_mim_side():
 
 
 @pytest.mark.parametrize("changes", [
-    {"arm_pitch_um": 34.0},
-    {"top_width_um": 16.0},
-    {"bottom_width_um": 16.0},
-    {"pair_length_um": 142.0},
+    WIDE_TOP,
+    {"bottom_width_um": 40.0 - 2 * (LANDING_UM + kit.MIN_SPACE["TopMetal1"]), "arm_pitch_um": 40.0,
+     "lead_length_um": 80.0},
+    {"pair_length_um": SHORTEST_PAIR_UM},
     {"bottom_tap_um": 14.0},
     {"top_coupling_ff": SMALLEST_MIM_FF},
     {"bottom_coupling_ff": SMALLEST_MIM_FF},
@@ -182,10 +204,10 @@ def test_rules_inside(changes):
 
 
 @pytest.mark.parametrize("changes, message", [
-    ({"arm_pitch_um": 33.99}, "no room for the coupling"),
-    ({"top_width_um": 16.01}, "no room for the coupling"),
-    ({"bottom_width_um": 16.01}, "no room for the coupling"),
-    ({"pair_length_um": 141.98}, "arms too short"),
+    ({**WIDE_TOP, "arm_pitch_um": 39.99}, "no room for the coupling"),
+    ({**WIDE_TOP, "top_width_um": 16.01}, "no room for the coupling"),
+    ({"bottom_width_um": 11.74, "arm_pitch_um": 40.0, "lead_length_um": 80.0}, "reaches the top coupling's landing"),
+    ({"pair_length_um": SHORTEST_PAIR_UM - 0.02}, "arms too short"),
     ({"bottom_tap_um": 13.99}, "must clear the top one"),
     ({"top_coupling_ff": SMALLEST_MIM_FF - 0.001}, "below the smallest MIM"),
     ({"bottom_coupling_ff": 0.0}, "smallest MIM"),
@@ -202,13 +224,19 @@ def test_rules_outside(changes, message):
         QuadHybrid(**changes)
 
 
-@pytest.mark.parametrize("changes", [{"stub_width_um": 1.99}, {"lead_width_um": 1.99}, {"lead_width_um": 30.01}])
+# a 30 um lead needs a lead length that keeps its neighbours three widths away
+@pytest.mark.parametrize("changes", [{"stub_width_um": 1.99}, {"lead_width_um": 1.99},
+                                     {"lead_width_um": 30.01, "lead_length_um": 110.0}])
 def test_line_widths_checked_by_circuit(changes):
     with pytest.raises(ParameterError, match="TopMetal2 width"):
         QuadHybrid(**changes).circuit()
 
 
-@pytest.mark.parametrize("changes", [{"stub_width_um": 1.99}, {"lead_width_um": 30.01}])
+def test_widest_lead_passes():
+    QuadHybrid(lead_width_um=30.0, lead_length_um=110.0).circuit()
+
+
+@pytest.mark.parametrize("changes", [{"stub_width_um": 1.99}, {"lead_width_um": 30.01, "lead_length_um": 110.0}])
 def test_line_widths_checked_on_construction(changes):
     with pytest.raises(ParameterError):
         QuadHybrid(**changes)

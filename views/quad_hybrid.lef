@@ -6,14 +6,14 @@ MACRO quad_hybrid
   CLASS BLOCK ;
   ORIGIN 0.000 0.000 ;
   FOREIGN quad_hybrid 0.000 0.000 ;
-  SIZE 431.950 BY 703.200 ;
+  SIZE 505.200 BY 316.700 ;
   SYMMETRY X Y ;
   PIN p1
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER TopMetal2 ;
-      RECT 0.000 326.600 2.000 336.600 ;
+      RECT 118.750 133.350 120.750 143.350 ;
     END
   END p1
   PIN p2
@@ -21,7 +21,7 @@ MACRO quad_hybrid
     USE SIGNAL ;
     PORT
       LAYER TopMetal2 ;
-      RECT 0.000 366.600 2.000 376.600 ;
+      RECT 118.750 173.350 120.750 183.350 ;
     END
   END p2
   PIN p3
@@ -29,7 +29,7 @@ MACRO quad_hybrid
     USE SIGNAL ;
     PORT
       LAYER TopMetal2 ;
-      RECT 157.350 526.950 167.350 528.950 ;
+      RECT 257.100 314.700 267.100 316.700 ;
     END
   END p3
   PIN p4
@@ -37,7 +37,7 @@ MACRO quad_hybrid
     USE SIGNAL ;
     PORT
       LAYER TopMetal2 ;
-      RECT 157.350 174.250 167.350 176.250 ;
+      RECT 257.100 0.000 267.100 2.000 ;
     END
   END p4
   PIN vss
@@ -45,98 +45,98 @@ MACRO quad_hybrid
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-      RECT 113.350 314.600 115.350 318.600 ;
+      RECT 213.100 121.350 215.100 125.350 ;
     END
   END vss
   OBS
     LAYER Metal1 ;
-      POLYGON 132.350 19.800 132.350 25.100 135.850 25.100 135.850 20.100 138.330 20.100 138.330 19.800 ;
-      POLYGON 411.850 266.620 411.850 269.100 406.850 269.100 406.850 272.600 412.150 272.600 412.150 266.620 ;
-      POLYGON 411.850 390.620 411.850 393.100 406.850 393.100 406.850 396.600 412.150 396.600 412.150 390.620 ;
-      POLYGON 132.350 678.100 132.350 683.400 138.330 683.400 138.330 683.100 135.850 683.100 135.850 678.100 ;
-      POLYGON 95.750 0.000 95.750 27.200 104.350 27.200 104.350 318.600 35.350 318.600 35.350 321.625 20.000 321.625 20.000 318.600 0.000 318.600 0.000 344.600 20.000 344.600 20.000 341.575 35.350 341.575 35.350 344.600 155.350 344.600 155.350 358.600 35.350 358.600 35.350 361.625 20.000 361.625 20.000 358.600 0.000 358.600 0.000 384.600 20.000 384.600 20.000 381.575 35.350 381.575 35.350 384.600 104.350 384.600 104.350 676.000 95.750 676.000 95.750 703.200 128.950 703.200 128.950 686.960 138.330 686.960 138.330 684.660 128.950 684.660 128.950 676.000 126.350 676.000 126.350 384.600 149.350 384.600 149.350 493.600 152.375 493.600 152.375 508.950 149.350 508.950 149.350 528.950 175.350 528.950 175.350 508.950 172.325 508.950 172.325 493.600 175.350 493.600 175.350 424.600 404.750 424.600 404.750 433.200 431.950 433.200 431.950 400.000 415.710 400.000 415.710 390.620 413.410 390.620 413.410 400.000 404.750 400.000 404.750 402.600 175.350 402.600 175.350 384.600 318.350 384.600 318.350 318.600 175.350 318.600 175.350 300.600 404.750 300.600 404.750 309.200 431.950 309.200 431.950 276.000 415.710 276.000 415.710 266.620 413.410 266.620 413.410 276.000 404.750 276.000 404.750 278.600 175.350 278.600 175.350 209.600 172.325 209.600 172.325 194.250 175.350 194.250 175.350 174.250 149.350 174.250 149.350 194.250 152.375 194.250 152.375 209.600 149.350 209.600 149.350 318.600 126.350 318.600 126.350 27.200 128.950 27.200 128.950 18.540 138.330 18.540 138.330 16.240 128.950 16.240 128.950 0.000 ;
+      POLYGON 19.800 60.350 19.800 66.330 20.100 66.330 20.100 63.850 25.100 63.850 25.100 60.350 ;
+      POLYGON 485.100 73.370 485.100 75.850 480.100 75.850 480.100 79.350 485.400 79.350 485.400 73.370 ;
+      POLYGON 485.100 197.370 485.100 199.850 480.100 199.850 480.100 203.350 485.400 203.350 485.400 197.370 ;
+      POLYGON 19.800 290.350 19.800 296.330 20.100 296.330 20.100 293.850 25.100 293.850 25.100 290.350 ;
+      POLYGON 249.100 0.000 249.100 20.000 251.125 20.000 251.125 37.350 249.100 37.350 249.100 125.350 226.100 125.350 226.100 32.350 27.200 32.350 27.200 23.750 0.000 23.750 0.000 56.950 16.240 56.950 16.240 66.330 18.540 66.330 18.540 56.950 27.200 56.950 27.200 54.350 204.100 54.350 204.100 125.350 156.100 125.350 156.100 127.375 138.750 127.375 138.750 125.350 118.750 125.350 118.750 151.350 138.750 151.350 138.750 149.325 156.100 149.325 156.100 151.350 255.100 151.350 255.100 165.350 156.100 165.350 156.100 167.375 138.750 167.375 138.750 165.350 118.750 165.350 118.750 191.350 138.750 191.350 138.750 189.325 156.100 189.325 156.100 191.350 204.100 191.350 204.100 262.350 27.200 262.350 27.200 253.750 0.000 253.750 0.000 286.950 16.240 286.950 16.240 296.330 18.540 296.330 18.540 286.950 27.200 286.950 27.200 284.350 226.100 284.350 226.100 191.350 249.100 191.350 249.100 279.350 251.125 279.350 251.125 296.700 249.100 296.700 249.100 316.700 275.100 316.700 275.100 296.700 273.075 296.700 273.075 279.350 275.100 279.350 275.100 231.350 478.000 231.350 478.000 239.950 505.200 239.950 505.200 206.750 488.960 206.750 488.960 197.370 486.660 197.370 486.660 206.750 478.000 206.750 478.000 209.350 275.100 209.350 275.100 191.350 407.350 191.350 407.350 125.350 275.100 125.350 275.100 107.350 478.000 107.350 478.000 115.950 505.200 115.950 505.200 82.750 488.960 82.750 488.960 73.370 486.660 73.370 486.660 82.750 478.000 82.750 478.000 85.350 275.100 85.350 275.100 37.350 273.075 37.350 273.075 20.000 275.100 20.000 275.100 0.000 ;
     LAYER Metal2 ;
-      RECT 132.350 21.600 135.850 25.100 ;
-      RECT 95.750 0.000 99.750 27.200 ;
-      RECT 406.850 269.100 410.350 272.600 ;
-      RECT 404.750 305.200 431.950 309.200 ;
-      RECT 406.850 393.100 410.350 396.600 ;
-      RECT 404.750 429.200 431.950 433.200 ;
-      RECT 132.350 678.100 135.850 681.600 ;
-      RECT 95.750 676.000 99.750 703.200 ;
+      RECT 0.000 23.750 27.200 27.750 ;
+      RECT 21.600 60.350 25.100 63.850 ;
+      RECT 480.100 75.850 483.600 79.350 ;
+      RECT 478.000 111.950 505.200 115.950 ;
+      RECT 480.100 199.850 483.600 203.350 ;
+      RECT 478.000 235.950 505.200 239.950 ;
+      RECT 0.000 253.750 27.200 257.750 ;
+      RECT 21.600 290.350 25.100 293.850 ;
     LAYER Metal3 ;
-      RECT 132.350 21.600 135.850 25.100 ;
-      RECT 95.750 0.000 99.750 27.200 ;
-      RECT 406.850 269.100 410.350 272.600 ;
-      RECT 404.750 305.200 431.950 309.200 ;
-      RECT 406.850 393.100 410.350 396.600 ;
-      RECT 404.750 429.200 431.950 433.200 ;
-      RECT 132.350 678.100 135.850 681.600 ;
-      RECT 95.750 676.000 99.750 703.200 ;
+      RECT 0.000 23.750 27.200 27.750 ;
+      RECT 21.600 60.350 25.100 63.850 ;
+      RECT 480.100 75.850 483.600 79.350 ;
+      RECT 478.000 111.950 505.200 115.950 ;
+      RECT 480.100 199.850 483.600 203.350 ;
+      RECT 478.000 235.950 505.200 239.950 ;
+      RECT 0.000 253.750 27.200 257.750 ;
+      RECT 21.600 290.350 25.100 293.850 ;
     LAYER Metal4 ;
-      RECT 132.350 21.600 135.850 25.100 ;
-      RECT 95.750 0.000 99.750 27.200 ;
-      RECT 406.850 269.100 410.350 272.600 ;
-      RECT 404.750 305.200 431.950 309.200 ;
-      RECT 406.850 393.100 410.350 396.600 ;
-      RECT 404.750 429.200 431.950 433.200 ;
-      RECT 132.350 678.100 135.850 681.600 ;
-      RECT 95.750 676.000 99.750 703.200 ;
+      RECT 0.000 23.750 27.200 27.750 ;
+      RECT 21.600 60.350 25.100 63.850 ;
+      RECT 480.100 75.850 483.600 79.350 ;
+      RECT 478.000 111.950 505.200 115.950 ;
+      RECT 480.100 199.850 483.600 203.350 ;
+      RECT 478.000 235.950 505.200 239.950 ;
+      RECT 0.000 253.750 27.200 257.750 ;
+      RECT 21.600 290.350 25.100 293.850 ;
     LAYER Metal5 ;
-      RECT 132.350 21.600 135.850 25.100 ;
-      RECT 95.750 0.000 128.950 27.200 ;
-      RECT 156.375 191.650 168.325 209.600 ;
-      RECT 406.850 269.100 410.350 272.600 ;
-      RECT 404.750 276.000 431.950 309.200 ;
-      RECT 17.400 325.625 35.350 337.575 ;
-      POLYGON 169.200 349.450 169.200 353.750 169.850 353.750 169.850 363.600 172.850 363.600 172.850 353.750 173.500 353.750 173.500 349.450 ;
-      POLYGON 161.170 350.420 161.170 351.600 160.850 351.600 160.850 364.100 163.850 364.100 163.850 351.600 163.530 351.600 163.530 350.420 ;
-      RECT 17.400 365.625 35.350 377.575 ;
-      RECT 406.850 393.100 410.350 396.600 ;
-      RECT 404.750 400.000 431.950 433.200 ;
-      RECT 156.375 493.600 168.325 511.550 ;
-      RECT 132.350 678.100 135.850 681.600 ;
-      RECT 95.750 676.000 128.950 703.200 ;
+      RECT 255.125 17.400 269.075 37.350 ;
+      RECT 0.000 23.750 27.200 56.950 ;
+      RECT 21.600 60.350 25.100 63.850 ;
+      RECT 480.100 75.850 483.600 79.350 ;
+      RECT 478.000 82.750 505.200 115.950 ;
+      RECT 136.150 131.375 156.100 145.325 ;
+      POLYGON 268.830 156.080 268.830 160.620 269.600 160.620 269.600 170.350 272.600 170.350 272.600 160.620 273.370 160.620 273.370 156.080 ;
+      POLYGON 260.920 157.170 260.920 158.350 260.600 158.350 260.600 170.850 263.600 170.850 263.600 158.350 263.280 158.350 263.280 157.170 ;
+      RECT 136.150 171.375 156.100 185.325 ;
+      RECT 480.100 199.850 483.600 203.350 ;
+      RECT 478.000 206.750 505.200 239.950 ;
+      RECT 0.000 253.750 27.200 286.950 ;
+      RECT 21.600 290.350 25.100 293.850 ;
+      RECT 255.125 279.350 269.075 299.300 ;
     LAYER TopMetal1 ;
-      RECT 102.680 0.930 114.020 12.270 ;
-      RECT 116.680 0.930 128.020 12.270 ;
-      RECT 132.350 21.600 135.850 25.100 ;
-      RECT 102.680 14.930 114.020 26.270 ;
-      RECT 116.680 14.930 128.020 26.270 ;
-      RECT 157.310 192.585 167.390 202.665 ;
-      RECT 156.375 206.400 168.325 209.600 ;
-      RECT 406.850 269.100 410.350 272.600 ;
-      RECT 405.680 276.930 417.020 288.270 ;
-      RECT 419.680 276.930 431.020 288.270 ;
-      RECT 405.680 290.930 417.020 302.270 ;
-      RECT 419.680 290.930 431.020 302.270 ;
-      RECT 18.335 326.560 28.415 336.640 ;
-      RECT 32.150 325.625 35.350 337.575 ;
-      POLYGON 160.850 339.100 160.850 341.600 161.450 341.600 161.450 352.580 163.250 352.580 163.250 341.600 163.850 341.600 163.850 339.100 ;
-      RECT 160.850 361.600 163.850 364.100 ;
-      RECT 18.335 366.560 28.415 376.640 ;
-      RECT 32.150 365.625 35.350 377.575 ;
-      POLYGON 157.350 312.600 157.350 336.600 170.450 336.600 170.450 350.340 170.090 350.340 170.090 352.860 172.610 352.860 172.610 350.340 172.250 350.340 172.250 336.600 300.350 336.600 300.350 366.600 172.850 366.600 172.850 360.600 169.850 360.600 169.850 366.600 157.350 366.600 157.350 390.600 167.350 390.600 167.350 376.600 310.350 376.600 310.350 326.600 167.350 326.600 167.350 312.600 ;
-      RECT 406.850 393.100 410.350 396.600 ;
-      RECT 405.680 400.930 417.020 412.270 ;
-      RECT 419.680 400.930 431.020 412.270 ;
-      RECT 405.680 414.930 417.020 426.270 ;
-      RECT 419.680 414.930 431.020 426.270 ;
-      RECT 156.375 493.600 168.325 496.800 ;
-      RECT 157.310 500.535 167.390 510.615 ;
-      RECT 132.350 678.100 135.850 681.600 ;
-      RECT 102.680 676.930 114.020 688.270 ;
-      RECT 116.680 676.930 128.020 688.270 ;
-      RECT 102.680 690.930 114.020 702.270 ;
-      RECT 116.680 690.930 128.020 702.270 ;
+      RECT 255.800 18.075 268.400 30.675 ;
+      RECT 255.125 34.150 269.075 37.350 ;
+      RECT 0.930 30.680 12.270 42.020 ;
+      RECT 14.930 30.680 26.270 42.020 ;
+      RECT 0.930 44.680 12.270 56.020 ;
+      RECT 14.930 44.680 26.270 56.020 ;
+      RECT 21.600 60.350 25.100 63.850 ;
+      RECT 480.100 75.850 483.600 79.350 ;
+      RECT 478.930 83.680 490.270 95.020 ;
+      RECT 492.930 83.680 504.270 95.020 ;
+      RECT 478.930 97.680 490.270 109.020 ;
+      RECT 492.930 97.680 504.270 109.020 ;
+      RECT 136.825 132.050 149.425 144.650 ;
+      RECT 152.900 131.375 156.100 145.325 ;
+      POLYGON 260.600 145.850 260.600 148.350 261.200 148.350 261.200 159.330 263.000 159.330 263.000 148.350 263.600 148.350 263.600 145.850 ;
+      RECT 260.600 168.350 263.600 170.850 ;
+      RECT 136.825 172.050 149.425 184.650 ;
+      RECT 152.900 171.375 156.100 185.325 ;
+      POLYGON 257.100 119.350 257.100 143.350 270.200 143.350 270.200 157.090 269.840 157.090 269.840 159.610 272.360 159.610 272.360 157.090 272.000 157.090 272.000 143.350 389.350 143.350 389.350 173.350 272.600 173.350 272.600 167.350 269.600 167.350 269.600 173.350 257.100 173.350 257.100 197.350 267.100 197.350 267.100 183.350 399.350 183.350 399.350 133.350 267.100 133.350 267.100 119.350 ;
+      RECT 480.100 199.850 483.600 203.350 ;
+      RECT 478.930 207.680 490.270 219.020 ;
+      RECT 492.930 207.680 504.270 219.020 ;
+      RECT 478.930 221.680 490.270 233.020 ;
+      RECT 492.930 221.680 504.270 233.020 ;
+      RECT 0.930 260.680 12.270 272.020 ;
+      RECT 14.930 260.680 26.270 272.020 ;
+      RECT 255.125 279.350 269.075 282.550 ;
+      RECT 0.930 274.680 12.270 286.020 ;
+      RECT 14.930 274.680 26.270 286.020 ;
+      RECT 21.600 290.350 25.100 293.850 ;
+      RECT 255.800 286.025 268.400 298.625 ;
     LAYER TopMetal2 ;
-      POLYGON 157.350 176.250 157.350 192.250 156.975 192.250 156.975 203.000 167.725 203.000 167.725 192.250 167.350 192.250 167.350 176.250 ;
-      POLYGON 156.375 206.400 156.375 209.600 157.350 209.600 157.350 316.600 167.350 316.600 167.350 292.600 405.350 292.600 405.350 302.600 431.350 302.600 431.350 276.600 410.350 276.600 410.350 268.600 407.350 268.600 407.350 269.100 406.850 269.100 406.850 272.600 407.350 272.600 407.350 276.600 405.350 276.600 405.350 286.600 167.350 286.600 167.350 209.600 168.325 209.600 168.325 206.400 ;
-      POLYGON 18.000 326.225 18.000 326.600 2.000 326.600 2.000 336.600 18.000 336.600 18.000 336.975 28.750 336.975 28.750 326.225 ;
-      POLYGON 18.000 366.225 18.000 366.600 2.000 366.600 2.000 376.600 18.000 376.600 18.000 376.975 28.750 376.975 28.750 366.225 ;
-      POLYGON 157.350 386.600 157.350 493.600 156.375 493.600 156.375 496.800 168.325 496.800 168.325 493.600 167.350 493.600 167.350 416.600 405.350 416.600 405.350 426.600 431.350 426.600 431.350 400.600 410.350 400.600 410.350 392.600 407.350 392.600 407.350 393.100 406.850 393.100 406.850 396.600 407.350 396.600 407.350 400.600 405.350 400.600 405.350 410.600 167.350 410.600 167.350 386.600 ;
-      POLYGON 156.975 500.200 156.975 510.950 157.350 510.950 157.350 526.950 167.350 526.950 167.350 510.950 167.725 510.950 167.725 500.200 ;
-      POLYGON 102.350 0.600 102.350 26.600 112.350 26.600 112.350 326.600 35.350 326.600 35.350 325.625 32.150 325.625 32.150 337.575 35.350 337.575 35.350 336.600 160.850 336.600 160.850 341.600 163.850 341.600 163.850 336.600 300.350 336.600 300.350 366.600 163.850 366.600 163.850 361.600 160.850 361.600 160.850 366.600 35.350 366.600 35.350 365.625 32.150 365.625 32.150 377.575 35.350 377.575 35.350 376.600 112.350 376.600 112.350 676.600 102.350 676.600 102.350 702.600 128.350 702.600 128.350 681.600 136.350 681.600 136.350 678.600 135.850 678.600 135.850 678.100 132.350 678.100 132.350 678.600 128.350 678.600 128.350 676.600 118.350 676.600 118.350 376.600 310.350 376.600 310.350 326.600 118.350 326.600 118.350 26.600 128.350 26.600 128.350 24.600 132.350 24.600 132.350 25.100 135.850 25.100 135.850 24.600 136.350 24.600 136.350 21.600 128.350 21.600 128.350 0.600 ;
+      POLYGON 257.100 2.000 257.100 18.000 255.725 18.000 255.725 30.750 268.475 30.750 268.475 18.000 267.100 18.000 267.100 2.000 ;
+      POLYGON 255.125 34.150 255.125 37.350 257.100 37.350 257.100 123.350 267.100 123.350 267.100 99.350 478.600 99.350 478.600 109.350 504.600 109.350 504.600 83.350 483.600 83.350 483.600 75.350 480.600 75.350 480.600 75.850 480.100 75.850 480.100 79.350 480.600 79.350 480.600 83.350 478.600 83.350 478.600 93.350 267.100 93.350 267.100 37.350 269.075 37.350 269.075 34.150 ;
+      POLYGON 136.750 131.975 136.750 133.350 120.750 133.350 120.750 143.350 136.750 143.350 136.750 144.725 149.500 144.725 149.500 131.975 ;
+      POLYGON 136.750 171.975 136.750 173.350 120.750 173.350 120.750 183.350 136.750 183.350 136.750 184.725 149.500 184.725 149.500 171.975 ;
+      POLYGON 257.100 193.350 257.100 279.350 255.125 279.350 255.125 282.550 269.075 282.550 269.075 279.350 267.100 279.350 267.100 223.350 478.600 223.350 478.600 233.350 504.600 233.350 504.600 207.350 483.600 207.350 483.600 199.350 480.600 199.350 480.600 199.850 480.100 199.850 480.100 203.350 480.600 203.350 480.600 207.350 478.600 207.350 478.600 217.350 267.100 217.350 267.100 193.350 ;
+      POLYGON 0.600 30.350 0.600 56.350 21.600 56.350 21.600 64.350 24.600 64.350 24.600 63.850 25.100 63.850 25.100 60.350 24.600 60.350 24.600 56.350 26.600 56.350 26.600 46.350 212.100 46.350 212.100 133.350 156.100 133.350 156.100 131.375 152.900 131.375 152.900 145.325 156.100 145.325 156.100 143.350 260.600 143.350 260.600 148.350 263.600 148.350 263.600 143.350 389.350 143.350 389.350 173.350 263.600 173.350 263.600 168.350 260.600 168.350 260.600 173.350 156.100 173.350 156.100 171.375 152.900 171.375 152.900 185.325 156.100 185.325 156.100 183.350 212.100 183.350 212.100 270.350 26.600 270.350 26.600 260.350 0.600 260.350 0.600 286.350 21.600 286.350 21.600 294.350 24.600 294.350 24.600 293.850 25.100 293.850 25.100 290.350 24.600 290.350 24.600 286.350 26.600 286.350 26.600 276.350 218.100 276.350 218.100 183.350 399.350 183.350 399.350 133.350 218.100 133.350 218.100 40.350 26.600 40.350 26.600 30.350 ;
+      POLYGON 255.725 285.950 255.725 298.700 257.100 298.700 257.100 314.700 267.100 314.700 267.100 298.700 268.475 298.700 268.475 285.950 ;
   END
 END quad_hybrid
 

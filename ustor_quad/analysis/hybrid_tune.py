@@ -204,6 +204,15 @@ class Weights:
     loss_db: float = 0.0      # excess loss; zero leaves it out
     match: float = 0.0        # |S22|, |S33| and |S44|; zero leaves them out
     isolation: float = 0.0    # |S31| and |S42| once more; zero leaves them out
+    area_mm2: float = 0.0     # the cell's footprint; zero leaves it out
+
+
+def judged(hybrid: QuadHybrid, bench: "Bench", weights: Weights) -> np.ndarray:
+    """The residuals of one design point: its figures at every corner and, where weighted, its area."""
+    parts = residuals(bench.run(hybrid), weights)
+    if weights.area_mm2:
+        parts = np.append(parts, hybrid.footprint_um2() * 1e-6 / weights.area_mm2)
+    return parts
 
 
 def residuals(results: dict[str, rf.SParameters], weights: Weights) -> np.ndarray:
@@ -269,7 +278,7 @@ def tune(base: QuadHybrid, knobs: Sequence[Knob], weights: Weights, bench: Bench
             if count >= evaluations:
                 raise _Spent
             count += 1
-            cache[key] = residuals(bench.run(with_values(base, knobs, x)), weights)
+            cache[key] = judged(with_values(base, knobs, x), bench, weights)
             cost = float(0.5 * np.sum(cache[key] ** 2))
             if best is None or cost < best[0]:
                 best = (cost, x.copy())
@@ -336,6 +345,12 @@ SYMMETRIC = QuadHybrid(
     damper_length_um=1.0)
 
 
+def _folded() -> tuple[Knob, ...]:
+    """The core knobs with the fold of the stubs of ports 1 and 2, which keeps 45 um after the fold."""
+    return tuple(Knob(k.field, 140.0, k.upper, k.step) if k.field == "top_stub_length_um" else k
+                 for k in _core(600.0)) + (Knob("top_stub_fold_um", 45.0, 95.0, 0.5),)
+
+
 def _ports(shortest_lead_um: float = 42.0, longest_feed_um: float = 40.0) -> tuple[Knob, ...]:
     return (Knob("lead_length_um", shortest_lead_um, 80.0, 0.5), Knob("feed_length_um", 5.0, longest_feed_um, 0.5),
             Knob("block_unit_um", 8.0, 20.0, 0.25))
@@ -399,6 +414,12 @@ PLANS: tuple[Plan, ...] = (
          800, base=SYMMETRIC),
     Plan("as 17 with the isolation at 0.05", _core(600.0) + _ports(longest_feed_um=80.0),
          Weights(loss_db=1.0, match=0.07, isolation=0.05), 800, base=SYMMETRIC),
+    Plan("as 18 with the stubs of ports 1 and 2 folded west and the area at 0.02 mm2",
+         _folded() + _ports(longest_feed_um=80.0), Weights(loss_db=1.0, match=0.07, isolation=0.05, area_mm2=0.02),
+         800, base=replace(SYMMETRIC, top_stub_fold_um=60.0)),
+    Plan("as 19 with the area at 0.01 mm2",
+         _folded() + _ports(longest_feed_um=80.0), Weights(loss_db=1.0, match=0.07, isolation=0.05, area_mm2=0.01),
+         800, base=replace(SYMMETRIC, top_stub_fold_um=60.0)),
 )
 
 
@@ -406,7 +427,7 @@ def run_plan(plan: Plan, bench: Bench) -> Result:
     """The best result over the plan's starts, rounded to the knobs' grids and evaluated there."""
     base = plan.base or START
     if not plan.knobs:
-        return Result(base, float(0.5 * np.sum(residuals(bench.run(base), plan.weights) ** 2)), 1)
+        return Result(base, float(0.5 * np.sum(judged(base, bench, plan.weights) ** 2)), 1)
     best: Result | None = None
     for changes in plan.starts:
         start = replace(base, **dict[str, Any](changes))
@@ -416,7 +437,7 @@ def run_plan(plan: Plan, bench: Bench) -> Result:
     assert best is not None
     values = [on_grid(getattr(best.hybrid, knob.field), knob) for knob in plan.knobs]
     hybrid = with_values(best.hybrid, plan.knobs, values)
-    return Result(hybrid, float(0.5 * np.sum(residuals(bench.run(hybrid), plan.weights) ** 2)), best.evaluations)
+    return Result(hybrid, float(0.5 * np.sum(judged(hybrid, bench, plan.weights) ** 2)), best.evaluations)
 
 
 # REPORT

@@ -30,6 +30,7 @@ PIN_UM = 2.0
 BLOCK_FEED_UM = 6.0
 BLOCK_VIA_UM = 3.2  # via stack from a DC block's bottom plate up to its feed
 NEIGHBOUR_WIDTHS = 3.0
+FOLD_CLEARANCE_UM = 20.0
 FINGER_UM = 3.0  # TopMetal2 fingers and Metal5 runs of the coupling capacitors
 FINGER_END_UM = 10.0  # the top coupling's TopVia2 landings start this far from the fold's axis
 BOTTOM_LANDING_UM = 12.0  # the bottom coupling's Metal5 reaches this far north of the axis
@@ -55,7 +56,7 @@ class Port:
     """Where one port's network lies: strip end, junction, block, pad and pin, with their directions."""
     number: int
     junction: Point
-    stub: Point          # unit vector along the stub
+    stub: Point          # unit vector along the stub's last leg, into its end
     feed: Point          # unit vector from the junction to the DC block and on to the pin
     block: Point         # where the feed meets the block's bottom-plate vias
     pin: Point           # the far end of the pad
@@ -82,6 +83,26 @@ def _along(point: Point, direction: Point, distance: float) -> Point:
     return (point[0] + direction[0] * distance, point[1] + direction[1] * distance)
 
 
+def _turned(point: Point, rotation: int, mirror: bool) -> Point:
+    """A point of a part after its mirror about x and its rotation, as KLayout places instances."""
+    x, y = point[0], -point[1] if mirror else point[1]
+    for _ in range(rotation // 90):
+        x, y = -y, x
+    return (x, y)
+
+
+def _placed(box: Box, origin: Point, rotation: int, mirror: bool) -> Box:
+    first = _turned((box[0], box[1]), rotation, mirror)
+    second = _turned((box[2], box[3]), rotation, mirror)
+    return (origin[0] + min(first[0], second[0]), origin[1] + min(first[1], second[1]),
+            origin[0] + max(first[0], second[0]), origin[1] + max(first[1], second[1]))
+
+
+# the end cell is drawn with its stub arriving from -y; this turns its +y onto the stub's direction
+_END_ORIENTATION = {(0.0, 1.0): (0, False), (0.0, -1.0): (0, True), (1.0, 0.0): (270, False),
+                    (-1.0, 0.0): (90, False)}
+
+
 def _orientation(direction: Point) -> tuple[int, bool]:
     """Rotation and mirror that turn a part drawn along +x so that it runs along the direction."""
     return {(1.0, 0.0): (0, False), (-1.0, 0.0): (180, True), (0.0, 1.0): (90, False),
@@ -97,23 +118,24 @@ class QuadHybrid(Generator):
     strip; port 2 is the through port, port 4 the coupled port and port 3 the isolated port. The
     cell is mirror symmetric about the fold's axis, which maps port 1 on port 2 and port 4 on port 3,
     and every port has the same lead, feed, DC block and pad. The default values are those of tuning
-    attempt 18 of ustor_quad.analysis.hybrid_tune, checked on the extracted cell.
+    attempt 19 of ustor_quad.analysis.hybrid_tune, checked on the extracted cell.
     """
     top_width_um: float = 10.0
     bottom_width_um: float = 10.0
     arm_pitch_um: float = 40.0
-    pair_length_um: float = 336.0
+    pair_length_um: float = 314.5
     top_coupling_ff: float = 2.2
-    bottom_coupling_ff: float = 14.9
+    bottom_coupling_ff: float = 17.3
     bottom_tap_um: float = 14.0
     stub_width_um: float = 6.0
-    top_stub_length_um: float = 305.0
-    bottom_stub_length_um: float = 243.0
+    top_stub_length_um: float = 283.5
+    top_stub_fold_um: float = 95.0  # where the stubs of ports 1 and 2 turn west; straight where zero
+    bottom_stub_length_um: float = 216.5
     lead_width_um: float = 10.0
     lead_length_um: float = 42.0
-    feed_length_um: float = 80.0
+    feed_length_um: float = 59.0
     pad_length_um: float = 20.0
-    block_unit_um: float = 10.75
+    block_unit_um: float = 12.75
     block_units: int = 1
     short_unit_um: float = 12.0
     short_rows: int = 2
@@ -140,7 +162,15 @@ class QuadHybrid(Generator):
         require(self.lead_length_um - self.bottom_width_um / 2 - STEP_UM - self.stub_width_um / 2
                 >= 2 * self.lead_width_um, "the lead of ports 3 and 4 is too short after its step to be a line")
         require(self.feed_length_um >= self.stub_width_um / 2 + 2.0, "the feed leaves no room beside the stub")
-        require(self.pad_length_um >= PIN_UM, "the pad is shorter than its pin")
+        if self.top_stub_fold_um > 0:
+            feed_side = max(self.lead_width_um, self.block_depth_um) / 2
+            require(self.top_stub_fold_um - self.stub_width_um / 2 - feed_side
+                    >= NEIGHBOUR_WIDTHS * max(self.stub_width_um, self.lead_width_um),
+                    "the folded stubs of ports 1 and 2 run too close to their feeds")
+            require(self.top_stub_length_um - self.top_stub_fold_um >= 2 * FOLD_CLEARANCE_UM,
+                    "the folded stubs of ports 1 and 2 have no length left after the fold")
+        require(self.pad_length_um - (PAD_OVERLAP_UM - kit.MIM_BOTTOM_ENCLOSURE) >= PIN_UM,
+                "the pad is shorter than its pin once it reaches the strap")
         # neighbouring lines stay NEIGHBOUR_WIDTHS widths apart, so the extraction may leave their coupling out
         widest = max(self.top_width_um, self.bottom_width_um, self.stub_width_um)
         require(self.lead_length_um - self.stub_width_um / 2 - max(self.top_width_um, self.bottom_width_um) / 2
@@ -213,12 +243,59 @@ class QuadHybrid(Generator):
                 pad_start = _along(block, feed, block_length - PAD_OVERLAP_UM)
                 pin = _along(pad_start, feed, self.pad_length_um)
                 lines[f"lead{port}"] = Microstrip(self.lead_width_um, (starts[port], junction), name=f"lead{port}")
-                lines[f"stub{port}"] = Microstrip(self.stub_width_um, (junction, _along(junction, stubs[port], lengths[port])),
+                lines[f"stub{port}"] = Microstrip(self.stub_width_um, self._stub_points(port, junction, stubs[port],
+                                                                                         lengths[port]),
                                                   name=f"stub{port}")
                 lines[f"feed{port}"] = Microstrip(self.lead_width_um, (junction, block), name=f"feed{port}")
                 lines[f"pad{port}"] = Microstrip(self.lead_width_um, (pin, pad_start), name=f"pad{port}")
-                ports[port] = Port(port, junction, stubs[port], feed, block, pin)
+                points = lines[f"stub{port}"].points
+                last = (points[-1][0] - points[-2][0], points[-1][1] - points[-2][1])
+                size = math.hypot(*last)
+                ports[port] = Port(port, junction, (last[0] / size, last[1] / size), feed, block, pin)
         return FloorPlan(lines, ports)
+
+    def _stub_points(self, port: int, junction: Point, direction: Point, length: float) -> tuple[Point, ...]:
+        """The stubs of ports 1 and 2 turn west after top_stub_fold_um, where that is set."""
+        fold = self.top_stub_fold_um
+        if port not in (1, 2) or fold <= 0:
+            return (junction, _along(junction, direction, length))
+        corner = _along(junction, direction, fold)
+        return (junction, corner, _along(corner, (-1.0, 0.0), length - fold))
+
+    def footprint_um2(self) -> float:
+        """Bounding box of the lines with their ground strips, the DC blocks and the stub ends, as drawn."""
+        plan = self._layout()
+        boxes: list[Box] = []
+        for strip in plan.lines.values():
+            margin = ground_width(strip.width_um) / 2
+            for (x1, y1), (x2, y2) in zip(strip.points, strip.points[1:]):
+                boxes.append((min(x1, x2) - margin * (y1 != y2), min(y1, y2) - margin * (x1 != x2),
+                              max(x1, x2) + margin * (y1 != y2), max(y1, y2) + margin * (x1 != x2)))
+        pair = self.pair()
+        margin = ground_width(max(self.top_width_um, self.bottom_width_um)) / 2
+        xs, ys = [p[0] for p in pair.points], [p[1] for p in pair.points]
+        boxes.append((min(xs), min(ys) - margin, max(xs) + margin, max(ys) + margin))
+        bx1, by1, bx2, by2 = self.dc_block().bottom_plate()
+        end = self._end_extent()
+        for port in plan.ports.values():
+            rotation, mirror = _orientation(port.feed)
+            anchor = _turned((bx1, (by1 + by2) / 2), rotation, mirror)
+            origin = (port.block[0] - anchor[0], port.block[1] - anchor[1])
+            boxes.append(_placed((bx1, by1 - 4.0, bx2, by2 + 4.0), origin, rotation, mirror))
+            rotation, mirror = _END_ORIENTATION[(float(port.stub[0]), float(port.stub[1]))]
+            boxes.append(_placed(end, plan.lines[f"stub{port.number}"].points[-1], rotation, mirror))
+        width = max(b[2] for b in boxes) - min(b[0] for b in boxes)
+        height = max(b[3] for b in boxes) - min(b[1] for b in boxes)
+        return width * height
+
+    def _end_extent(self) -> Box:
+        """The stub end cell's box, as _draw_stub_end lays it out."""
+        end = self.stub_end()
+        mx1, _, mx2, _ = end.bank.mim_extent()
+        ox = -(mx2 - mx1) / 2
+        fx1, fy1, _, fy2 = end.bank.feed()
+        damper_x = ox + mx2 + 4.0 + end.damper.extent()[2]
+        return (ox + fx1, fy1, max(damper_x, ox + mx2 + 8.0), fy2)
 
     # NETLIST
     def circuit(self) -> Circuit:
@@ -382,9 +459,7 @@ class QuadHybrid(Generator):
         end_ground = self._draw_stub_end(end_cell, self.stub_end())
         for port in plan.ports.values():
             sx, sy = lines[f"stub{port.number}"].points[-1]
-            # the end cell is drawn with its stub arriving from -y; turn its +y onto the stub's direction
-            rotation, mirror = {(0.0, 1.0): (0, False), (0.0, -1.0): (0, True), (1.0, 0.0): (270, False),
-                                (-1.0, 0.0): (90, False)}[(float(port.stub[0]), float(port.stub[1]))]
+            rotation, mirror = _END_ORIENTATION[(float(port.stub[0]), float(port.stub[1]))]
             canvas.place(end_cell, sx, sy, rotation=rotation, mirror=mirror)
             ground_box(placed_box(end_ground, sx, sy, rotation, mirror))
 
