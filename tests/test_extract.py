@@ -159,10 +159,15 @@ def test_hybrid_stub_lengths_come_from_the_shapes(hybrid) -> None:  # type: igno
     hybrid_cell = QuadHybrid()
     extraction, _ = hybrid
     lengths = list(extraction.line_length_um.values())
-    # a stub is drawn from the centre of its 12 um lead, and is read from the lead's edge
+    # a stub is drawn from the centre of its lead and is read from the lead's edge; the folded stubs of
+    # ports 1 and 2 are read as two runs, whose corner lies on one of them
     lead_half = hybrid_cell.lead_width_um / 2
-    for stub in (hybrid_cell.top_stub_length_um, hybrid_cell.bottom_stub_length_um):
-        assert sum(abs(length - (stub - lead_half)) < 0.01 for length in lengths) == 2
+    assert sum(abs(length - (hybrid_cell.bottom_stub_length_um - lead_half)) < 0.01 for length in lengths) == 2
+    assert hybrid_cell.top_stub_fold_um > 0
+    folded = hybrid_cell.top_stub_length_um - lead_half
+    legs = [(a, b) for i, a in enumerate(lengths) for b in lengths[i + 1:]
+            if abs(a + b - folded) < 0.01 and min(a, b) < hybrid_cell.top_stub_fold_um < max(a, b)]
+    assert len(legs) == 2
 
 
 def test_hybrid_strips_are_coupled_along_the_fold(hybrid) -> None:  # type: ignore[no-untyped-def]

@@ -431,9 +431,9 @@ def test_model_view_choice_meets_the_rows_with_margin(tmp_path: Path) -> None:
     meets_with_margin(replace(START, **MODEL_VIEW_CHOICE), tmp_path)
 
 
-@pytest.mark.xfail(strict=True, reason="the defaults were tuned on the extracted cell, and the model view, which "
-                                       "leaves out the DC blocks' plate capacitance, puts the phase at 78 to 82 deg "
-                                       "with them")
+@pytest.mark.xfail(strict=True, reason="the defaults (attempt 19) meet both rows on the model view, but their "
+                                       "imbalance reaches 0.64 dB at 90 GHz at fast_cold, past this case's 0.6 dB "
+                                       "margin")
 def test_defaults_meet_the_rows_with_margin(tmp_path: Path) -> None:
     meets_with_margin(QuadHybrid(), tmp_path)
 

@@ -113,7 +113,7 @@ def test_hybrid_rejects_parameters_past_its_rules(change: dict[str, float]) -> N
     {"arm_pitch_um": smallest_pitch(QuadHybrid())},
     {"bottom_tap_um": 14.0},
     {"top_coupling_ff": 2.4},
-    {"top_stub_length_um": 60.1},
+    {"top_stub_length_um": 60.1, "top_stub_fold_um": 0.0},
 ])
 def test_hybrid_accepts_parameters_at_its_rules(change: dict[str, float]) -> None:
     QuadHybrid(**change)  # type: ignore[arg-type]

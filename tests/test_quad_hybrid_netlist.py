@@ -196,7 +196,7 @@ def test_coupling_mim_side():
     {"bottom_tap_um": 14.0},
     {"top_coupling_ff": SMALLEST_MIM_FF},
     {"bottom_coupling_ff": SMALLEST_MIM_FF},
-    {"top_stub_length_um": 60.01},
+    {"top_stub_length_um": 60.01, "top_stub_fold_um": 0.0},
     {"bottom_stub_length_um": 60.01},
 ])
 def test_rules_inside(changes):
@@ -226,14 +226,14 @@ def test_rules_outside(changes, message):
 
 # a 30 um lead needs a lead length that keeps its neighbours three widths away
 @pytest.mark.parametrize("changes", [{"stub_width_um": 1.99}, {"lead_width_um": 1.99},
-                                     {"lead_width_um": 30.01, "lead_length_um": 110.0}])
+                                     {"lead_width_um": 30.01, "lead_length_um": 110.0, "top_stub_fold_um": 0.0}])
 def test_line_widths_checked_by_circuit(changes):
     with pytest.raises(ParameterError, match="TopMetal2 width"):
         QuadHybrid(**changes).circuit()
 
 
 def test_widest_lead_passes():
-    QuadHybrid(lead_width_um=30.0, lead_length_um=110.0).circuit()
+    QuadHybrid(lead_width_um=30.0, lead_length_um=110.0, top_stub_fold_um=0.0).circuit()
 
 
 @pytest.mark.parametrize("changes", [{"stub_width_um": 1.99}, {"lead_width_um": 30.01, "lead_length_um": 110.0}])

@@ -5,9 +5,9 @@ import pytest
 
 from ustor_quad import kit
 from ustor_quad.blocks import QuadHybrid
-from ustor_quad.blocks.quad_hybrid import LANDING_UM, NEIGHBOUR_WIDTHS, PIN_UM, STEP_UM
+from ustor_quad.blocks.quad_hybrid import (FOLD_CLEARANCE_UM, LANDING_UM, NEIGHBOUR_WIDTHS, PAD_OVERLAP_UM, PIN_UM,
+                                           STEP_UM, _end_orientation, _turned)
 from ustor_quad.generator import ParameterError
-from ustor_quad.netlist import NetlistError
 
 from spice_text import subckts
 
@@ -186,20 +186,69 @@ def test_shortest_feed() -> None:
 
 
 def test_shortest_pad() -> None:
-    hybrid(pad_length_um=PIN_UM)
+    # the pad must keep its pin once its run onto the block's strap is taken off
+    shortest = PIN_UM + PAD_OVERLAP_UM - kit.MIM_BOTTOM_ENCLOSURE
+    hybrid(pad_length_um=shortest)
     with pytest.raises(ParameterError, match="the pad is shorter than its pin"):
-        hybrid(pad_length_um=PIN_UM - 0.01)
+        hybrid(pad_length_um=shortest - 0.01)
 
 
 def test_shortest_feed_builds_its_circuit() -> None:
     hybrid(feed_length_um=BASE["stub_width_um"] / 2 + 2.0).circuit()
 
 
-@pytest.mark.xfail(strict=True, raises=NetlistError,
-                   reason="the model's pad ends where the pad meets the block's strap, 2 um short of its drawn length, "
-                          "so a pad of PIN_UM leaves a line of zero length")
 def test_shortest_pad_builds_its_circuit() -> None:
-    hybrid(pad_length_um=PIN_UM).circuit()
+    hybrid(pad_length_um=PIN_UM + PAD_OVERLAP_UM - kit.MIM_BOTTOM_ENCLOSURE).circuit()
+
+
+# FOLD OF THE STUBS OF PORTS 1 AND 2
+def test_fold_turns_the_stubs_west_and_keeps_their_length() -> None:
+    plan = QuadHybrid(top_stub_fold_um=95.0)._layout()
+    for port, sign in ((1, -1.0), (2, 1.0)):
+        points = plan.lines[f"stub{port}"].points
+        assert len(points) == 3
+        assert points[1][0] == points[0][0] and points[1][1] == pytest.approx(points[0][1] + sign * 95.0)
+        assert points[2][1] == points[1][1] and points[2][0] < points[1][0]
+        assert plan.lines[f"stub{port}"].length_um == pytest.approx(QuadHybrid().top_stub_length_um)
+        assert plan.ports[port].stub == (-1.0, 0.0)
+
+
+def test_no_fold_leaves_the_stubs_straight() -> None:
+    plan = QuadHybrid(top_stub_fold_um=0.0)._layout()
+    assert len(plan.lines["stub1"].points) == 2 and plan.ports[1].stub == (0.0, -1.0)
+    assert len(plan.lines["stub2"].points) == 2 and plan.ports[2].stub == (0.0, 1.0)
+
+
+def test_fold_clears_the_feed() -> None:
+    base = QuadHybrid()
+    side = max(base.lead_width_um, base.block_depth_um) / 2
+    shortest = side + base.stub_width_um / 2 + NEIGHBOUR_WIDTHS * max(base.stub_width_um, base.lead_width_um)
+    QuadHybrid(top_stub_fold_um=shortest)
+    with pytest.raises(ParameterError, match="folded stubs of ports 1 and 2 run too close to their feeds"):
+        QuadHybrid(top_stub_fold_um=shortest - 0.01)
+
+
+def test_fold_leaves_a_leg() -> None:
+    base = QuadHybrid()
+    QuadHybrid(top_stub_fold_um=base.top_stub_length_um - 2 * FOLD_CLEARANCE_UM)
+    with pytest.raises(ParameterError, match="no length left after the fold"):
+        QuadHybrid(top_stub_fold_um=base.top_stub_length_um - 2 * FOLD_CLEARANCE_UM + 0.01)
+
+
+@pytest.mark.parametrize("direction", [(0.0, 1.0), (0.0, -1.0), (1.0, 0.0), (-1.0, 0.0)])
+def test_stub_ends_of_the_north_half_mirror_the_south(direction: tuple[float, float]) -> None:
+    # a point off every axis of the end cell lands mirrored about y = 0 for the mirrored stub direction
+    point = (3.0, 7.0)
+    south = _turned(point, *_end_orientation(direction, False))
+    north = _turned(point, *_end_orientation((direction[0], -direction[1]), True))
+    assert north == pytest.approx((south[0], -south[1]))
+
+
+@pytest.mark.parametrize("direction", [(0.0, 1.0), (0.0, -1.0), (1.0, 0.0), (-1.0, 0.0)])
+def test_stub_ends_turn_onto_their_stub(direction: tuple[float, float]) -> None:
+    # the end cell's stub arrives from -y: its +y axis must point along the stub
+    for north in (False, True):
+        assert _turned((0.0, 1.0), *_end_orientation(direction, north)) == pytest.approx(direction)
 
 
 # PLATES

@@ -98,9 +98,14 @@ def _placed(box: Box, origin: Point, rotation: int, mirror: bool) -> Box:
             origin[0] + max(first[0], second[0]), origin[1] + max(first[1], second[1]))
 
 
-# the end cell is drawn with its stub arriving from -y; this turns its +y onto the stub's direction
-_END_ORIENTATION = {(0.0, 1.0): (0, False), (0.0, -1.0): (0, True), (1.0, 0.0): (270, False),
-                    (-1.0, 0.0): (90, False)}
+def _end_orientation(direction: Point, north: bool) -> tuple[int, bool]:
+    """Rotation and mirror that turn the stub end cell, drawn with its stub arriving from -y, onto the
+    stub's direction; the north half is the mirror image of the south half about y = 0."""
+    south = {(0.0, -1.0): (0, True), (1.0, 0.0): (270, False), (-1.0, 0.0): (90, False),
+             (0.0, 1.0): (0, False)}
+    mirrored = {(0.0, 1.0): (0, False), (1.0, 0.0): (90, True), (-1.0, 0.0): (270, True),
+                (0.0, -1.0): (0, True)}
+    return (mirrored if north else south)[(float(direction[0]), float(direction[1]))]
 
 
 def _orientation(direction: Point) -> tuple[int, bool]:
@@ -169,7 +174,7 @@ class QuadHybrid(Generator):
                     "the folded stubs of ports 1 and 2 run too close to their feeds")
             require(self.top_stub_length_um - self.top_stub_fold_um >= 2 * FOLD_CLEARANCE_UM,
                     "the folded stubs of ports 1 and 2 have no length left after the fold")
-        require(self.pad_length_um - (PAD_OVERLAP_UM - kit.MIM_BOTTOM_ENCLOSURE) >= PIN_UM,
+        require(self.pad_length_um - (PAD_OVERLAP_UM - kit.MIM_BOTTOM_ENCLOSURE) >= PIN_UM - 1e-9,
                 "the pad is shorter than its pin once it reaches the strap")
         # neighbouring lines stay NEIGHBOUR_WIDTHS widths apart, so the extraction may leave their coupling out
         widest = max(self.top_width_um, self.bottom_width_um, self.stub_width_um)
@@ -282,7 +287,7 @@ class QuadHybrid(Generator):
             anchor = _turned((bx1, (by1 + by2) / 2), rotation, mirror)
             origin = (port.block[0] - anchor[0], port.block[1] - anchor[1])
             boxes.append(_placed((bx1, by1 - 4.0, bx2, by2 + 4.0), origin, rotation, mirror))
-            rotation, mirror = _END_ORIENTATION[(float(port.stub[0]), float(port.stub[1]))]
+            rotation, mirror = _end_orientation(port.stub, port.number in (2, 3))
             boxes.append(_placed(end, plan.lines[f"stub{port.number}"].points[-1], rotation, mirror))
         width = max(b[2] for b in boxes) - min(b[0] for b in boxes)
         height = max(b[3] for b in boxes) - min(b[1] for b in boxes)
@@ -459,7 +464,7 @@ class QuadHybrid(Generator):
         end_ground = self._draw_stub_end(end_cell, self.stub_end())
         for port in plan.ports.values():
             sx, sy = lines[f"stub{port.number}"].points[-1]
-            rotation, mirror = _END_ORIENTATION[(float(port.stub[0]), float(port.stub[1]))]
+            rotation, mirror = _end_orientation(port.stub, port.number in (2, 3))
             canvas.place(end_cell, sx, sy, rotation=rotation, mirror=mirror)
             ground_box(placed_box(end_ground, sx, sy, rotation, mirror))
 
