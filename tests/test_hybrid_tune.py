@@ -443,3 +443,15 @@ def test_ground_width() -> None:
     assert ground_width(6.0) == 22.0
     assert ground_width(12.0) == 28.0
     assert ground_width(12.01) == 28.0
+
+
+# the damper beside each stub end's bank, in parallel with its RF short, may cost little in band
+def test_dampers_cost_under_a_tenth_of_a_db(tmp_path: Path) -> None:
+    corners, _ = load_limits()
+    circuit = QuadHybrid().circuit()
+    damped = Bench(corners, tmp_path / "damped").run_netlist(circuit.model_spice(), "quad_hybrid")
+    circuit.devices = [device for device in circuit.devices if "_damp" not in device.name]
+    bare = Bench(corners, tmp_path / "bare").run_netlist(circuit.model_spice(), "quad_hybrid")
+    for name in damped:
+        with_damper, without = Band.of(damped[name]).summary(), Band.of(bare[name]).summary()
+        assert 0.0 < with_damper.loss_db - without.loss_db < 0.1, name

@@ -128,3 +128,12 @@ def test_ground_width_check(tmp_path: Path) -> None:
     assert results["narrow"] == "pass"
     assert "wider than 30" in results["past_limit"]
     assert results["garbled"] != "pass"
+
+
+def test_hybrid_footprint_is_the_drawn_box(hybrid: Path) -> None:
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(str(hybrid / "gds" / "quad_hybrid.gds"))
+    box = layout.cell("quad_hybrid").dbbox()
+    assert QuadHybrid().footprint_um2() == pytest.approx(box.width() * box.height(), rel=1e-4)

@@ -82,12 +82,14 @@ def cost(results: dict[str, Summary], rows: Rows, match_weight: float = 0.02) ->
 
 
 def table(results: dict[str, Summary]) -> str:
-    lines = ["corner     worst imbalance   worst phase error   phase range     loss at 94 GHz  worst S11"]
+    lines = ["corner     worst imbalance   worst phase error   phase range     loss at 94 GHz  worst S11  "
+             "worst Sii (port)  isolation"]
     for corner, s in results.items():
         lines.append(f"{corner:10} {abs(s.imbalance_db):5.2f} dB {s.imbalance_ghz:3.0f} GHz  "
                      f"{abs(s.phase_error_deg):5.2f} deg {s.phase_error_ghz:3.0f} GHz   "
                      f"{s.phase_min_deg:5.1f} to {s.phase_max_deg:5.1f}  {s.loss_db:5.2f} dB        "
-                     f"{s.s11_db:6.1f} dB")
+                     f"{s.s11_db:6.1f} dB  {s.port_match_db:6.1f} dB ({s.port_match_port})   "
+                     f"{s.isolation_db:6.1f} dB")
     return "\n".join(lines)
 
 

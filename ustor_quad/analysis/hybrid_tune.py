@@ -83,6 +83,7 @@ class Summary:
     s31_ghz: float
     port_match_db: float = math.nan   # worst |Sii| over the four ports
     port_match_port: int = 0
+    isolation_db: float = math.nan    # the worse of |S31| and |S42|
 
     def meets(self, rows: Rows) -> bool:
         return (abs(self.imbalance_db) <= rows.imbalance_max_db
@@ -134,8 +135,11 @@ class Band:
                 worst, _ = rf.worst(rf.magnitude_db(row), self.ghz, greatest=True)
                 if worst > match:
                     match, port = worst, index + 2
+        isolation = s31
+        if self.s42 is not None:
+            isolation = max(s31, rf.worst(rf.magnitude_db(self.s42), self.ghz, greatest=True)[0])
         return Summary(imbalance, imbalance_ghz, float(self.phase_deg.min()), float(self.phase_deg.max()),
-                       error, error_ghz, float(loss), s11, s11_ghz, s31, s31_ghz, match, port)
+                       error, error_ghz, float(loss), s11, s11_ghz, s31, s31_ghz, match, port, isolation)
 
 
 # NGSPICE
