@@ -56,7 +56,7 @@ branch-study: venv
 test: pytest mypy
 
 pytest: venv
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -rxX
 
 mypy: venv
 	$(PYTHON) -m mypy

@@ -456,14 +456,82 @@ Collector currents at the nominal codes, per transistor (the three stages within
 other): 15.5 mA at typical, 14.1 mA at slow_hot and 16.5 mA at fast_cold. The two branches draw
 about 93 mA at typical, far above the plan's 36 mA; supply current is a stretch row.
 
+With the matched hybrid
+----------------------
+
+The hybrid was redrawn afterwards with every port matched and a model view that agrees with its
+extraction (doc/hybrid.rst, attempt 19). ``make branch-study`` (three_matched, unchanged branch) was
+run again with that hybrid's model view on both sides, at 38845a3 on 2026-12-20 from 04:40 to
+04:45 UTC:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_hot
+     - fast_cold
+     - before (doc above)
+   * - gain at 94 GHz, least over the five code pairs
+     - 19.64 dB (0/0)
+     - 11.64 dB (0/0)
+     - 28.35 dB (0/0)
+     - 11.93 dB at slow_hot
+   * - gain at 8/8
+     - 20.09 dB
+     - 11.97 dB
+     - 28.96 dB
+     - 12.32 dB at slow_hot
+   * - worst S11, five pairs
+     - -18.9 dB
+     - -19.7 dB
+     - -17.8 dB
+     - -18.6 dB or better
+   * - worst S22, five pairs
+     - -18.0 dB
+     - -17.9 dB
+     - -17.9 dB
+     - -20.5 dB or better
+   * - least mu, 10 MHz to 250 GHz
+     - 1.10566155088
+     - 1.09501390682
+     - 1.11845464835 (10 MHz)
+     - 1.11845596754 at fast_cold
+   * - least mu above 1 GHz
+     - 1.113
+     - 1.104
+     - 1.124
+     - 1.135
+   * - internal check, slowest decay
+     - stable, -7.7e9 /s
+     - stable, -5.7e9 /s
+     - stable, -9.3e9 /s
+     - stable, -3.9e9 /s
+   * - wave gain A / B at code 8
+     - 23.87 / 23.60 dB
+     - 16.05 / 15.82 dB
+     - 32.39 / 32.12 dB
+     - 23.93 / 23.87 dB (typical)
+
+Every row still holds at every corner and code pair, but the gain at slow_hot fell by 0.29 dB although
+each hybrid now loses 0.5 dB less there. The branch was matched between the earlier model views,
+whose ports read -6.6 dB and worse, and alone it reflects -4.9 to -5.9 dB at its input
+(``branch_alone_s11_db``). Between matched hybrids that reflection goes to the input hybrid's
+isolated port instead of being sent back, so it costs gain. The margin over the gain row at
+slow_hot is now 1.64 dB. The two branches also read 0.23 to 0.27 dB apart in wave gain at the same
+code (A above B) instead of 0.01 to 0.07 dB, which the trim must absorb. Rematching the branch's
+input between the matched hybrids should recover both; it belongs to the branch's layout issue,
+where the branch is tuned again on its own extraction.
+
 Open points
 -----------
 
 - Whether the trim covers the branches' mismatch is for make mc. The kit's 10 % area sigma per
   instance acts through size, and the trim reaches less above nominal than below.
-- Every figure here is from the model netlist. The hybrids are model views, which read 1.05 to
-  1.6 dB of imbalance and 77.6 to 82.4 deg over 90 to 100 GHz in the same bench run, without their
-  DC-block plate capacitance (doc/cascade.rst).
+- Every figure here is from the model netlist. Above the last section the hybrids are the earlier
+  model views, which read 1.05 to 1.6 dB of imbalance and 77.6 to 82.4 deg over 90 to 100 GHz in
+  the same bench run, without their DC-block plate capacitance (doc/cascade.rst). The last section
+  uses the matched hybrid's model view, which make model-check holds to its extraction.
   Layout parasitics of the transistors' wiring, emitter inductance and the feed ends are not
   included.
 - The internal check drops right half-plane poles that its fits do without or do not repeat. The

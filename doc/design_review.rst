@@ -39,7 +39,10 @@ First review
        view differs from the model view only by line shorts, and ``tests/test_netcompare.py``
        gives it a moved device, a missing device, a changed size and a line end merged with a
        third net. The fault coupled_lines_shorted (a TopVia2 between the two strips) is planted
-       on every signoff run and caught by lvs.
+       on every signoff run and caught by lvs. In the symmetric floor plan every port keeps its own
+       DC block, and ``tests/test_quad_hybrid_plan.py`` checks that the four port networks mirror
+       each other and that the TopMetal1 strip cannot reach the top coupling's landing (the short
+       that the old parameter checks let through at a 34 um pitch).
    * - 3
      - Collector stubs to vcc in the output hybrid merge both Q2 collectors, both strips and the
        termination into vcc.
@@ -53,8 +56,11 @@ First review
      - medium
      - Each stub ends on a bare MIM bank to vss with the rppd damper in parallel; the stand-alone
        hybrid is the cell the driver places.
-     - ``tests/test_quad_hybrid_netlist.py`` checks the stub-end network. The excess-loss
-       comparison with and without the damper waits for the hybrid_sp bench.
+     - ``tests/test_quad_hybrid_netlist.py`` checks the stub-end network.
+       ``tests/test_hybrid_tune.py::test_dampers_cost_under_a_tenth_of_a_db`` runs the hybrid's
+       model view with and without the four dampers at the three corners: they cost 0.006 to
+       0.011 dB at 94 GHz. The model view agrees with the extraction (make model-check), and the
+       hybrid signed off is the cell the driver will place.
    * - 5
      - The gain budget used MSG at 13 mA and had no fast_cold column; two stages with in-band
        resistive stabilisation give 9.6 dB at slow_hot.
@@ -93,7 +99,9 @@ First review
        The stub model meets the limits at 90 and 100 GHz once the MIM series resistance is left
        out, and a lumped inductor misses them 26 to 30 times over. The sympy against netlist
        comparison misses in \|S11\| at 100 GHz (5.8e-4 against 5.77e-4), a listed miss from the
-       ladder sections and the MIM series resistance.
+       ladder sections and the MIM series resistance. In the drawn hybrid each stub, lead, feed and
+       pad is a line of its drawn length in the model view and in the extraction, and
+       ``make model-check`` holds the two views together at the three corners.
    * - 8
      - At slow_hot only 0.24 to 0.28 V are left for the PMOS mirror output, so a 1:10 mirror is 4 to
        14 % short.
@@ -126,8 +134,9 @@ First review
        ``tests/test_rf.py`` tests the bench's ``rf.phase_deg`` the same way, and 0 and 180 deg
        read 0 and 180, so the row fails them. ``tests/test_cascade.py`` holds the phase of the
        sympy analysis against ngspice sp through the bench's deck within 0.5 deg at 90, 95 and
-       100 GHz, so a swapped sense between the two would show. The fault c_doubled, planted on
-       every signoff run, is caught by the phase row (55.19 deg at slow_hot).
+       100 GHz, so a swapped sense between the two would show. The faults c_doubled and
+       coupling_mim_grown, planted on every signoff run, are caught by the phase row (56.44 and
+       78.00 deg at slow_hot).
    * - 12
      - Branch probes on merged nets land on arbitrary ladder pieces.
      - medium
@@ -145,8 +154,8 @@ Second review
 
 These cases were found by reading the plan; nothing was simulated in that review. They are numbered
 14 to 18 after the first review. Each held for the plan as written, and the rule below is now part
-of the part's description. Each case stands as a pending row until its part lands in the driver
-and the case has been simulated there. The branch study covers what it can before the driver
+of the part's description. Each case stands under the driver's pending row until its part lands in
+the driver and the case has been simulated there. The branch study covers what it can before the driver
 exists.
 
 .. list-table::
@@ -171,7 +180,7 @@ exists.
        ``tests/test_stability.py`` flags a tank with negative resistance and passes the same tank
        with positive resistance, also just past zero conductance, and fails an undecided fit or an
        unreadable output. The branch study runs it at every base and collector of both branches at
-       the three corners (doc/branch.rst). Pending row ``balanced_driver:spec:internal_stability``
+       the three corners (doc/branch.rst). Pending row ``balanced_driver:*``
        until the driver bench runs it.
    * - 15
      - Calibration picks the least difference among 256 pairs, which can be a low-gain pair (0/1 at
@@ -181,7 +190,7 @@ exists.
        also prints those figures at the four extreme code pairs so that the rows judge them.
      - The branch study judges gain, S11, S22 and mu at the pairs 8/8, 0/0, 0/15, 15/0 and 15/15 at
        each corner and states the trim range that keeps them (doc/branch.rst). Pending row
-       ``balanced_driver:spec:all_codes`` until driver_sp does so on the extracted driver.
+       ``balanced_driver:*`` until driver_sp does so on the extracted driver.
    * - 16
      - Branch gain as a voltage ratio hides input-impedance mismatch: 45 against 50 ohm gives
        -0.47 dB in the ratio with equal absorbed power, so calibration can unbalance the outputs.
@@ -192,7 +201,7 @@ exists.
        waves reading equal wave gains within 0.01 dB while their voltage ratios differ by
        20 log10(95/90) = 0.47 dB. ``tests/test_branch_study.py`` checks the sensed waves of a branch
        between two 50 ohm ports against its \|S21\| from sp within 0.01 dB. Pending row
-       ``balanced_driver:spec:branch_gain_waves`` until the trim bench uses it.
+       ``balanced_driver:*`` until the trim bench uses it.
    * - 17
      - A fabricated driver has no way to measure the branch gains calibration needs, because only
        rfin and rfout are reachable and neither branch can be turned off.
@@ -200,7 +209,7 @@ exists.
      - A static off input per branch pulls its bias reference low; calibration uses \|S21\| from rfin
        to rfout with the other branch off, and the trim bench follows the same procedure.
      - Not covered yet; the off inputs belong to the bias and trim block. Pending row
-       ``balanced_driver:spec:branch_off_inputs``.
+       ``balanced_driver:*``.
    * - 18
      - The post-trim mismatch comes from a table in which the chosen code pair was never simulated
        together; output-hybrid leakage can add about 0.38 dB at the chosen codes.
@@ -211,4 +220,69 @@ exists.
        attempt three_tuned_2ma the two identical branches read 0.58 to 1.07 dB apart in wave gain
        at the same code, because each sees other ports of the output hybrid. The chosen branch,
        with its S22 at -14.6 dB or better, reads 0.01 to 0.07 dB apart. Pending row
-       ``balanced_driver:spec:joint_codes``.
+       ``balanced_driver:*``.
+
+Third review
+------------
+
+One reading of the plan and of the next four steps (matched hybrid, emitter array, mirror and guard
+ring, bias and trim) against the requirements and the locked limits, after the branch study chose
+three stages. Findings 19 to 22 were worked by hand from the project's figures, 19 also with a small
+numerical hybrid model; 23 came from reading the branch generator against the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - With the other branch off, the off branch reflects (\|Gamma\| about 0.5) and each hybrid
+       leaks that into the live branch through the isolation between its branch ports, with
+       opposite signs for A and B. At -20 dB isolation the calibration table reads up to 0.87 dB
+       per hybrid apart for identical branches.
+     - high
+     - hybrid_sp prints isolation_db (aim -25 dB); the trim bench prints \|Gamma_off\| at both ends;
+       the design's offset is stored with the calibration routine and equalised to; its spread over
+       the corners is budgeted inside 0.3 dB.
+     - hybrid_sp prints ``isolation_db`` (the worse of \|S31\| and \|S42\| from 90 to 100 GHz), with
+       tests just past -25 dB on both sides and the worse of the two picked in both orders
+       (``tests/test_hybrid_sp.py``); quad_hybrid.toml shows it as a stretch row. The drawn hybrid
+       reads -20.9 to -21.7 dB after extraction, 3.3 to 4.1 dB short of the aim (doc/hybrid.rst), so the
+       offset is about 0.77 dB per hybrid. The trim bench, \|Gamma_off\| and the stored offset wait
+       for the bias and trim block and the driver (``balanced_driver:*``).
+   * - 20
+     - The 1.93 dB of gain margin at slow_hot was never shared out; a hybrid merely below the old
+       loss and an array drop of 0.5 dB per transistor would use it up before feeds and stubs.
+     - high
+     - Allowances: hybrids 0 dB over 2.21 dB each at slow_hot, arrays 0.8 dB for three transistors,
+       wiring 0.6 dB, bias block 0.1 dB, reserve 0.43 dB; a part over its allowance ends its issue
+       with its fall-back chosen.
+     - The hybrid's excess loss at 94 GHz after extraction is printed by hybrid_sp
+       (``excess_loss_94ghz_db``, a stretch row) and reads 1.70 dB at slow_hot, inside its
+       allowance (doc/hybrid.rst). The branch study with the new hybrid's model view reads
+       11.64 dB at slow_hot (doc/branch.rst). The arrays' share waits for the emitter array
+       (``unbuilt:cell:emitter_array``).
+   * - 21
+     - The PMOS output's headroom at slow_hot is 0.22 V at code 15, not 0.24 V; a mirror sized for
+       0.24 V keeps about 30 mV of margin.
+     - medium
+     - Headroom from the device table; Vdsat at most 0.17 V at code 15 at slow_hot.
+     - Waits for the bias and trim block (``bias_trim:*``).
+   * - 22
+     - Steering unused legs to vcc keeps the NMOS array's current constant, but the PMOS output
+       carries the trimmed reference, so the block's current changes by about 19 % over the codes.
+     - medium
+     - The row bounds the NMOS array's current from vcc; the block's current per code is printed.
+     - Waits for the bias and trim block (``bias_trim:*``).
+   * - 23
+     - The branch has three transistors, but driver_dc, the dead bench, the LVS net test and the
+       bias text named Q1 and Q2 only, so a merged Q3 collector or an open Q3B ballast would pass.
+     - medium
+     - Every transistor of both branches, as the branch generator lists them.
+     - The branch study's op check reads the collector current of every transistor of both
+       branches from the generator's list (doc/branch.rst). driver_dc, the dead bench and the
+       driver's LVS net test wait for the driver (``balanced_driver:*``).

@@ -31,6 +31,14 @@ How the layout is read
   TopMetal1 under a TopMetal2 rectangle is cut along the same rectangle, so both strips of a
   broadside pair run the same way. A rectangle at least twice as long as it is wide, and no narrower
   than the layer's minimum width, is a line along its long side. Every other rectangle is a plate.
+- The decomposition cuts a shape at the height of each of its corners, which would chop a vertical
+  line wherever a branch elsewhere on the shape starts. Rectangles of one shape that share their left
+  and right edges and touch are joined again. Where a vertical line crosses a branch to its side, the
+  branch's rectangle holds the crossing; it is cut along the line's edges and the crossing is joined
+  to the line, so the line keeps its length.
+- A rectangle too squat to be a line, but joined to its neighbours along one axis only (a short
+  feed, a pad, a lead between two bends), is a line along that axis. TopMetal2 over a MIM (the
+  straps of DC blocks and stub-end banks) and TopMetal1 under TopMetal2 stay plates.
 - Lines are split into sections at every point where something connects (a neighbouring rectangle,
   a via cluster, a label) and then into sections of at most 29.6 um. Points closer than 0.5 um
   become one node.
@@ -42,8 +50,9 @@ How the layout is read
   over the grounded substrate.
 - Metal1 to Metal5 shapes and the MIM top plates are lumped nodes. A plate or lump that is not on the
   ground net gets the parallel-plate capacitance to Metal1 plus a fringe per edge length, the fringe
-  being taken from the line model of a 10 um strip on the same layer. Metal1 off the ground net gets
-  only its plate capacitance to the substrate.
+  being taken from the line model of a 10 um strip on the same layer. These terms are in
+  ``ustor_quad.plates``, which the hybrid's model view uses for its plates as well. Metal1 off the
+  ground net gets only its plate capacitance to the substrate.
 - cap_cmim is read from each MIM rectangle (top plate through Vmim first, Metal5 bottom plate
   second). rppd is read from its body marker (layer 128), with l between the two contact heads, w
   across them and the substrate tap's net as its third node.
@@ -53,8 +62,9 @@ How the layout is read
 What it leaves out
 ------------------
 
-- Coupling between neighbouring lines on the same layer, and between crossing lines on different
-  layers. A TopMetal2 line over TopMetal1 of another net for less than 5 um is a crossing.
+- Coupling between neighbouring lines on the same layer (doc/line_model.rst gives the rule and what
+  it costs in the hybrid), and between crossing lines on different layers. A TopMetal2 line over
+  TopMetal1 of another net for less than 5 um is a crossing.
 - Capacitance between plates of different nets that overlap. Magic counts these.
 - A junction, bend or width step is a plain node. A bend is counted once, on the rectangle that
   holds its corner, so a bend of a line of width w reads up to w/2 shorter than its centre line.
@@ -66,7 +76,10 @@ What it leaves out
 Checks
 ------
 
-``tests/test_extract.py`` extracts a straight 200 um TopMetal2 line and requires its total R, C and
+``tests/test_extract.py`` tests the rejoining, the cut at a crossing and the squat rule on small
+sets of rectangles, each just inside and just past its condition, and extracts a drawn 10 um vertical
+line with a branch on both sides, which must keep its drawn length. It also extracts a straight
+200 um TopMetal2 line and requires its total R, C and
 L to equal the line model's per-length values times the drawn length, within 0.01 %, with sections
 of at most 29.6 um. On the drawn hybrid it requires the devices to equal the LVS view in kind, count
 and size, every resistor to have exactly one L line, the four stubs to read their drawn lengths less

@@ -240,49 +240,341 @@ Drawn hybrid
 
 The drawn pair is not symmetric, because TopMetal1 lies nearer the Metal1 ground than TopMetal2, so
 the even and odd modes are not the modes of the pair and the equations above do not apply exactly.
-We keep the same topology and find its values numerically. The first values came from
-``ustor_quad/analysis/hybrid_fit.py``, which fits a lossless 10 um over 10 um pair with a capacitor
-across each strip and an ideal susceptance at each port, and leaves out the DC blocks, leads and
-losses. It gave a 271 um pair, 2.2 fF across the TopMetal2 strip (the smallest MIM), 19.3 fF across
-the TopMetal1 strip and 6 um stubs of 444 um (ports 1, 2) and 308 um (ports 3, 4). These values are
-attempt 0 of the tuning below, where they miss the imbalance row.
+We keep the same topology and find its values numerically on the drawn cell.
 
-The drawn cell adds the four DC blocks (two cap_cmim units each), the leads from the strip ends to
-the stubs, the feeds from the stubs to the blocks, the pads from the blocks to the cell edge, the
-TopMetal1 runs and TopVia2 steps at ports 3 and 4, and at each stub end a bank of four 12 um
-cap_cmim units to vss with a 6 um by 1 um rppd damper in parallel.
+Floor plan
+~~~~~~~~~~
 
-.. list-table:: Drawn cell
+The pair is folded into a U with its four ends at x = 0, the TopMetal2 strip over the TopMetal1
+strip. The cell is mirror symmetric about the fold's axis (y = 0), which maps port 1 on port 2 and
+port 4 on port 3, and every port has the same network from its strip end outwards:
+
+- a lead of ``lead_length_um`` from the strip end to a junction. Ports 1 and 2 (TopMetal2) run
+  straight west. Ports 4 and 3 (TopMetal1) turn away from the pair, run 14 um on TopMetal1 from the
+  strip's edge, step up through a TopVia2 array and go on as TopMetal2, so that their lead is
+  counted from the strip's centreline as well;
+- at the junction, a shorted stub (6 um) to a stub end: for ports 1 and 2 it runs away from the
+  pair and turns west after ``top_stub_fold_um``, for ports 4 and 3 it runs east beside the arm;
+- a feed of ``feed_length_um`` on from the junction to the DC block (one cap_cmim unit of
+  ``block_unit_um``), and a pad of ``pad_length_um`` from the block's top strap to the pin.
+
+Each stub end is a bank of four 12 um cap_cmim to vss with a 6 um by 1 um rppd damper in parallel.
+The two coupling capacitors sit between the arms next to the strip ends. The TopMetal2 strip's
+capacitor is reached by 3 um TopMetal2 fingers and TopVia2 landings that come within 12.5 um of the
+axis, the TopMetal1 strip's capacitor by a 1.8 um TopMetal1 run from the south arm and a Metal5 and
+TopVia1 landing to the north arm.
+
+.. list-table:: Drawn cell (defaults)
    :header-rows: 1
 
    * - Port
-     - Layer
-     - Edge
-   * - p1 (input)
-     - TopMetal2
-     - west, lower
-   * - p3 (isolated)
-     - TopMetal2
-     - west, upper
-   * - p2 (through)
-     - TopMetal2
-     - east, upper
-   * - p4 (coupled)
-     - TopMetal2
-     - east, lower
+     - Role
+     - Pin
+   * - p1
+     - input
+     - TopMetal2, west, at the end of its pad (south half)
+   * - p2
+     - through
+     - TopMetal2, west, mirror of p1
+   * - p4
+     - coupled
+     - TopMetal2, south, at the end of its pad
+   * - p3
+     - isolated
+     - TopMetal2, north, mirror of p4
    * - vss
-     - Metal1
-     - the ground under every line
+     - ground
+     - Metal1, the ground under every line
 
 The Metal1 ground is drawn as strips under the lines, each the line width plus 8 um on either side
 and at most 28 um wide, because metal wider than 30 um needs slits. The generator checks the merged
-ground for any part wider than that before it writes the cell. The stub at port 1 runs beside the
-lead of port 4, so a wide stub is moved west until its ground strip stays 2 um clear of the lead's.
-With 12 um stubs and leads it moves only when the TopMetal1 strip is narrower than 10 um, by 2.5 um
-for a 5 um strip.
+ground for any part wider than that before it writes the cell. Leads, feeds and pads are as wide as
+the TopMetal2 strip (10 um), so no narrow step is left along them.
+
+The generator refuses a floor plan that breaks one of these rules, each with a test on both sides
+in ``tests/test_quad_hybrid_plan.py``:
+
+- the TopMetal1 strip keeps the TopMetal1 spacing (1.64 um) from the top coupling's landings, which
+  belong to the other strip. At a 40 um pitch a TopMetal1 strip up to 11.72 um wide passes, and at
+  a 34 um pitch the 10 um strip fails. The old parameter checks accepted both and the layout shorted
+  the two strips;
+- neighbouring lines on one layer stay three widths of the wider line apart: the stubs of ports 4
+  and 3 from the arms, the stubs of ports 1 and 2 from the feed column of ports 4 and 3, and their
+  folded part from their own feed;
+- the TopMetal2 part of the leads of ports 4 and 3 is at least two widths long, so the extraction
+  reads it as a line, and the pad keeps its 2 um pin once its run onto the strap is taken off.
+
+Model view
+~~~~~~~~~~
+
+The model view (``build/spice/quad_hybrid.spice``) holds every element that the extraction reads,
+each from the generator's own geometry:
+
+- every lead, stub, feed, pad, TopMetal1 step and the pair as RLCK ladders of
+  ``ustor_quad.lines``, with the pair cut half the TopMetal1 width in from each end, where the
+  steps leave it;
+- the coupling capacitors' TopMetal1 runs as lines (``finger_a``, ``finger_b4``, ``finger_b3``);
+- the plate capacitance of the DC blocks on both sides, of the coupling capacitors' landings and of
+  their Metal5 plates, from ``ustor_quad.plates``, the same plate and fringe terms that the extraction
+  uses (one-port subcircuits ``quad_hybrid__plate_*``, left out of the LVS view);
+- the pads from the pin to the strap's edge, the strap being a plate over the MIM unit.
+
+``make model-check`` (``ustor_quad.model_check``, run by CI) simulates the model view and the
+extracted cell through the hybrid_sp bench's deck at the three corners and fails where they differ
+by more than 0.25 dB in imbalance or 2 deg in phase at any point from 90 to 100 GHz, 0.2 dB in
+excess loss at 94 GHz, or 3 dB in a port's worst \|Sii\| where either view is above -20 dB. For the
+defaults it passed with these largest differences (``make model-check`` at 38845a3):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Imbalance
+     - Phase
+     - Loss at 94 GHz
+     - Worst port match
+   * - typical
+     - 0.14 dB
+     - 0.79 deg
+     - 0.03 dB
+     - 1.5 dB (port 4)
+   * - slow_hot
+     - 0.14 dB
+     - 0.76 deg
+     - 0.03 dB
+     - 1.2 dB (port 3)
+   * - fast_cold
+     - 0.14 dB
+     - 0.81 deg
+     - 0.02 dB
+     - 1.3 dB (port 4)
+
+Two parts of the extraction were changed to read the symmetric floor plan as it is drawn
+(doc/extraction.rst): a vertical line is no longer cut by the decomposition where a branch leaves
+it, and short pieces between two neighbours (a feed, a pad, a lead between two bends) are lines,
+not plates. Before that, the vertical networks of ports 4 and 3 read about 10 um shorter than those
+of ports 1 and 2, and the phase of the model view and of the extraction differed by up to 3.6 deg.
+
+Tuning the symmetric floor plan
+-------------------------------
+
+Attempts 14 to 20 of ``hybrid_tune`` ran on the symmetric floor plan from the values of 91caf59
+with one-unit DC blocks and straight stubs (``SYMMETRIC``). Besides the imbalance, the phase, \|S11\|
+and \|S31\| they weigh \|S22\|, \|S33\| and \|S44\| (scale 0.1 or 0.07), in 18 to 20 also \|S31\|
+and \|S42\| once more (0.05), and in 19 and 20 the cell's footprint (``QuadHybrid.footprint_um2``,
+the drawn bounding box, scale 0.02 and 0.01 mm2). Each was run as ``hybrid_tune --attempt N`` on the
+model view, and its values were then drawn, extracted and simulated with ``hybrid_extracted --values
+FILE`` at b6f82aa. The figures below are from those extracted runs, the worst over 90 to 100 GHz.
+
+.. list-table:: Attempts on the symmetric floor plan
+   :header-rows: 1
+   :widths: 5 35 60
+
+   * - N
+     - Knobs and weights
+     - Values (pair, C top, C bottom, stubs top and bottom, fold, lead, feed, block unit)
+   * - 14
+     - lengths, couplings, tap, lead, feed (up to 40 um), block unit; match 0.1, loss 2 dB
+     - 438, 2.2, 11.7, 200.5 and 169, none, 42, 40, 20
+   * - 15
+     - as 14, match 0.07, loss 1 dB
+     - 282, 2.2, 21.8, 230 and 172.5, none, 42, 40, 16.25
+   * - 16
+     - as 14 and the stub width (ended at 10 um)
+     - 438.5, 2.3, 11.8, 227.5 and 194, none, 46, 40, 20
+   * - 17
+     - as 15 with feeds up to 80 um
+     - 289, 2.2, 20.5, 268.5 and 199, none, 42, 72, 10.5
+   * - 18
+     - as 17 and the isolation at 0.05
+     - 336, 2.2, 14.9, 305 and 243, none, 42, 80, 10.75
+   * - 19
+     - as 18 with the stubs of ports 1 and 2 folded west, and the area at 0.02 mm2
+     - 314.5, 2.2, 17.3, 283.5 and 216.5, 95, 42, 59, 12.75
+   * - 20
+     - as 19 with the area at 0.01 mm2
+     - 309, 2.2, 17.9, 225 and 177, 94.5, 42, 36, 19
+
+Lengths are in um and capacitances in fF; the tap is 14 um in every attempt.
+
+.. list-table:: Extracted figures of each attempt (typical / slow_hot / fast_cold)
+   :header-rows: 1
+   :widths: 5 16 22 17 17 13 10
+
+   * - N
+     - Worst imbalance (dB)
+     - Phase range (deg)
+     - Loss at 94 GHz (dB)
+     - Worst \|Sii\| (dB)
+     - Isolation (dB)
+     - Area (mm2)
+   * - 14
+     - 0.08 / 0.20 / 0.24
+     - 88.3–89.1 / 88.3–88.7 / 88.3–89.5
+     - 1.96 / 2.14 / 1.75
+     - -16.1 / -17.1 / -15.0
+     - -17.9
+     - 0.167
+   * - 15
+     - 0.61 / 0.46 / 0.80
+     - 88.1–91.5 / 86.4–90.9 / 89.5–91.9
+     - 1.65 / 1.81 / 1.47
+     - -17.4 / -18.9 / -16.2
+     - -17.6
+     - 0.181
+   * - 16
+     - 0.07 / 0.17 / 0.24
+     - 87.8–89.1 / 87.7–88.6 / 87.7–89.5
+     - 1.76 / 1.92 / 1.57
+     - -16.3 / -17.5 / -15.1
+     - -17.5
+     - 0.195
+   * - 17
+     - 0.63 / 0.47 / 0.86
+     - 88.3–91.0 / 86.8–90.4 / 89.5–91.6
+     - 1.62 / 1.79 / 1.44
+     - -19.5 / -20.1 / -18.2
+     - -18.9
+     - 0.239
+   * - 18
+     - 0.51 / 0.34 / 0.69
+     - 88.4–89.5 / 87.4–89.0 / 89.3–90.1
+     - 1.58 / 1.74 / 1.41
+     - -17.8 / -17.8 / -17.7
+     - -22.5
+     - 0.304
+   * - 19 (drawn)
+     - 0.58 / 0.39 / 0.79
+     - 88.3–89.9 / 87.0–89.3 / 89.4–90.4
+     - 1.54 / 1.70 / 1.37
+     - -18.3 / -18.4 / -17.1
+     - -20.9
+     - 0.160
+   * - 20
+     - 0.54 / 0.36 / 0.73
+     - 88.2–90.0 / 86.8–89.5 / 89.3–90.4
+     - 1.65 / 1.82 / 1.47
+     - -17.0 / -16.9 / -15.9
+     - -19.5
+     - 0.116
+
+The isolation column is the worst over the three corners. Every attempt meets both rows and the
+port match row after extraction.
+
+What the attempts show:
+
+- The top coupling capacitor ends at the smallest MIM (2.2 fF) in every attempt, and the tap at
+  its smallest (14 um), so the search would take less coupling across the TopMetal2 strip than the
+  kit's MIM gives.
+- The feed between the stub's junction and the DC block works as part of the match: it ends at its
+  upper bound of 40 um in 14 to 16, and at 72 to 80 um once it may grow.
+- Ports 4 and 3 (TopMetal1) set the worst match in most attempts; the match alone (14 to 16) leaves
+  them at -15 dB at fast_cold.
+- Weighing the isolation (18) takes it from -19 to -22.5 dB with a longer pair and longer stubs, at
+  the cost of area. Folding the stubs of ports 1 and 2 and weighing the area (19, 20) halves it; the
+  tighter area weight of 20 gives back 1.4 dB of isolation and 1.2 dB of port match.
+
+Chosen point
+~~~~~~~~~~~~
+
+Attempt 19 is drawn (the generator's defaults). Against the cell of 91caf59 it matches every port,
+loses less and is smaller, and it meets both rows with 0.21 dB and 2.0 deg to spare. Signoff's own
+figures for it (``signoff run signoff/quad_hybrid.toml`` at bb1de47, SIGNOFF PASS):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_hot
+     - fast_cold
+     - 91caf59 (typical / slow_hot / fast_cold)
+   * - worst imbalance
+     - 0.58 dB
+     - 0.39 dB
+     - 0.79 dB
+     - 0.48 / 0.43 / 0.72 dB
+   * - phase range
+     - 88.3 to 89.9 deg
+     - 87.0 to 89.3 deg
+     - 89.4 to 90.4 deg
+     - 88.8–92.1 / 86.4–90.5 / 90.9–93.4 deg
+   * - excess loss at 94 GHz
+     - 1.54 dB
+     - 1.70 dB
+     - 1.37 dB
+     - 2.39 / 2.61 / 2.16 dB
+   * - worst \|S11\|, \|S22\|, \|S33\|, \|S44\|
+     - -19.9, -19.4, -18.3, -18.3 dB
+     - -19.7, -19.1, -18.4, -19.5 dB
+     - -20.1, -19.7, -17.2, -17.1 dB
+     - -6.6, -14.6, -12.2, -10.7 dB (typical)
+   * - isolation, worse of \|S31\| and \|S42\|
+     - -21.3 dB
+     - -21.7 dB
+     - -20.9 dB
+     - not printed
+   * - area
+     - 0.160 mm2
+     -
+     -
+     - 0.287 mm2
+
+- The port match row (-15 dB) holds with 2.1 dB to spare, at port 4 at fast_cold.
+- The excess loss at slow_hot is 1.70 dB, 0.51 dB below the 2.21 dB that the branch study assumed,
+  so each hybrid adds to the driver's gain margin. The aim of 1.5 dB at typical is missed by
+  0.04 dB.
+- The isolation misses its aim of -25 dB by 3.7 to 4.1 dB. Attempt 18 came nearest (-22.5 dB) at
+  twice the area. With -21 dB and an off branch reflecting \|Gamma\| = 0.5, the calibration
+  table's offset is about 2 x 8.686 x 0.089 x 0.5 = 0.77 dB per hybrid, which the calibration
+  routine must store (architecture, Calibration routine, step 3).
+- The area is 0.160 mm2, 44 % below the 0.287 mm2 of 91caf59 but 2.4 times the 0.066 mm2 aim. The
+  stubs of ports 4 and 3 and the straight legs of ports 1 and 2 set it; meandering them would need
+  the neighbour coupling of the next section in the model view and the extraction.
+- The compact attempt 15 (0.181 mm2, straight stubs) and attempt 20 (0.116 mm2) were not chosen
+  for their isolation of -17.6 and -19.5 dB.
+
+Neighbouring lines
+~~~~~~~~~~~~~~~~~~
+
+The extraction and the model view leave out the coupling between lines side by side on one layer.
+In this floor plan two pairs run side by side: the stubs of ports 4 and 3 along the arms, 42 um
+apart, and the stubs of ports 1 and 2 along the lead, feed and pad of ports 4 and 3, 47 um apart.
+``.venv/bin/python -m ustor_quad.analysis.neighbours`` adds their coupling to the model view from
+the line model's two- and three-conductor solutions and compares (run at b6f82aa):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - kL
+     - kC
+   * - stubs 4 and 3 beside the arms
+     - 0.061
+     - 0.016
+   * - stubs 1 and 2 beside the column of 4 and 3
+     - 0.051
+     - 0.019
+
+With the coupling the imbalance moves by up to 0.32 dB, the phase by up to 0.51 deg, the worst
+\|S11\| and \|S22\| by up to 1.07 dB and the isolation by up to 0.60 dB; the loss moves by 0.03 dB
+at most. The model view with the coupling still meets both rows and the port match row at every
+corner (worst imbalance 0.87 dB at slow_hot, phase 87.0 to 91.4 deg, worst match -17.0 dB), so the
+margins hold it. The imbalance change is larger than model-check's 0.25 dB tolerance, so a study that
+needs the hybrid's imbalance to better than that must add this coupling. doc/line_model.rst states
+the rule.
+
+Earlier floor plan (91caf59)
+----------------------------
+
+The sections below record the tuning of the floor plan of 91caf59, in which ports 1 and 3 ran
+west, ports 2 and 4 turned and ran east outside the arms (leads of 227 and 213 um), every DC block
+had two units, and the model view held no plate capacitance. They are kept as the record of those
+runs; their figures do not hold for the cell drawn now, and the scripts named there now run the
+symmetric floor plan.
 
 Tuning on the model view
-------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``ustor_quad/analysis/hybrid_tune.py`` tunes the values of ``QuadHybrid`` on its whole model view,
 which holds every drawn line as an RLCK ladder with the line model's losses and metal temperature
@@ -307,7 +599,7 @@ We aimed for margin against the differences of an extracted netlist: \|imbalance
 and the phase within 90 ± 3 deg at every corner and point, against the rows' 1 dB and 85 to 95 deg.
 
 Attempts
-~~~~~~~~
+^^^^^^^^
 
 Every row below was made by ``.venv/bin/python -m ustor_quad.analysis.hybrid_tune --attempt N``,
 with N the attempt number, on the line model with its non-uniform grid and metal temperature
@@ -473,7 +765,7 @@ What the attempts show:
   width at 12 um or less for that reason.
 
 Best model-view point
-~~~~~~~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^^^^^^^
 
 Attempt 12 is the best point on the model view. Against attempt 11 it has less loss (1.66 against 1.71 dB, typical), a
 better worst S11 (−15.3 against −14.3 dB) and an 18 um shorter pair, for 0.6 deg more phase error
@@ -540,7 +832,7 @@ was run in a copy of the project with these values as the defaults
 (``signoff run signoff/quad_hybrid.toml --only drc,lvs``).
 
 Model view and extracted cell
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 The rows are judged on the extracted cell, and there attempt 12 misses both of them. The drawn
 defaults therefore come from the tuning on the extracted cell in the next section, which keeps the
@@ -583,7 +875,7 @@ to 94.3 deg, so about 4 deg of the phase gap has another cause, which we have no
 view must carry the blocks' plate capacitance before it can be used for tuning again.
 
 Tuning on the extracted cell
-----------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``.venv/bin/python -m ustor_quad.analysis.hybrid_extracted`` draws the cell through
 ``scripts/draw.py`` with the given values, extracts it, adds the sidecar's L and K with the bench's
@@ -685,9 +977,10 @@ doc/extraction.rst.
 Planted faults
 --------------
 
-Two faults of the hybrid are planted by signoff's faults check on every run. Each is a patch in
+Three faults of the hybrid are planted by signoff's faults check on every run. Each is a patch in
 ``tests/faults/`` that signoff applies to a copy of the project, which is then rebuilt with
-``make -o .venv/.installed views pex`` and checked again.
+``make -o .venv/.installed views pex`` and checked again. The figures are from the faults check of
+``signoff run signoff/quad_hybrid.toml`` at bb1de47.
 
 .. list-table::
    :header-rows: 1
@@ -697,22 +990,25 @@ Two faults of the hybrid are planted by signoff's faults check on every run. Eac
      - Must fail
      - Figure in the faulted copy
    * - c_doubled
-     - Both coupling cap_cmim drawn at twice their capacitance (4.4 and 32.6 fF). The committed LVS
+     - Both coupling cap_cmim drawn at twice their capacitance (4.4 and 34.6 fF). The committed LVS
        view and LEF are patched to match.
      - spec:phase
-     - 55.19 deg at slow_hot (33 of 33 values outside 85 to 95 deg)
+     - 56.44 deg at slow_hot (33 of 33 values outside 85 to 95 deg)
    * - coupled_lines_shorted
      - A 4 um TopVia2 array halfway along the south arm of the pair, joining the TopMetal2 and
        TopMetal1 strips.
      - lvs
      - one layout net where the schematic has strip_top and strip_bottom
-
-The c_doubled copy was also run through lvs, rebuilt and the whole spec check once, outside CI, with
-``signoff run signoff/quad_hybrid.toml --only lvs,rebuilt,spec`` on a clone with the patch applied.
-LVS and rebuilt pass there, so the fault changes the design and not its consistency. Both hybrid rows
-fail (phase 55.19 to 71.35 deg, worst imbalance 1.45 dB at fast_cold).
+   * - coupling_mim_grown
+     - The TopMetal1 strip's coupling cap_cmim drawn 0.3 um larger on every side (3.34 to 3.94 um),
+       with the Metal5 bottom plate that the PCell draws around it. The schematic is not changed.
+     - spec:phase
+     - 78.00 deg at slow_hot (20 of 33 values outside 85 to 95 deg)
 
 The two coupling capacitors have both plates on one LVS net (strip_top for the TopMetal2 one,
-strip_bottom for the TopMetal1 one), so LVS cannot see their size. Only the hybrid rows catch a
-change to them, which c_doubled shows for a factor of two. A smaller change, such as the
-``coupling_mim_grown`` fault still on the pending list, may pass both.
+strip_bottom for the TopMetal1 one), so LVS cannot see their size, and only the hybrid rows catch a
+change to them. We kept them there: moving them between nets that LVS keeps apart would put each
+across a DC block or a port, a different circuit whose match and rows we have not studied. The
+grown MIM reads 23.9 fF instead of 17.3 fF, and the phase row catches it with 7 deg to spare at
+slow_hot. We grew the TopMetal1 strip's capacitor, the larger of the two; the same growth takes the
+2.2 fF TopMetal2 one to 5.0 fF.

@@ -219,8 +219,18 @@ Assumptions and limits
 - The current in each metal is uniform across the width within the skin depth. Current crowding
   at the strip edges, which raises R, is left out.
 - Bends are counted by their centre-line length, with no corner correction.
-- Lines couple only when they are modelled together as one cross-section. Neighbouring lines (the
-  two arms of a fold, a lead beside a stub) do not couple in the model.
+- Lines couple only when they are modelled together as one cross-section. Neighbouring lines on
+  one layer (a stub beside an arm, a stub beside a feed) do not couple in the model view or in the
+  extraction. The generators keep such lines three widths of the wider line apart, and we checked
+  what the coupling left out costs in the hybrid rather than assume it small: at the hybrid's 42 and
+  47 um spacings the line model's two- and three-conductor solutions give kL of 0.05 to 0.06 and kC
+  of 0.02, and ``python -m ustor_quad.analysis.neighbours``, which adds them to the hybrid's model
+  view, moves its imbalance by up to 0.32 dB, its phase by up to 0.51 deg and its worst port match by
+  up to 1.07 dB, with the rows still met (doc/hybrid.rst, Neighbouring lines). Three widths is not
+  far apart over this stack: for 6 um TopMetal2 lines kL is 0.15 at 18 um of gap and 0.06 at 36 um
+  (tests/test_lines.py),
+  because the field reaches down to the ground 9.7 um below. A folded or meandered stub with its
+  legs closer than that needs the coupling in the model view and the extraction first.
 - The sheet resistance of every metal is its typical value at every corner. Only its temperature
   coefficient changes it, and the process corner of the metal is not applied.
 - The dielectric stack is the typical ITF, with the nitride over TopMetal2 flat.

@@ -414,3 +414,11 @@ def test_strips_just_apart(stack):
 def test_bad_refinement(stack, refine):
     with pytest.raises(ValueError, match="grid refinement"):
         capacitance_matrix(stack, (TOP,), refine=refine)
+
+
+# side by side on one layer, three widths of gap still couple over this stack
+@pytest.mark.parametrize("gap_um, low, high", [(18.0, 0.14, 0.16), (36.0, 0.05, 0.065)])
+def test_neighbours_on_one_layer_couple(gap_um: float, low: float, high: float) -> None:
+    params = line_parameters((Strip("TopMetal2", 6.0), Strip("TopMetal2", 6.0, 6.0 + gap_um)))
+    inductance = params.inductance
+    assert low < inductance[0, 1] / np.sqrt(inductance[0, 0] * inductance[1, 1]) < high

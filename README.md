@@ -32,7 +32,10 @@ analysis against a scikit-rf cascade and ngspice sp of the same netlist (`doc/ca
 (`doc/coupled_inductors.rst`).
 
 `make netcompare` checks that each committed LVS view differs from the model view only by line
-shorts (`ustor_quad.netcompare`); `make signoff` and CI run it. The hybrid's planted faults are
+shorts (`ustor_quad.netcompare`); `make signoff` and CI run it. `make model-check`
+(`ustor_quad.model_check`, run by CI) simulates the hybrid's model view and its extracted cell at
+the three corners and fails where they differ by more than its tolerances (doc/hybrid.rst, Model
+view), so that studies can lean on the model view. The hybrid's planted faults are
 patches in `tests/faults/`, listed as `[[fault]]` entries in `signoff/quad_hybrid.toml`, which
 signoff applies to a copy of the project on every run.
 
@@ -46,7 +49,10 @@ one of the recorded attempts instead. Neither runs in CI; a study run took four 
 
 `.venv/bin/python -m ustor_quad.analysis.hybrid_extracted` draws, extracts and simulates the hybrid
 at the three locked corners outside signoff and prints its figures; with `--tune NAME ...` it tunes
-those values of `QuadHybrid` on the extracted cell.
+those values of `QuadHybrid` on the extracted cell. `.venv/bin/python -m
+ustor_quad.analysis.hybrid_tune --attempt N` runs a recorded tuning attempt on the model view, and
+`.venv/bin/python -m ustor_quad.analysis.neighbours` shows what the coupling between neighbouring
+lines, which the model view and the extraction leave out, would change (doc/hybrid.rst).
 
 ## What the project needs on the machine
 
@@ -67,10 +73,10 @@ limits are copied unchanged into `signoff/` from the shared lock.
 
 | folder | contents |
 |---|---|
-| `ustor_quad/` | kit facts, ITF stack reader, line model, netlists, drawing helpers, extraction, RF figures, netcompare, internal stability check |
+| `ustor_quad/` | kit facts, ITF stack reader, line model, plate terms, netlists, drawing helpers, extraction, RF figures, netcompare, model-check, internal stability check |
 | `ustor_quad/primitives/` | Microstrip, BroadsidePair, MimBank, PolyResistor |
 | `ustor_quad/blocks/` | quad_hybrid; branch_amplifier (model view only, no layout yet) |
-| `ustor_quad/analysis/` | hybrid topology derivation (sympy), coupled inductors (sympy), scikit-rf cascade cross-check, fits and tuning studies, branch study |
+| `ustor_quad/analysis/` | hybrid topology derivation (sympy), coupled inductors (sympy), scikit-rf cascade cross-check, fits and tuning studies, neighbour coupling study, branch study |
 | `ustor_quad/benches/` | signoff command benches (hybrid_sp) and the device bench (device_msg, notes in `benches/device_msg/`) |
 | `scripts/` | `draw.py` (KLayout entry point) and `netlists.py` |
 | `signoff/` | configurations, locked limits, pending list |
