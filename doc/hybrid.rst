@@ -258,7 +258,11 @@ port 4 on port 3, and every port has the same network from its strip end outward
 - a feed of ``feed_length_um`` on from the junction to the DC block (one cap_cmim unit of
   ``block_unit_um``), and a pad of ``pad_length_um`` from the block's top strap to the pin.
 
-Each stub end is a bank of four 12 um cap_cmim to vss with a 6 um by 1 um rppd damper in parallel.
+Each stub end is a bank of four 12 um cap_cmim to vss with a 6 um by 1 um rppd damper in parallel,
+which is also each strip's DC return. No stub is near an open circuit in band: at 94 GHz the stubs
+of the defaults are 58 deg (ports 1 and 2, 283.5 um) and 44 deg (ports 4 and 3, 216.5 um) long on
+the line model's 70.6 ohm, 6 um line (``ustor_quad.lines.line_parameters``), so no strip needs the separate 1 to 2 kohm rppd return that a
+near-open stub would call for.
 The two coupling capacitors sit between the arms next to the strip ends. The TopMetal2 strip's
 capacitor is reached by 3 um TopMetal2 fingers and TopVia2 landings that come within 12.5 um of the
 axis, the TopMetal1 strip's capacitor by a 1.8 um TopMetal1 run from the south arm and a Metal5 and

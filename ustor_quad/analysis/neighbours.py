@@ -97,6 +97,21 @@ def with_neighbours(hybrid: QuadHybrid) -> Circuit:
     lines = {line.name: line for line in circuit.lines}
     runs = neighbour_runs(hybrid, lines)
     pair_names = sorted((name for name in lines if name.startswith("pair_")), key=lambda n: int(n.split("_")[1]))
+    singles = set(lines) - set(pair_names)
+    for run in runs:
+        if run.first != "pair" and run.first not in singles:
+            raise NeighbourError(f"a neighbour run starts on {run.first}, which is no line of {circuit.name}")
+        if run.second not in singles:
+            raise NeighbourError(f"a neighbour run couples {run.second}, which is no single line of {circuit.name}")
+        if not run.length_um > 0:
+            raise NeighbourError(f"the run of {run.first} beside {run.second} is {run.length_um} um long")
+        first_length = (sum(lines[n].length_um for n in pair_names) if run.first == "pair"
+                        else lines[run.first].length_um)
+        for name, start, size in ((run.first, run.first_start_um, first_length),
+                                  (run.second, run.second_start_um, lines[run.second].length_um)):
+            if start < -1e-6 or start + run.length_um > size + 1e-6:
+                raise NeighbourError(f"the run of {run.first} beside {run.second} leaves {name} "
+                                     f"({start:.3f} to {start + run.length_um:.3f} um of {size:.3f} um)")
 
     # cut the pair where a run starts or ends, and each partner where its run's pieces start
     bounds = list(np.cumsum([0.0] + [lines[name].length_um for name in pair_names]))
@@ -142,6 +157,9 @@ def with_neighbours(hybrid: QuadHybrid) -> Circuit:
             second = partner.get(round(where, 6))
             if second is None:
                 raise NeighbourError(f"{run.second} has no piece at {where:.3f} um")
+            if first.name in coupled or second.name in coupled:
+                raise NeighbourError(f"{first.name} or {second.name} is coupled twice, the second time by the run "
+                                     f"of {run.first} beside {run.second}")
             if run.second_reversed:
                 second = reversed_line(second)
             line = joined(f"near{number}_{len(coupled)}", first, second, run.offset_um)
