@@ -362,11 +362,11 @@ of ports 1 and 2, and the phase of the model view and of the extraction differed
 Tuning the symmetric floor plan
 -------------------------------
 
-Attempts 14 to 20 of ``hybrid_tune`` ran on the symmetric floor plan from the values of 91caf59
+Attempts 14 to 22 of ``hybrid_tune`` ran on the symmetric floor plan from the values of 91caf59
 with one-unit DC blocks and straight stubs (``SYMMETRIC``). Besides the imbalance, the phase, \|S11\|
 and \|S31\| they weigh \|S22\|, \|S33\| and \|S44\| (scale 0.1 or 0.07), in 18 to 20 also \|S31\|
-and \|S42\| once more (0.05), and in 19 and 20 the cell's footprint (``QuadHybrid.footprint_um2``,
-the drawn bounding box, scale 0.02 and 0.01 mm2). Each was run as ``hybrid_tune --attempt N`` on the
+and \|S42\| once more (0.05, and 0.03 in 21 and 22), and in 19 to 22 the cell's footprint
+(``QuadHybrid.footprint_um2``, the drawn bounding box, scale 0.02, 0.01 and 0.04 mm2). Each was run as ``hybrid_tune --attempt N`` on the
 model view, and its values were then drawn, extracted and simulated with ``hybrid_extracted --values
 FILE`` at b6f82aa. The figures below are from those extracted runs, the worst over 90 to 100 GHz.
 
@@ -398,6 +398,12 @@ FILE`` at b6f82aa. The figures below are from those extracted runs, the worst ov
    * - 20
      - as 19 with the area at 0.01 mm2
      - 309, 2.2, 17.9, 225 and 177, 94.5, 42, 36, 19
+   * - 21
+     - as 19 with the isolation at 0.03 and the area at 0.04 mm2
+     - 350, 2.2, 13.7, 319.5 and 264, 95, 42, 77.5, 10.5
+   * - 22
+     - as 21, from the values of 19
+     - 348.5, 2.2, 13.8, 319.5 and 263, 95, 42, 79, 10.25
 
 Lengths are in um and capacitances in fF; the tap is 14 um in every attempt.
 
@@ -461,6 +467,20 @@ Lengths are in um and capacitances in fF; the tap is 14 um in every attempt.
      - -17.0 / -16.9 / -15.9
      - -19.5
      - 0.116
+   * - 21
+     - 0.52 / 0.35 / 0.70
+     - 88.2–89.2 / 87.3–88.6 / 89.1–89.8
+     - 1.58 / 1.73 / 1.40
+     - -17.1 / -17.0 / -17.0
+     - -24.8
+     - 0.206
+   * - 22
+     - 0.53 / 0.36 / 0.71
+     - 88.3–89.3 / 87.3–88.7 / 89.2–89.9
+     - 1.58 / 1.74 / 1.40
+     - -17.0 / -17.0 / -17.0
+     - -24.9
+     - 0.207
 
 The isolation column is the worst over the three corners. Every attempt meets both rows and the
 port match row after extraction.
@@ -476,7 +496,9 @@ What the attempts show:
   them at -15 dB at fast_cold.
 - Weighing the isolation (18) takes it from -19 to -22.5 dB with a longer pair and longer stubs, at
   the cost of area. Folding the stubs of ports 1 and 2 and weighing the area (19, 20) halves it; the
-  tighter area weight of 20 gives back 1.4 dB of isolation and 1.2 dB of port match.
+  tighter area weight of 20 gives back 1.4 dB of isolation and 1.2 dB of port match. Weighing the
+  isolation harder again (21, 22, from two starts to the same point) reaches -24.8 dB with 29 %
+  more area than 19.
 
 Chosen point
 ~~~~~~~~~~~~
@@ -528,15 +550,18 @@ figures for it (``signoff run signoff/quad_hybrid.toml`` at bb1de47, SIGNOFF PAS
 - The excess loss at slow_hot is 1.70 dB, 0.51 dB below the 2.21 dB that the branch study assumed,
   so each hybrid adds to the driver's gain margin. The aim of 1.5 dB at typical is missed by
   0.04 dB.
-- The isolation misses its aim of -25 dB by 3.7 to 4.1 dB. Attempt 18 came nearest (-22.5 dB) at
-  twice the area. With -21 dB and an off branch reflecting \|Gamma\| = 0.5, the calibration
+- The isolation misses its aim of -25 dB by 3.3 to 4.1 dB. Attempt 21 reaches -24.8 to -25.0 dB
+  at 0.206 mm2, and we did not take it for two reasons: its area, and its port match once the
+  neighbouring lines couple. Its model view with that coupling (``neighbours.with_neighbours`` run
+  through hybrid_tune's bench at the three corners) reads -15.3 dB at port 2 at fast_cold, 0.3 dB
+  inside the row, where attempt 19 keeps 2.0 dB (-17.0 dB at port 2 at slow_hot). With -21 dB and an off branch reflecting \|Gamma\| = 0.5, the calibration
   table's offset is about 2 x 8.686 x 0.089 x 0.5 = 0.77 dB per hybrid, which the calibration
   routine must store (architecture, Calibration routine, step 3).
 - The area is 0.160 mm2, 44 % below the 0.287 mm2 of 91caf59 but 2.4 times the 0.066 mm2 aim. The
   stubs of ports 4 and 3 and the straight legs of ports 1 and 2 set it; meandering them would need
   the neighbour coupling of the next section in the model view and the extraction.
 - The compact attempt 15 (0.181 mm2, straight stubs) and attempt 20 (0.116 mm2) were not chosen
-  for their isolation of -17.6 and -19.5 dB.
+  for their isolation of -17.6 and -19.5 dB and, in 20, a port match of -15.9 dB.
 
 Neighbouring lines
 ~~~~~~~~~~~~~~~~~~

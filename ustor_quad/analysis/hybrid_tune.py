@@ -424,6 +424,14 @@ PLANS: tuple[Plan, ...] = (
     Plan("as 19 with the area at 0.01 mm2",
          _folded() + _ports(longest_feed_um=80.0), Weights(loss_db=1.0, match=0.07, isolation=0.05, area_mm2=0.01),
          800, base=replace(SYMMETRIC, top_stub_fold_um=60.0)),
+    Plan("as 19 with the isolation at 0.03 and the area at 0.04 mm2",
+         _folded() + _ports(longest_feed_um=80.0), Weights(loss_db=1.0, match=0.07, isolation=0.03, area_mm2=0.04),
+         800, base=replace(SYMMETRIC, top_stub_fold_um=60.0)),
+    Plan("as 21 from the values of attempt 19",
+         _folded() + _ports(longest_feed_um=80.0), Weights(loss_db=1.0, match=0.07, isolation=0.03, area_mm2=0.04),
+         800, base=replace(SYMMETRIC, pair_length_um=314.5, bottom_coupling_ff=17.3, bottom_tap_um=14.0,
+                           top_stub_length_um=283.5, bottom_stub_length_um=216.5, top_stub_fold_um=95.0,
+                           lead_length_um=42.0, feed_length_um=59.0, block_unit_um=12.75)),
 )
 
 
