@@ -327,7 +327,7 @@ each from the generator's own geometry:
 extracted cell through the hybrid_sp bench's deck at the three corners and fails where they differ
 by more than 0.25 dB in imbalance or 2 deg in phase at any point from 90 to 100 GHz, 0.2 dB in
 excess loss at 94 GHz, or 3 dB in a port's worst \|Sii\| where either view is above -20 dB. For the
-defaults it passed with these largest differences (``make model-check`` at 38845a3):
+defaults it passed with these largest differences (``make model-check`` at 12aa8b3):
 
 .. list-table::
    :header-rows: 1
@@ -338,20 +338,23 @@ defaults it passed with these largest differences (``make model-check`` at 38845
      - Loss at 94 GHz
      - Worst port match
    * - typical
-     - 0.14 dB
-     - 0.79 deg
-     - 0.03 dB
-     - 1.5 dB (port 4)
-   * - slow_hot
-     - 0.14 dB
-     - 0.76 deg
-     - 0.03 dB
-     - 1.2 dB (port 3)
-   * - fast_cold
-     - 0.14 dB
-     - 0.81 deg
+     - 0.17 dB
+     - 0.90 deg
      - 0.02 dB
-     - 1.3 dB (port 4)
+     - 1.40 dB (port 4)
+   * - slow_hot
+     - 0.17 dB
+     - 0.84 deg
+     - 0.02 dB
+     - 1.27 dB (port 2)
+   * - fast_cold
+     - 0.17 dB
+     - 0.96 deg
+     - 0.01 dB
+     - 1.39 dB (port 2)
+
+The model view reads ports 1 and 2 about 1.3 dB worse and ports 3 and 4 up to 1.4 dB better than
+the extraction, and its phase about 0.9 deg higher at 90 GHz.
 
 Two parts of the extraction were changed to read the symmetric floor plan as it is drawn
 (doc/extraction.rst): a vertical line is no longer cut by the decomposition where a branch leaves
