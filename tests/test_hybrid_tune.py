@@ -393,6 +393,24 @@ def test_bench_ports_split_the_power_between_2_and_4(typical_start: rf.SParamete
     assert through ** 2 + coupled ** 2 + isolated ** 2 + reflected ** 2 < 1.0
 
 
+@pytest.fixture(scope="module")
+def typical_defaults(tmp_path_factory: pytest.TempPathFactory) -> rf.SParameters:
+    bench = Bench([Corner("typical", 27.0, "res_typ", "cap_typ")], tmp_path_factory.mktemp("bench_defaults"))
+    return bench.run(QuadHybrid())["typical"]
+
+
+# the drawn defaults: a swapped port order in the bench would put the isolated port where 2 or 4 is
+def test_bench_ports_split_the_defaults_between_2_and_4(typical_defaults: rf.SParameters) -> None:
+    points = rf.pick(typical_defaults.frequency, [95e9])
+    through = abs(typical_defaults.parameter(2, 1)[points][0])
+    isolated = abs(typical_defaults.parameter(3, 1)[points][0])
+    coupled = abs(typical_defaults.parameter(4, 1)[points][0])
+    reflected = abs(typical_defaults.parameter(1, 1)[points][0])
+    assert 0.5 < through < 0.8 and 0.5 < coupled < 0.8
+    assert isolated < 0.15 and reflected < 0.15
+    assert through ** 2 + coupled ** 2 + isolated ** 2 + reflected ** 2 < 1.0
+
+
 def test_bench_result_is_reciprocal(typical_start: rf.SParameters) -> None:
     s = typical_start.s
     assert np.allclose(s, np.transpose(s, (0, 2, 1)), atol=1e-6)
