@@ -261,8 +261,9 @@ port 4 on port 3, and every port has the same network from its strip end outward
 Each stub end is a bank of four 12 um cap_cmim to vss with a 6 um by 1 um rppd damper in parallel,
 which is also each strip's DC return. No stub is near an open circuit in band: at 94 GHz the stubs
 of the defaults are 58 deg (ports 1 and 2, 283.5 um) and 44 deg (ports 4 and 3, 216.5 um) long on
-the line model's 70.6 ohm, 6 um line (``ustor_quad.lines.line_parameters``), so no strip needs the separate 1 to 2 kohm rppd return that a
-near-open stub would call for.
+the 70.6 ohm, 6 um line of ``ustor_quad.lines.line_parameters``, so no strip needs the separate 1 to
+2 kohm rppd return that a near-open stub would call for.
+
 The two coupling capacitors sit between the arms next to the strip ends. The TopMetal2 strip's
 capacitor is reached by 3 um TopMetal2 fingers and TopVia2 landings that come within 12.5 um of the
 axis, the TopMetal1 strip's capacitor by a 1.8 um TopMetal1 run from the south arm and a Metal5 and
@@ -367,11 +368,12 @@ Tuning the symmetric floor plan
 
 Attempts 14 to 22 of ``hybrid_tune`` ran on the symmetric floor plan from the values of 91caf59
 with one-unit DC blocks and straight stubs (``SYMMETRIC``). Besides the imbalance, the phase, \|S11\|
-and \|S31\| they weigh \|S22\|, \|S33\| and \|S44\| (scale 0.1 or 0.07), in 18 to 20 also \|S31\|
+and \|S31\| they weigh \|S22\|, \|S33\| and \|S44\| (scale 0.1 or 0.07), in 18 to 22 also \|S31\|
 and \|S42\| once more (0.05, and 0.03 in 21 and 22), and in 19 to 22 the cell's footprint
-(``QuadHybrid.footprint_um2``, the drawn bounding box, scale 0.02, 0.01 and 0.04 mm2). Each was run as ``hybrid_tune --attempt N`` on the
-model view, and its values were then drawn, extracted and simulated with ``hybrid_extracted --values
-FILE`` at b6f82aa. The figures below are from those extracted runs, the worst over 90 to 100 GHz.
+(``QuadHybrid.footprint_um2``, the drawn bounding box, scale 0.02, 0.01 and 0.04 mm2). Each was run
+as ``hybrid_tune --attempt N`` on the model view, and its values were then drawn, extracted and
+simulated with ``hybrid_extracted --values FILE``, with the generator and extraction of b6f82aa. The
+figures below are from those extracted runs, the worst over 90 to 100 GHz.
 
 .. list-table:: Attempts on the symmetric floor plan
    :header-rows: 1
@@ -557,12 +559,12 @@ figures for it (``signoff run signoff/quad_hybrid.toml`` at bb1de47, SIGNOFF PAS
   at 0.206 mm2, and we did not take it for two reasons: its area, and its port match once the
   neighbouring lines couple. Its model view with that coupling (``neighbours.with_neighbours`` run
   through hybrid_tune's bench at the three corners) reads -15.3 dB at port 2 at fast_cold, 0.3 dB
-  inside the row, where attempt 19 keeps 2.0 dB (-17.0 dB at port 2 at slow_hot). With -21 dB and an off branch reflecting \|Gamma\| = 0.5, the calibration
-  table's offset is about 2 x 8.686 x 0.089 x 0.5 = 0.77 dB per hybrid, which the calibration
-  routine must store (architecture, Calibration routine, step 3).
+  inside the row, where attempt 19 keeps 2.0 dB (-17.0 dB at port 2 at slow_hot). With -21 dB and
+  an off branch reflecting \|Gamma\| = 0.5, the calibration table's offset is about
+  2 x 8.686 x 0.089 x 0.5 = 0.77 dB per hybrid, which the calibration routine must store.
 - The area is 0.160 mm2, 44 % below the 0.287 mm2 of 91caf59 but 2.4 times the 0.066 mm2 aim. The
-  stubs of ports 4 and 3 and the straight legs of ports 1 and 2 set it; meandering them would need
-  the neighbour coupling of the next section in the model view and the extraction.
+  stubs of ports 4 and 3 and the legs of ports 1 and 2 set it; meandering them would need the
+  neighbour coupling of the next section in the model view and the extraction.
 - The compact attempt 15 (0.181 mm2, straight stubs) and attempt 20 (0.116 mm2) were not chosen
   for their isolation of -17.6 and -19.5 dB and, in 20, a port match of -15.9 dB.
 
@@ -573,7 +575,7 @@ The extraction and the model view leave out the coupling between lines side by s
 In this floor plan two pairs run side by side: the stubs of ports 4 and 3 along the arms, 42 um
 apart, and the stubs of ports 1 and 2 along the lead, feed and pad of ports 4 and 3, 47 um apart.
 ``.venv/bin/python -m ustor_quad.analysis.neighbours`` adds their coupling to the model view from
-the line model's two- and three-conductor solutions and compares (run at b6f82aa):
+the line model's two- and three-conductor solutions and compares (run at 40757b4):
 
 .. list-table::
    :header-rows: 1
@@ -589,7 +591,7 @@ the line model's two- and three-conductor solutions and compares (run at b6f82aa
      - 0.019
 
 With the coupling the imbalance moves by up to 0.32 dB, the phase by up to 0.51 deg, the worst
-\|S11\| and \|S22\| by up to 1.07 dB and the isolation by up to 0.60 dB; the loss moves by 0.03 dB
+\|S11\| and \|S22\| by up to 1.07 dB and the isolation by up to 0.60 dB; the loss moves by 0.02 dB
 at most. The model view with the coupling still meets both rows and the port match row at every
 corner (worst imbalance 0.87 dB at slow_hot, phase 87.0 to 91.4 deg, worst match -17.0 dB), so the
 margins hold it. The imbalance change is larger than model-check's 0.25 dB tolerance, so a study that
