@@ -11,13 +11,15 @@ from high-impedance microstrip. We check this analysis against two
 simulations of one model-view netlist: a scikit-rf cascade (``ustor_quad/analysis/cascade.py``) and
 ngspice sp run through the hybrid_sp bench's own deck at the typical corner.
 
-Every figure in this note was printed by::
+The figures in the tables of this note were printed at commit a0d4735 by::
 
    .venv/bin/python -m ustor_quad.analysis.cascade
 
-which runs the ngspice analyses in a temporary folder (``--folder`` keeps them) and took about 17 s
+which runs the ngspice analyses in a temporary folder (``--folder`` keeps them) and took about 11 s
 with ``OMP_NUM_THREADS=1``. It exits with 1 while a same-element comparison is outside its limit,
-which is the case today (see Misses).
+which is the case today (see Misses). A few figures in the prose (the strips' self impedances, the
+bank's capacitance, the plate values) were not printed by it: they were read from the line model or
+the model view, or worked out by hand from the kit's MIM terms.
 
 The cascade
 -----------
@@ -223,6 +225,9 @@ plan is mirror symmetric about the fold's axis:
 
 - Every port has a lead, a feed, a one-unit DC block and a pad. Ports 4 and 3 first step from the
   TopMetal1 strip up to TopMetal2 through 14 um of TopMetal1 (``step4``, ``step3``).
+- A shorted stub leaves each port's junction of lead and feed. The stubs of ports 1 and 2 turn
+  west 95 um from their junctions. The model view holds each stub as one line of its full length,
+  without the bend.
 - The TopMetal1 strip runs half its width (5 um) past ports 4 and 3 to open ends, nodes e4 and e3.
 - The coupling capacitors reach the strips through short TopMetal1 runs (``finger_a``,
   ``finger_b4`` and ``finger_b3``), with the MIMs on nodes ca1, cb4 and cb3.
@@ -230,8 +235,8 @@ plan is mirror symmetric about the fold's axis:
   DC block and for the coupling landings (on n1, n2 and cb3).
 - Line loss, stub-end banks and dampers are modelled as drawn.
 
-The hybrid's default values are being retuned, so every figure in this section belongs to one set
-of them. The run above printed these, which are the defaults of commit bcf9e05:
+Every figure in this section belongs to the drawn defaults (tuning attempt 19 in doc/hybrid.rst)
+at commit a0d4735. The run printed these generator values:
 
 .. list-table:: Generator values of the run
    :header-rows: 1
@@ -239,15 +244,15 @@ of them. The run above printed these, which are the defaults of commit bcf9e05:
    * - Parameter
      - Value
    * - pair_length_um, top_width_um, bottom_width_um, arm_pitch_um
-     - 336.0, 10.0, 10.0, 40.0
+     - 314.5, 10.0, 10.0, 40.0
    * - top_coupling_ff, bottom_coupling_ff, bottom_tap_um
-     - 2.2, 14.9, 14.0
-   * - top_stub_length_um, bottom_stub_length_um, stub_width_um
-     - 305.0, 243.0, 6.0
+     - 2.2, 17.3, 14.0
+   * - top_stub_length_um, top_stub_fold_um, bottom_stub_length_um, stub_width_um
+     - 283.5, 95.0, 216.5, 6.0
    * - lead_length_um, feed_length_um, pad_length_um, lead_width_um
-     - 42.0, 80.0, 20.0, 10.0
+     - 42.0, 59.0, 20.0, 10.0
    * - block_unit_um, block_units
-     - 10.75, 1
+     - 12.75, 1
    * - short_unit_um, short_rows, short_columns, damper_width_um, damper_length_um
      - 12.0, 2, 2, 6.0, 1.0
 
@@ -261,34 +266,34 @@ of them. The run above printed these, which are the defaults of commit bcf9e05:
      - sympy at the symmetric point
    * - \|S21\| (dB)
      - 90 / 95 / 100
-     - −4.4774 / −4.5969 / −4.7424
-     - −4.4774 / −4.5969 / −4.7424
-     - −3.2826 / −3.3478 / −3.4485
+     - −4.4184 / −4.5361 / −4.7092
+     - −4.4183 / −4.5361 / −4.7092
+     - −3.5957 / −3.6494 / −3.7266
    * - \|S41\| (dB)
      - 90 / 95 / 100
-     - −4.8520 / −4.6349 / −4.4707
-     - −4.8520 / −4.6349 / −4.4707
-     - −3.0264 / −2.8436 / −2.6735
+     - −4.8457 / −4.5877 / −4.3850
+     - −4.8457 / −4.5877 / −4.3850
+     - −2.9879 / −2.7665 / −2.5625
    * - imbalance (dB)
      - 90 / 95 / 100
-     - 0.3746 / 0.0380 / −0.2717
-     - 0.3746 / 0.0380 / −0.2717
-     - −0.2562 / −0.5043 / −0.7750
+     - 0.4274 / 0.0516 / −0.3242
+     - 0.4274 / 0.0516 / −0.3242
+     - −0.6079 / −0.8829 / −1.1641
    * - phase (deg)
      - 90 / 95 / 100
-     - 90.3221 / 89.7893 / 88.9441
-     - 90.3221 / 89.7892 / 88.9440
-     - 88.5248 / 89.0131 / 89.5740
+     - 90.8119 / 90.0369 / 88.8818
+     - 90.8117 / 90.0367 / 88.8817
+     - 90.2952 / 89.9282 / 89.8791
    * - \|S11\| (dB)
      - 90 / 95 / 100
-     - −20.04 / −18.42 / −16.94
-     - −20.04 / −18.42 / −16.93
-     - −17.85 / −20.42 / −24.27
+     - −22.46 / −20.86 / −18.60
+     - −22.46 / −20.86 / −18.60
+     - −14.90 / −16.62 / −19.10
    * - \|S31\| (dB)
      - 90 / 95 / 100
-     - −23.29 / −26.31 / −28.38
-     - −23.29 / −26.31 / −28.38
-     - −18.01 / −20.58 / −24.05
+     - −22.06 / −25.63 / −28.30
+     - −22.07 / −25.63 / −28.30
+     - −15.51 / −17.50 / −20.26
 
 .. list-table:: Cross-check B, worst difference per figure (frequency in GHz)
    :header-rows: 1
@@ -302,20 +307,20 @@ of them. The run above printed these, which are the defaults of commit bcf9e05:
      - \|S31\|
      - Limits met
    * - ngspice − scikit-rf
-     - 4.3e-5 dB (90)
+     - 5.7e-5 dB (90)
+     - 3.2e-5 dB (90)
      - 2.5e-5 dB (90)
-     - 1.8e-5 dB (90)
-     - −7.3e-5 deg (100)
-     - 2.2e-4 dB (95)
-     - −5.7e-6 (90)
+     - −1.8e-4 deg (90)
+     - 3.3e-4 dB (100)
+     - −6.6e-6 (90)
      - yes
 
-The two simulators agree to 1.0e-5 in every entry, and the damper accounts for all of it. Alone in
+The two simulators agree to 1.3e-5 in every entry, and the damper accounts for all of it. Alone in
 ngspice, the 6 um by 1 um rppd reads 54.911 ohm in parallel with 0.566 fF at 95 GHz, against the
 54.957 ohm of ``kit.rppd_resistance`` in the cascade. With the ngspice values put into the
-cascade the difference falls to 2.5e-9. The body capacitance sits beside 872 fF of stub-end bank,
-and removing the dampers altogether moves the imbalance by at most 0.001 dB, the phase by 0.01 deg
-and \|S21\| by 0.006 dB.
+cascade the difference falls to 3.0e-9. The body capacitance sits beside 872 fF of stub-end bank,
+and removing the dampers altogether moves the imbalance by at most 0.002 dB, the phase by 0.01 deg
+and \|S21\| by 0.007 dB.
 
 Symmetric point
 ~~~~~~~~~~~~~~~
@@ -325,17 +330,17 @@ symmetric network:
 
 - The 10 um over 10 um pair of ``line_parameters`` with both strips given the mean self inductance
   and the mean capacitance to ground, the coupling terms kept. This gives Z\ :sub:`e` = 74.23 ohm
-  and Z\ :sub:`o` = 16.28 ohm, and the 336 um pair is 73.80 deg long in the even mode and 77.47 deg
-  in the odd mode at 95 GHz. θ is a symbol in ``half_circuit_abcd``, so each mode takes its own
-  length.
-- C = 8.558 fF across each strip at its ends, the mean of the drawn 2.204 fF and 14.911 fF.
-- Four stubs of 70.55 ohm (6 um TopMetal2) and 56.86 deg, the mean of the drawn 305 and 243 um,
-  shorted to vss.
-- DC blocks of 175.06 fF (one 10.75 um unit), no loss, no leads and no plates.
+  and Z\ :sub:`o` = 16.28 ohm, and the 314.5 um pair is 69.07 deg long in the even mode and
+  72.51 deg in the odd mode at 95 GHz. θ is a symbol in ``half_circuit_abcd``, so each mode takes
+  its own length.
+- C = 9.736 fF across each strip at its ends, the mean of the drawn 2.204 fF and 17.268 fF.
+- Four stubs of 70.55 ohm (6 um TopMetal2) and 51.88 deg, the mean of the drawn 283.5 and
+  216.5 um, shorted to vss.
+- DC blocks of 245.88 fF (one 12.75 um unit), no loss, no leads and no plates.
 
-This point is not a solution of the design equations. The stubs' susceptance (9.25 mS) is about
-1.8 times ω\ :sub:`0`\ C (5.11 mS), and the point has −0.26 to −0.78 dB of imbalance and \|S11\|
-up to −17.85 dB.
+This point is not a solution of the design equations. The stubs' susceptance (11.12 mS) is about
+1.9 times ω\ :sub:`0`\ C (5.81 mS), and the point has −0.61 to −1.16 dB of imbalance and \|S11\|
+up to −14.90 dB.
 
 We then take the drawn model view to that point in the cascade, one change at a time. Each row
 below holds all the changes above it. The new parts of the floor plan are taken out as follows:
@@ -356,76 +361,78 @@ below holds all the changes above it. The new parts of the floor plan are taken 
      - \|S11\| (dB) 90 / 95 / 100 GHz
      - \|S21\|, \|S41\| (dB) at 95 GHz
    * - drawn model view
-     - 0.375 / 0.038 / −0.272
-     - 90.32 / 89.79 / 88.94
-     - −20.04 / −18.42 / −16.94
-     - −4.597, −4.635
+     - 0.427 / 0.052 / −0.324
+     - 90.81 / 90.04 / 88.88
+     - −22.46 / −20.86 / −18.60
+     - −4.536, −4.588
    * - line R at zero
-     - 0.132 / −0.288 / −0.676
-     - 89.39 / 88.48 / 86.99
-     - −18.30 / −17.90 / −17.16
-     - −3.249, −2.961
+     - 0.179 / −0.305 / −0.807
+     - 90.29 / 89.41 / 87.75
+     - −18.80 / −19.07 / −18.20
+     - −3.241, −2.937
    * - MIM series R at zero
-     - 0.130 / −0.290 / −0.677
-     - 89.40 / 88.48 / 87.00
-     - −18.32 / −17.92 / −17.17
-     - −3.239, −2.949
+     - 0.177 / −0.306 / −0.809
+     - 90.31 / 89.42 / 87.76
+     - −18.81 / −19.09 / −18.22
+     - −3.231, −2.924
    * - plates removed
-     - −0.382 / −0.538 / −0.728
-     - 82.62 / 81.85 / 81.24
-     - −14.00 / −15.59 / −17.71
-     - −3.546, −3.007
+     - −0.902 / −1.029 / −1.198
+     - 84.12 / 82.38 / 81.13
+     - −11.34 / −12.54 / −14.13
+     - −4.019, −2.990
    * - leads, feeds, pads and steps shorted
-     - −0.057 / −0.281 / −0.563
-     - 83.85 / 83.35 / 82.82
-     - −18.06 / −21.50 / −27.57
-     - −3.249, −2.968
+     - −0.527 / −0.760 / −1.025
+     - 87.17 / 85.28 / 83.72
+     - −13.74 / −15.40 / −17.73
+     - −3.653, −2.893
    * - coupling fingers shorted
-     - −0.014 / −0.194 / −0.421
-     - 84.93 / 84.53 / 84.24
-     - −16.27 / −18.64 / −22.11
-     - −3.249, −3.054
+     - −0.469 / −0.664 / −0.872
+     - 88.55 / 86.73 / 85.37
+     - −12.88 / −14.17 / −15.89
+     - −3.667, −3.003
    * - TopMetal1 ports at the strip ends
-     - 0.000 / −0.169 / −0.384
-     - 84.38 / 83.95 / 83.65
-     - −16.52 / −19.00 / −22.69
-     - −3.227, −3.058
+     - −0.459 / −0.642 / −0.837
+     - 87.91 / 86.07 / 84.68
+     - −13.01 / −14.35 / −16.13
+     - −3.642, −3.000
    * - stub ends shorted to vss (banks and dampers out)
-     - 0.099 / −0.104 / −0.350
-     - 84.25 / 83.98 / 83.74
-     - −17.56 / −20.28 / −24.53
-     - −3.163, −3.059
+     - −0.344 / −0.547 / −0.768
+     - 87.06 / 85.56 / 84.39
+     - −13.72 / −15.13 / −17.04
+     - −3.536, −2.989
    * - strips made equal
-     - −0.235 / −0.474 / −0.735
-     - 89.67 / 88.73 / 87.77
-     - −14.18 / −15.05 / −15.84
-     - −3.442, −2.969
+     - −0.488 / −0.780 / −1.066
+     - 93.94 / 91.85 / 89.99
+     - −13.04 / −13.89 / −14.94
+     - −3.698, −2.918
    * - couplings equal, at the strip ends
-     - −0.320 / −0.554 / −0.806
-     - 94.90 / 95.15 / 95.61
-     - −16.44 / −18.88 / −22.71
-     - −3.391, −2.837
+     - −0.599 / −0.896 / −1.182
+     - 99.27 / 98.44 / 98.07
+     - −14.27 / −15.82 / −18.17
+     - −3.680, −2.784
    * - stubs equal
-     - −0.259 / −0.509 / −0.781
-     - 88.54 / 89.03 / 89.58
-     - −17.91 / −20.52 / −24.46
-     - −3.348, −2.840
+     - −0.609 / −0.885 / −1.169
+     - 90.30 / 89.94 / 89.89
+     - −14.94 / −16.67 / −19.17
+     - −3.649, −2.763
    * - sympy at the symmetric point
-     - −0.256 / −0.504 / −0.775
-     - 88.52 / 89.01 / 89.57
-     - −17.85 / −20.42 / −24.27
-     - −3.348, −2.844
+     - −0.608 / −0.883 / −1.164
+     - 90.30 / 89.93 / 89.88
+     - −14.90 / −16.62 / −19.10
+     - −3.649, −2.767
    * - sympy with θ = 90 deg in both modes
-     - −0.649 / −0.807 / −0.966
-     - 89.17 / 89.84 / 90.33
-     - −21.48 / −25.28 / −25.47
-     - −3.461, −2.654
+     - −1.275 / −1.371 / −1.463
+     - 89.49 / 89.69 / 89.93
+     - −17.89 / −22.07 / −30.96
+     - −3.797, −2.427
 
-The walk ends on the sympy result. The largest difference is 1.3e-3 in \|S11\| and \|S31\| at
-100 GHz, 0.006 dB of imbalance and 0.014 deg, which is the ladder discretisation seen in
-cross-check A. With every ladder section split 16 times it falls to 4.9e-6 in \|S11\|, 3e-5 dB and
-2e-5 deg. So the cascade of the reduced netlist and the sympy analysis hold the same network, and
-the whole gap between the drawn model view and sympy lies in the parts removed along the way.
+The walk ends on the sympy result. The largest difference is 0.074 dB in \|S11\| at 100 GHz,
+where \|S11\| lies above −20 dB, so this comparison misses its 0.05 dB limit. The other figures
+differ by at most 8.9e-4 in \|S31\|, 0.005 dB of imbalance and 0.008 deg. This is the ladder
+discretisation seen in cross-check A. With every ladder section split 16 times the differences
+fall to 2.9e-4 dB in \|S11\|, 3.4e-6 in \|S31\|, 1.1e-5 dB and 2.5e-5 deg, and every limit is met.
+So the cascade of the reduced netlist and the sympy analysis hold the same network, and the whole
+gap between the drawn model view and sympy lies in the parts removed along the way.
 
 The terms interact, so the order of the walk changes the size of each step. The table below takes
 each change alone on the drawn model view.
@@ -438,72 +445,72 @@ each change alone on the drawn model view.
      - Phase (deg) 90 / 95 / 100 GHz
      - \|S21\|, \|S41\| (dB) at 95 GHz
    * - line R at zero
-     - −0.242 / −0.326 / −0.404
-     - −0.94 / −1.31 / −1.95
-     - +1.348, +1.674
+     - −0.248 / −0.356 / −0.483
+     - −0.52 / −0.63 / −1.13
+     - +1.295, +1.651
    * - MIM series R at zero
      - −0.002 / −0.002 / −0.002
-     - +0.01 / +0.01 / +0.01
+     - +0.02 / +0.01 / +0.01
      - +0.010, +0.012
    * - plates removed
-     - −0.568 / −0.362 / −0.186
-     - −6.56 / −6.96 / −6.80
-     - −0.267, +0.095
+     - −1.042 / −0.816 / −0.585
+     - −5.48 / −6.67 / −7.02
+     - −0.705, +0.111
    * - leads, feeds, pads and steps shorted
-     - +0.386 / +0.268 / +0.076
-     - +0.17 / +0.86 / +1.10
-     - +0.395, +0.127
+     - +0.254 / +0.199 / +0.075
+     - −0.46 / −0.05 / +0.19
+     - +0.356, +0.157
    * - coupling fingers shorted
-     - +0.037 / +0.053 / +0.063
-     - +1.38 / +1.64 / +1.98
-     - +0.031, −0.022
+     - +0.055 / +0.079 / +0.096
+     - +1.55 / +1.87 / +2.33
+     - +0.048, −0.031
    * - TopMetal1 ports at the strip ends
-     - +0.012 / +0.022 / +0.032
-     - −0.56 / −0.59 / −0.63
-     - +0.009, −0.013
+     - +0.007 / +0.016 / +0.024
+     - −0.55 / −0.58 / −0.61
+     - +0.007, −0.009
    * - stub ends shorted to vss
-     - +0.025 / +0.012 / +0.006
-     - −0.08 / −0.08 / −0.11
-     - +0.041, +0.029
+     - +0.035 / +0.016 / +0.006
+     - −0.24 / −0.20 / −0.22
+     - +0.052, +0.036
    * - strips made equal
-     - −0.176 / −0.151 / −0.103
-     - +4.04 / +3.63 / +3.26
-     - −0.063, +0.088
+     - −0.217 / −0.210 / −0.170
+     - +4.22 / +3.57 / +2.92
+     - −0.107, +0.103
    * - couplings equal, at the strip ends
-     - −0.635 / −0.734 / −0.849
-     - +6.02 / +7.27 / +8.69
-     - −0.637, +0.097
+     - −0.704 / −0.826 / −0.973
+     - +6.65 / +8.12 / +9.84
+     - −0.705, +0.121
    * - stubs equal
-     - −0.009 / +0.008 / +0.034
-     - −5.50 / −5.44 / −5.42
-     - +0.003, −0.005
+     - −0.016 / +0.003 / +0.037
+     - −7.07 / −6.93 / −6.90
+     - −0.012, −0.015
    * - rppd dampers removed
-     - −0.001 / −0.000 / −0.001
+     - −0.002 / −0.001 / −0.001
      - −0.01 / −0.00 / −0.00
-     - +0.006, +0.007
+     - +0.007, +0.008
 
 Where the drawn model view and sympy differ, and why:
 
-- The couplings differ (2.2 fF across the TopMetal2 strip ends, 14.9 fF at taps 14 um from the
+- The couplings differ (2.2 fF across the TopMetal2 strip ends, 17.3 fF at taps 14 um from the
   TopMetal2 ends, 9 um inside ports 4 and 3). Made equal and put at the strip ends alone, they
-  move the imbalance by −0.64 to −0.85 dB and the phase by +6 to +9 deg.
-- The plates load the ports and strip ends with 4.4 fF on the port side of each DC block, 6.4 fF
-  on its strip side and 1.1 to 3.0 fF at the coupling landings. Removing them alone moves the phase
-  by −6.6 to −7.0 deg and the imbalance by up to −0.57 dB. The drawn values were tuned on the
-  extracted cell, which holds this load.
-- The stubs differ (305 um at ports 1 and 2, 243 um at ports 3 and 4). Made equal alone, they move
-  the phase by about −5.5 deg and the imbalance by at most 0.03 dB.
+  move the imbalance by −0.70 to −0.97 dB and the phase by +6.7 to +9.8 deg.
+- The plate cards of the model view load the ports and strip ends with 5.5 fF on the port side of
+  each DC block, 7.6 fF on its strip side and 1.1 to 3.0 fF at the coupling landings. Removing them
+  alone moves the phase by −5.5 to −7.0 deg and the imbalance by up to −1.04 dB. The drawn values
+  were tuned on the extracted cell, which holds this load.
+- The stubs differ (283.5 um at ports 1 and 2, 216.5 um at ports 3 and 4). Made equal alone, they
+  move the phase by about −7.0 deg and the imbalance by at most 0.04 dB.
 - The strips differ. The TopMetal1 strip lies nearer the Metal1 ground than the TopMetal2 strip,
-  so their self impedances are 29.4 and 40.2 ohm. Making them equal moves the phase by +3.3 to
-  +4.0 deg and the imbalance by −0.10 to −0.18 dB, and lowers \|S11\| by 8 to 15 dB.
-- Line loss takes 1.35 dB from \|S21\| and 1.67 dB from \|S41\| at 95 GHz and up to 0.40 dB of
+  so their self impedances are 29.4 and 40.2 ohm. Making them equal moves the phase by +2.9 to
+  +4.2 deg and the imbalance by −0.17 to −0.22 dB, and lowers \|S11\| by 0.5 to 8.0 dB.
+- Line loss takes 1.30 dB from \|S21\| and 1.65 dB from \|S41\| at 95 GHz and up to 0.48 dB of
   imbalance at 100 GHz. sympy is lossless.
-- Every port has an 80 um feed and an 18 um pad. Ports 1 and 2 have a 42 um lead, ports 4 and 3 a
-  14 um TopMetal1 step and a 23 um lead. Shorted alone, these move the imbalance by up to +0.39 dB
-  and the phase by up to +1.1 deg. The coupling fingers add +1.4 to +2.0 deg, and the 5 um open ends of the TopMetal1
-  strip about −0.6 deg.
+- Every port has a 59 um feed and an 18 um pad. Ports 1 and 2 have a 42 um lead, ports 4 and 3 a
+  14 um TopMetal1 step and a 23 um lead. Shorted alone, these move the imbalance by up to
+  +0.25 dB and the phase by −0.46 to +0.19 deg. The coupling fingers add +1.6 to +2.3 deg, and the
+  5 um open ends of the TopMetal1 strip about −0.6 deg.
 - The kit MIM series resistance, the stub-end banks and the dampers are small terms (at most
-  0.03 dB of imbalance and 0.11 deg).
+  0.04 dB of imbalance and 0.24 deg).
 
 Nothing in this note checks the extracted cell.
 
@@ -544,7 +551,12 @@ The sympy analysis against both netlists misses in \|S11\| at 100 GHz, with 5.8e
 limit of 5.77e-4. The cause is the ladder discretisation (5.7e-4) and the MIM series resistance,
 as shown above. Both cases stay in ``tests/test_cascade.py`` as strict expected failures.
 
+The walk's end misses sympy by 0.074 dB in \|S11\| at 100 GHz against the limit of 0.05 dB, from
+the same ladder discretisation. The tests apply the limits to the walk's end only with every
+section split 16 times (``test_walk_ends_at_the_symmetric_point``), where all are met, and hold
+the unsplit walk's end to within 0.01 dB of the sympy imbalance (``test_walk_closes_the_gap``).
+
 ``test_walk_covers_the_differences`` was written for a drawn model view above +1 dB of imbalance
 at 90 GHz and a symmetric point below −1 dB. Since the symmetric floor plan and its plates, neither
-holds (+0.37 and −0.26 dB in the run above), so it stays as a strict expected failure.
+holds (+0.43 and −0.61 dB in the run above), so it stays as a strict expected failure.
 ``test_walk_closes_the_gap`` checks the same closure without those bounds.
