@@ -19,7 +19,7 @@ which runs the ngspice analyses in a temporary folder (``--folder`` keeps them) 
 with ``OMP_NUM_THREADS=1``. It exits with 1 while a same-element comparison is outside its limit,
 which is the case today (see Misses). A few figures in the prose (the strips' self impedances, the
 bank's capacitance, the plate values) were not printed by it: they were read from the line model or
-the model view, or worked out by hand from the kit's MIM terms.
+the model view, or computed from the kit's MIM terms.
 
 The cascade
 -----------

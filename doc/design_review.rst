@@ -227,8 +227,10 @@ Third review
 
 One reading of the plan and of the next four steps (matched hybrid, emitter array, mirror and guard
 ring, bias and trim) against the requirements and the locked limits, after the branch study chose
-three stages. Findings 19 to 22 were worked by hand from the project's figures, 19 also with a small
-numerical hybrid model; 23 came from reading the branch generator against the plan.
+three stages. As the plan's review records them, findings 19 to 22 were worked from the project's
+figures, 19 also with a small numerical hybrid model, and 23 came from reading the branch generator
+against the plan. This project did not repeat those workings; the last column says what covers each
+case here.
 
 .. list-table::
    :header-rows: 1

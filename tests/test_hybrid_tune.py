@@ -373,6 +373,17 @@ def test_bench_refuses_a_netlist_without_the_cell(tmp_path: Path) -> None:
         bench.run_netlist(".subckt other p1 p2 p3 p4 vss\n.ends other\n", "quad_hybrid")
 
 
+def assert_split_between_2_and_4(data: rf.SParameters, largest_leak: float) -> None:
+    points = rf.pick(data.frequency, [95e9])
+    through = abs(data.parameter(2, 1)[points][0])
+    isolated = abs(data.parameter(3, 1)[points][0])
+    coupled = abs(data.parameter(4, 1)[points][0])
+    reflected = abs(data.parameter(1, 1)[points][0])
+    assert 0.5 < through < 0.8 and 0.5 < coupled < 0.8
+    assert isolated < largest_leak and reflected < largest_leak
+    assert through ** 2 + coupled ** 2 + isolated ** 2 + reflected ** 2 < 1.0
+
+
 @pytest.fixture(scope="module")
 def typical_start(tmp_path_factory: pytest.TempPathFactory) -> rf.SParameters:
     bench = Bench([Corner("typical", 27.0, "res_typ", "cap_typ")], tmp_path_factory.mktemp("bench"))
@@ -383,14 +394,7 @@ def typical_start(tmp_path_factory: pytest.TempPathFactory) -> rf.SParameters:
                                        "floor plan, whose model view holds the plates; the case was set on the floor "
                                        "plan of 91caf59")
 def test_bench_ports_split_the_power_between_2_and_4(typical_start: rf.SParameters) -> None:
-    points = rf.pick(typical_start.frequency, [95e9])
-    through = abs(typical_start.parameter(2, 1)[points][0])
-    isolated = abs(typical_start.parameter(3, 1)[points][0])
-    coupled = abs(typical_start.parameter(4, 1)[points][0])
-    reflected = abs(typical_start.parameter(1, 1)[points][0])
-    assert 0.5 < through < 0.8 and 0.5 < coupled < 0.8
-    assert isolated < 0.25 and reflected < 0.25
-    assert through ** 2 + coupled ** 2 + isolated ** 2 + reflected ** 2 < 1.0
+    assert_split_between_2_and_4(typical_start, 0.25)
 
 
 @pytest.fixture(scope="module")
@@ -401,14 +405,7 @@ def typical_defaults(tmp_path_factory: pytest.TempPathFactory) -> rf.SParameters
 
 # the drawn defaults: a swapped port order in the bench would put the isolated port where 2 or 4 is
 def test_bench_ports_split_the_defaults_between_2_and_4(typical_defaults: rf.SParameters) -> None:
-    points = rf.pick(typical_defaults.frequency, [95e9])
-    through = abs(typical_defaults.parameter(2, 1)[points][0])
-    isolated = abs(typical_defaults.parameter(3, 1)[points][0])
-    coupled = abs(typical_defaults.parameter(4, 1)[points][0])
-    reflected = abs(typical_defaults.parameter(1, 1)[points][0])
-    assert 0.5 < through < 0.8 and 0.5 < coupled < 0.8
-    assert isolated < 0.15 and reflected < 0.15
-    assert through ** 2 + coupled ** 2 + isolated ** 2 + reflected ** 2 < 1.0
+    assert_split_between_2_and_4(typical_defaults, 0.15)
 
 
 def test_bench_result_is_reciprocal(typical_start: rf.SParameters) -> None:

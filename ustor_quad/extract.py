@@ -10,7 +10,7 @@ import klayout.db as db
 from . import kit
 from .lines import EPSILON0, Strip, line_parameters, section_count
 from .netlist import spice_number
-from .plates import plate_terms
+from .plates import plate_capacitance
 from .stack import load_stack
 
 
@@ -660,8 +660,7 @@ class Extractor:
             metal = self.stack.conductor(kit.METAL1.name)
             permittivity = self.stack.permittivity_between(0.0, metal.bottom_um)
             return EPSILON0 * permittivity * area / (metal.bottom_um * 1e-6)
-        plate, fringe = plate_terms(piece.layer.name)
-        return plate * area + fringe * perimeter
+        return plate_capacitance(piece.layer.name, area * 1e12, perimeter * 1e6)
 
     # OUTPUT
     def _write(self, net_of: dict[tuple[int, float], str], ground_net: str, ground_pieces: set[int],

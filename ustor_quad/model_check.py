@@ -9,7 +9,8 @@ from pathlib import Path
 import numpy as np
 
 from . import rf
-from .analysis.hybrid_tune import FREQUENCIES_GHZ, LOSS_FREQUENCY_GHZ, PORTS, Bench, Corner, TuneError, load_limits
+from .analysis.hybrid_tune import (FREQUENCIES_GHZ, LOSS_FREQUENCY_GHZ, PORTS, Band, Bench, Corner, TuneError,
+                                   load_limits)
 from .benches import hybrid_sp
 
 # TOLERANCES, model view less extraction
@@ -61,18 +62,13 @@ class Figures:
 
     @classmethod
     def of(cls, data: rf.SParameters) -> "Figures":
-        if data.ports != PORTS:
-            raise CheckError(f"a {data.ports}-port, not a {PORTS}-port")
         try:
-            wanted = np.array(FREQUENCIES_GHZ, dtype=float) * 1e9
-            points = rf.pick(data.frequency, wanted)
-            through = data.parameter(2, 1)[points]
-            coupled = data.parameter(4, 1)[points]
-            loss = rf.excess_loss_db(through, coupled)[FREQUENCIES_GHZ.index(LOSS_FREQUENCY_GHZ)]
-            match = tuple(rf.worst_match_db(data, port, wanted)[0] for port in range(1, PORTS + 1))
-            return cls(data.frequency[points] / 1e9, rf.ratio_db(through, coupled), rf.phase_deg(through, coupled),
-                       float(loss), match)
-        except rf.RfError as error:
+            band = Band.of(data)
+            assert band.others is not None
+            match = tuple(float(rf.magnitude_db(row).max()) for row in (band.s11, *band.others))
+            loss = band.loss_db[FREQUENCIES_GHZ.index(LOSS_FREQUENCY_GHZ)]
+            return cls(band.ghz, band.imbalance_db, band.phase_deg, float(loss), match)
+        except (rf.RfError, TuneError) as error:
             raise CheckError(str(error)) from error
 
 

@@ -317,8 +317,7 @@ START = QuadHybrid(
     top_width_um=10.0, bottom_width_um=10.0, arm_pitch_um=40.0, pair_length_um=271.0, top_coupling_ff=2.2,
     bottom_coupling_ff=19.3, bottom_tap_um=17.0, stub_width_um=6.0, top_stub_length_um=444.0,
     bottom_stub_length_um=308.0, lead_width_um=12.0, lead_length_um=60.0, top_stub_fold_um=0.0, block_unit_um=11.5,
-    block_units=2,    short_unit_um=12.0,
-    short_rows=2, short_columns=2, damper_width_um=6.0, damper_length_um=1.0)
+    block_units=2, short_unit_um=12.0, short_rows=2, short_columns=2, damper_width_um=6.0, damper_length_um=1.0)
 
 SMALLEST_COUPLING_FF = 2.2  # just above the smallest cap_cmim, 2.13 fF
 
@@ -345,8 +344,8 @@ SYMMETRIC = QuadHybrid(
     top_width_um=10.0, bottom_width_um=10.0, arm_pitch_um=40.0, pair_length_um=384.0, top_coupling_ff=2.2,
     bottom_coupling_ff=16.3, bottom_tap_um=17.0, stub_width_um=6.0, top_stub_length_um=310.4,
     bottom_stub_length_um=211.3, top_stub_fold_um=0.0, lead_width_um=10.0, lead_length_um=44.0, feed_length_um=10.0,
-    pad_length_um=20.0,    block_unit_um=14.0, block_units=1, short_unit_um=12.0, short_rows=2, short_columns=2, damper_width_um=6.0,
-    damper_length_um=1.0)
+    pad_length_um=20.0, block_unit_um=14.0, block_units=1, short_unit_um=12.0, short_rows=2, short_columns=2,
+    damper_width_um=6.0, damper_length_um=1.0)
 
 
 def _folded() -> tuple[Knob, ...]:

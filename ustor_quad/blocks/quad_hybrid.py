@@ -103,9 +103,10 @@ def _end_orientation(direction: Point, north: bool) -> tuple[int, bool]:
     stub's direction; the north half is the mirror image of the south half about y = 0."""
     south = {(0.0, -1.0): (0, True), (1.0, 0.0): (270, False), (-1.0, 0.0): (90, False),
              (0.0, 1.0): (0, False)}
-    mirrored = {(0.0, 1.0): (0, False), (1.0, 0.0): (90, True), (-1.0, 0.0): (270, True),
-                (0.0, -1.0): (0, True)}
-    return (mirrored if north else south)[(float(direction[0]), float(direction[1]))]
+    if not north:
+        return south[(float(direction[0]), float(direction[1]))]
+    rotation, mirror = south[(float(direction[0]), -float(direction[1]))]
+    return ((360 - rotation) % 360, not mirror)
 
 
 def _orientation(direction: Point) -> tuple[int, bool]:
@@ -280,18 +281,26 @@ class QuadHybrid(Generator):
         margin = ground_width(max(self.top_width_um, self.bottom_width_um)) / 2
         xs, ys = [p[0] for p in pair.points], [p[1] for p in pair.points]
         boxes.append((min(xs), min(ys) - margin, max(xs) + margin, max(ys) + margin))
-        bx1, by1, bx2, by2 = self.dc_block().bottom_plate()
         end = self._end_extent()
         for port in plan.ports.values():
-            rotation, mirror = _orientation(port.feed)
-            anchor = _turned((bx1, (by1 + by2) / 2), rotation, mirror)
-            origin = (port.block[0] - anchor[0], port.block[1] - anchor[1])
-            boxes.append(_placed((bx1, by1 - 4.0, bx2, by2 + 4.0), origin, rotation, mirror))
+            origin, rotation, mirror = self._block_placement(port)
+            boxes.append(_placed(self._block_ground(), origin, rotation, mirror))
             rotation, mirror = _end_orientation(port.stub, port.number in (2, 3))
             boxes.append(_placed(end, plan.lines[f"stub{port.number}"].points[-1], rotation, mirror))
         width = max(b[2] for b in boxes) - min(b[0] for b in boxes)
         height = max(b[3] for b in boxes) - min(b[1] for b in boxes)
         return width * height
+
+    def _block_placement(self, port: Port) -> tuple[Point, int, bool]:
+        """Origin, rotation and mirror of a DC block along its port's feed, its feed edge on the feed's end."""
+        bx1, by1, _, by2 = self.dc_block().bottom_plate()
+        rotation, mirror = _orientation(port.feed)
+        anchor = _turned((bx1, (by1 + by2) / 2), rotation, mirror)
+        return (port.block[0] - anchor[0], port.block[1] - anchor[1]), rotation, mirror
+
+    def _block_ground(self) -> Box:
+        bx1, by1, bx2, by2 = self.dc_block().bottom_plate()
+        return (bx1, by1 - 4.0, bx2, by2 + 4.0)
 
     def _end_extent(self) -> Box:
         """The stub end cell's box, as _draw_stub_end lays it out."""
@@ -409,10 +418,6 @@ class QuadHybrid(Generator):
             ground.insert(db.Box(round(box[0] * scale), round(box[1] * scale),
                                  round(box[2] * scale), round(box[3] * scale)))
 
-        def placed_box(box: Box, x: float, y: float, rotation: int, mirror: bool) -> Box:
-            moved = db.DBox(*box).transformed(db.DCplxTrans(1.0, rotation, mirror, x, y))
-            return (moved.left, moved.bottom, moved.right, moved.top)
-
         # BCSL
         pair = self.pair()
         pair.draw_at(canvas)
@@ -440,15 +445,10 @@ class QuadHybrid(Generator):
         block = self.dc_block()
         block_cell = canvas.child(f"{self.name}_dc")
         self._draw_block(block_cell, block)
-        bx1, by1, bx2, by2 = block.bottom_plate()
-        centre = (by1 + by2) / 2
         for port in plan.ports.values():
-            rotation, mirror = _orientation(port.feed)
-            # the block's feed edge, at (bx1, centre) in its own cell, goes on the feed's end
-            anchor = db.DCplxTrans(1.0, rotation, mirror, 0.0, 0.0) * db.DPoint(bx1, centre)
-            x, y = port.block[0] - anchor.x, port.block[1] - anchor.y
+            (x, y), rotation, mirror = self._block_placement(port)
             canvas.place(block_cell, x, y, rotation=rotation, mirror=mirror)
-            ground_box(placed_box((bx1, by1 - 4.0, bx2, by2 + 4.0), x, y, rotation, mirror))
+            ground_box(_placed(self._block_ground(), (x, y), rotation, mirror))
             px, py = port.pin
             inward = _along(port.pin, port.feed, -PIN_UM)
             side = self.lead_width_um / 2
@@ -466,7 +466,7 @@ class QuadHybrid(Generator):
             sx, sy = lines[f"stub{port.number}"].points[-1]
             rotation, mirror = _end_orientation(port.stub, port.number in (2, 3))
             canvas.place(end_cell, sx, sy, rotation=rotation, mirror=mirror)
-            ground_box(placed_box(end_ground, sx, sy, rotation, mirror))
+            ground_box(_placed(end_ground, (sx, sy), rotation, mirror))
 
         # GROUND
         ground.merge()
