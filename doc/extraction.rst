@@ -59,6 +59,34 @@ How the layout is read
 - Nets are named by the labels on the metal text layers. The node that holds a label takes the bare
   net name and the other nodes of the net are ``NET__k``.
 
+Code
+----
+
+``ustor_quad.extract`` is a package with one module for each part of the layout it reads. The
+``Extractor`` class in ``__init__.py`` calls them in order and reads nothing itself. ``make pex``
+runs it as ``python -m ustor_quad.extract``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Module
+     - Reads
+   * - ``layout.py``
+     - the GDS, the decomposition of a shape into rectangles and the lists of line, lump and via layers
+   * - ``lines.py``
+     - TopMetal2 and TopMetal1 cut into pieces, the squat rule, the broadside pairs, the ground opening
+       and the R, L and C ladders
+   * - ``devices.py``
+     - cap_cmim, rppd and the substrate tap, and the device layers that stop the extraction
+   * - ``wiring.py``
+     - Metal1 to Metal5 and the MIM top plates as lumps, the vias, and the plate capacitance of lumps
+       and plates
+   * - ``nets.py``
+     - the labels, the nodes and their net names, and the two written files
+
+The order of the steps sets the piece numbers, the ``netN`` names and the order in which the C of a
+node is summed. A change that only moves code must leave ``build/pex`` byte-identical.
+
 What it leaves out
 ------------------
 

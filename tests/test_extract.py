@@ -6,8 +6,9 @@ import klayout.db as db
 import pytest
 
 from ustor_quad import kit
-from ustor_quad.extract import (ExtractionError, Extractor, Piece, _crossings, _kind, _rejoined, _settle, extract, main,
-                               schematic_ports)
+from ustor_quad.extract import ExtractionError, Extractor, extract, main, schematic_ports
+from ustor_quad.extract.layout import _crossings, _kind, _rejoined
+from ustor_quad.extract.lines import Piece, _settle
 from ustor_quad.lines import Strip, line_parameters
 
 from test_layout import ROOT, run_klayout

@@ -73,7 +73,7 @@ limits are copied unchanged into `signoff/` from the shared lock.
 
 | folder | contents |
 |---|---|
-| `ustor_quad/` | kit facts, ITF stack reader, line model, plate terms, netlists, drawing helpers, extraction, RF figures, netcompare, model-check, internal stability check |
+| `ustor_quad/` | kit facts, ITF stack reader, line model, plate terms, netlists, drawing helpers, extraction (package `ustor_quad/extract/`), RF figures, netcompare, model-check, internal stability check |
 | `ustor_quad/primitives/` | Microstrip, BroadsidePair, MimBank, PolyResistor |
 | `ustor_quad/blocks/` | quad_hybrid; branch_amplifier (model view only, no layout yet) |
 | `ustor_quad/analysis/` | hybrid topology derivation (sympy), coupled inductors (sympy), scikit-rf cascade cross-check, fits and tuning studies, neighbour coupling study, branch study |
