@@ -129,3 +129,41 @@ def test_wrong_kit_name(monkeypatch):
     monkeypatch.setattr(kit, "KIT_NAME", "nokit")
     with pytest.raises(kit.KitError, match="no nokit under PDK_ROOT"):
         load_stack()
+
+
+# VIAS
+def test_kit_via_resistance(stack):
+    assert (stack.via("Via1").lower, stack.via("Via1").upper, stack.via("Via1").ohm) == ("Metal1", "Metal2", 9.0)
+    assert stack.via("TopVia2").ohm == 1.1 and stack.via("TopVia2").area_um2 == 0.81
+    with pytest.raises(StackError, match="no via Via9"):
+        stack.via("Via9")
+
+
+SMALL_WITH_VIA = """
+DIELECTRIC top {THICKNESS=1.0 ER=4.0}
+CONDUCTOR upper {THICKNESS=0.5 RPSQ=0.1}
+DIELECTRIC middle {THICKNESS=1.0 ER=4.0}
+CONDUCTOR lower {THICKNESS=0.5 RPSQ=0.1}
+DIELECTRIC base {THICKNESS=1.0 ER=4.0}
+"""
+
+
+def test_small_stack_via():
+    stack = parse_itf(SMALL_WITH_VIA + "VIA cut { FROM=lower TO=upper AREA=0.04 RPV=5 }\n")
+    assert stack.via("cut") == stack.vias["cut"]
+    assert (stack.via("cut").area_um2, stack.via("cut").ohm) == (0.04, 5.0)
+
+
+@pytest.mark.parametrize("line, message", [
+    ("VIA cut { FROM=lower TO=upper AREA=0.04 }", "needs FROM, TO, AREA and RPV"),
+    ("VIA cut { FROM=lower TO=upper AREA=x RPV=5 }", "needs FROM, TO, AREA and RPV"),
+    ("VIA cut { FROM=lower TO=nowhere AREA=0.04 RPV=5 }", "not both conductors"),
+    ("VIA cut { FROM=lower TO=upper AREA=0 RPV=5 }", "AREA 0.0"),
+    ("VIA cut { FROM=lower TO=upper AREA=0.04 RPV=-1 }", "RPV -1.0"),
+    ("VIA cut { FROM=lower TO=upper AREA=0.04 RPV=5 }\nVIA cut { FROM=lower TO=upper AREA=0.04 RPV=5 }",
+     "listed twice"),
+    ("VIA cut FROM=lower", "unparsed"),
+])
+def test_garbled_via(line, message):
+    with pytest.raises(StackError, match=message):
+        parse_itf(SMALL_WITH_VIA + line + "\n")

@@ -1,5 +1,5 @@
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import kit
@@ -32,9 +32,24 @@ class Dielectric:
 
 
 @dataclass(frozen=True)
+class Via:
+    name: str
+    lower: str
+    upper: str
+    area_um2: float  # of one cut
+    ohm: float  # of one cut
+
+
+@dataclass(frozen=True)
 class Stack:
     conductors: dict[str, Conductor]
     dielectrics: tuple[Dielectric, ...]
+    vias: dict[str, Via] = field(default_factory=dict)
+
+    def via(self, name: str) -> Via:
+        if name not in self.vias:
+            raise StackError(f"no via {name} in the stack")
+        return self.vias[name]
 
     def conductor(self, name: str) -> Conductor:
         if name not in self.conductors:
@@ -57,21 +72,28 @@ class Stack:
         return (high_um - low_um) / total
 
 
-_ENTRY = re.compile(r"^\s*(DIELECTRIC|CONDUCTOR)\s+(\w+)\s*\{([^}]*)\}")
+_ENTRY = re.compile(r"^\s*(DIELECTRIC|CONDUCTOR|VIA)\s+(\w+)\s*\{([^}]*)\}")
 _FIELD = re.compile(r"(\w+)\s*=\s*([-+0-9.eE]+|\w+)")
 
 
 def parse_itf(text: str) -> Stack:
     """Heights follow the ITF order (top first): a conductor sits on the dielectric listed below it."""
     entries: list[tuple[str, str, dict[str, str]]] = []
+    vias: dict[str, Via] = {}
     for line in text.splitlines():
         stripped = line.strip()
-        if not stripped or stripped.startswith("$") or stripped.startswith("TECHNOLOGY") or stripped.startswith("VIA"):
+        if not stripped or stripped.startswith("$") or stripped.startswith("TECHNOLOGY"):
             continue
         match = _ENTRY.match(stripped)
         if not match:
             raise StackError(f"unparsed ITF line: {stripped}")
         fields = dict(_FIELD.findall(match.group(3)))
+        if match.group(1) == "VIA":
+            via = _via(match.group(2), fields)
+            if via.name in vias:
+                raise StackError(f"via {via.name} is listed twice")
+            vias[via.name] = via
+            continue
         entries.append((match.group(1), match.group(2), fields))
     if not entries:
         raise StackError("the ITF holds no layer")
@@ -106,7 +128,21 @@ def parse_itf(text: str) -> Stack:
             if name in conductors:
                 raise StackError(f"{name} is listed twice")
             conductors[name] = Conductor(name, height, thickness, sheet)
-    return Stack(conductors, tuple(dielectrics))
+    for via in vias.values():
+        if via.lower not in conductors or via.upper not in conductors:
+            raise StackError(f"via {via.name} joins {via.lower} and {via.upper}, not both conductors of the stack")
+    return Stack(conductors, tuple(dielectrics), vias)
+
+
+def _via(name: str, fields: dict[str, str]) -> Via:
+    try:
+        lower, upper = fields["FROM"], fields["TO"]
+        area, ohm = float(fields["AREA"]), float(fields["RPV"])
+    except (KeyError, ValueError) as error:
+        raise StackError(f"via {name}: needs FROM, TO, AREA and RPV") from error
+    if area <= 0 or ohm < 0:
+        raise StackError(f"via {name}: AREA {area} um2, RPV {ohm} ohm")
+    return Via(name, lower, upper, area, ohm)
 
 
 def load_stack(path: Path | None = None) -> Stack:
