@@ -1,8 +1,8 @@
 PYTHON ?= .venv/bin/python
 KLAYOUT ?= klayout
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-CELLS := quad_hybrid
-CONFIGS := signoff/quad_hybrid.toml
+CELLS := quad_hybrid emitter_array_8 emitter_array_4
+CONFIGS := signoff/quad_hybrid.toml signoff/branch_amplifier.toml
 
 .PHONY: all venv views gds netlists pex netcompare model-check signoff test mypy pytest clean device-msg branch-study
 

@@ -8,7 +8,7 @@ import pytest
 from ustor_quad import kit
 from ustor_quad.extract import ExtractionError, Extractor, extract, main, schematic_ports
 from ustor_quad.extract.layout import _crossings, _kind, _rejoined
-from ustor_quad.extract.lines import Piece, _settle
+from ustor_quad.extract.lines import Piece, settle
 from ustor_quad.lines import Strip, line_parameters
 
 from test_layout import ROOT, run_klayout
@@ -342,7 +342,7 @@ def settled(layer: kit.Layer, corners: tuple[tuple[float, float, float, float], 
     results = []
     for reverse in (False, True):
         pieces = pieces_of(layer, *corners)
-        _settle(pieces[::-1] if reverse else pieces, layer, other if other is not None else db.Region())
+        settle(pieces[::-1] if reverse else pieces, layer, other if other is not None else db.Region())
         results.append([piece.kind for piece in pieces])
     assert results[0] == results[1]
     return results[0]

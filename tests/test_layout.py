@@ -137,3 +137,31 @@ def test_hybrid_footprint_is_the_drawn_box(hybrid: Path) -> None:
     layout.read(str(hybrid / "gds" / "quad_hybrid.gds"))
     box = layout.cell("quad_hybrid").dbbox()
     assert QuadHybrid().footprint_um2() == pytest.approx(box.width() * box.height(), rel=1e-4)
+
+
+# EMITTER ARRAY
+def test_array_places_every_instance_unturned(primitives: dict[str, dict[str, object]]) -> None:
+    instances = primitives["array"]["instances"]
+    assert isinstance(instances, list)
+    transistors = [entry for entry in instances if entry[0].startswith("npn13G2")]
+    assert len(transistors) == 4
+    assert all(entry[1] == 0 and entry[2] is False for entry in transistors)
+
+
+def test_array_pins_and_feed_sides(primitives: dict[str, dict[str, object]]) -> None:
+    for name, collector_north in (("array", True), ("array_south", False)):
+        pins = primitives[name]["pins"]
+        assert isinstance(pins, dict)
+        assert sorted(pins) == ["b", "bias", "c", "vss"]
+        assert pins["c"][0] == pins["b"][0] == "TopMetal2" and pins["bias"][0] == pins["vss"][0] == "Metal1"
+        assert (pins["c"][2] > pins["b"][2]) == collector_north
+        assert pins["c"][1] == pytest.approx(pins["b"][1])
+
+
+def test_array_south_is_the_mirror_image(primitives: dict[str, dict[str, object]]) -> None:
+    north, south = primitives["array"], primitives["array_south"]
+    assert north["counts"] == south["counts"]
+    assert north["ground_um2"] == pytest.approx(south["ground_um2"])
+    first, second = north["bbox"], south["bbox"]
+    assert isinstance(first, list) and isinstance(second, list)
+    assert first[2] - first[0] == second[2] - second[0] and first[3] - first[1] == second[3] - second[1]

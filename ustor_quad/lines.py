@@ -259,16 +259,21 @@ def capacitance_matrix(stack: Stack, strips: tuple[Strip, ...], ground_opening_u
 def skin_resistance(stack: Stack, strip: Strip, frequency: float = SKIN_FREQUENCY,
                     temperature_c: float = kit.METAL_TNOM_C) -> float:
     """Series resistance per metre of the strip and its share of the ground return."""
-    def sheet(layer_name: str) -> float:
-        layer = stack.conductor(layer_name)
-        if layer_name not in kit.METAL_SHEET_TC1:
-            raise StackError(f"no sheet temperature coefficient for {layer_name}")
-        scale = 1.0 + kit.METAL_SHEET_TC1[layer_name] * (temperature_c - kit.METAL_TNOM_C)
-        resistivity = layer.sheet_ohm * scale * layer.thickness_um * 1e-6
-        depth = math.sqrt(resistivity / (math.pi * frequency * MU0))
-        return resistivity / min(depth, layer.thickness_um * 1e-6)
     width = strip.width_um * 1e-6
-    return sheet(strip.layer) / width + sheet(GROUND_LAYER) / (3.0 * width)
+    return (skin_sheet(stack, strip.layer, frequency, temperature_c) / width
+            + skin_sheet(stack, GROUND_LAYER, frequency, temperature_c) / (3.0 * width))
+
+
+def skin_sheet(stack: Stack, layer_name: str, frequency: float = SKIN_FREQUENCY,
+               temperature_c: float = kit.METAL_TNOM_C) -> float:
+    """Sheet resistance of a metal with the current in one skin depth, or its whole thickness if thinner."""
+    layer = stack.conductor(layer_name)
+    if layer_name not in kit.METAL_SHEET_TC1:
+        raise StackError(f"no sheet temperature coefficient for {layer_name}")
+    scale = 1.0 + kit.METAL_SHEET_TC1[layer_name] * (temperature_c - kit.METAL_TNOM_C)
+    resistivity = layer.sheet_ohm * scale * layer.thickness_um * 1e-6
+    depth = math.sqrt(resistivity / (math.pi * frequency * MU0))
+    return resistivity / min(depth, layer.thickness_um * 1e-6)
 
 
 def resistance_tc1(stack: Stack, strip: Strip, frequency: float = SKIN_FREQUENCY) -> float:

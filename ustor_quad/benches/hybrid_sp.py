@@ -15,6 +15,7 @@ from .. import rf
 KIT = "ihp-sg13g2"
 PORTS = ("p1", "p2", "p3", "p4")
 GROUND = "vss"
+CELL_PORTS = (*PORTS, GROUND)
 INPUT, THROUGH, ISOLATED, COUPLED = 1, 2, 3, 4
 ISOLATION = ((ISOLATED, INPUT), (COUPLED, THROUGH))  # output, source
 Z0 = 50.0
@@ -126,8 +127,8 @@ def _subckt_ports(words: list[str]) -> tuple[str, ...]:
     return tuple(ports)
 
 
-def _check_ports(cell: str, ports: tuple[str, ...]) -> None:
-    wanted = (*PORTS, GROUND)
+def check_ports(cell: str, ports: tuple[str, ...], wanted: tuple[str, ...]) -> None:
+    """The cell's ports must be exactly the wanted ones, in any order."""
     missing = [port for port in wanted if port not in ports]
     if missing:
         raise BenchError(f".subckt {cell} lacks the port(s) {', '.join(missing)}")
@@ -142,13 +143,16 @@ def cell_ports(netlist: str, cell: str) -> tuple[str, ...]:
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
             ports = _subckt_ports(words)
-            _check_ports(cell, ports)
+            check_ports(cell, ports, CELL_PORTS)
             return ports
     raise BenchError(f"the netlist has no .subckt {cell}")
 
 
-def merge_inductance(netlist: str, sidecar: Sidecar, cell: str) -> Merged:
-    """The netlist with each sidecar inductance in series with its resistor and each coupling between them."""
+def merge_inductance(netlist: str, sidecar: Sidecar, cell: str, wanted: tuple[str, ...] = CELL_PORTS) -> Merged:
+    """The netlist with each sidecar inductance in series with its resistor and each coupling between them.
+
+    The cell's ports must be exactly those in wanted, which are the hybrid's four RF ports and ground unless given.
+    """
     lines = logical_lines(netlist)
     target = cell.lower()
     inside: str | None = None
@@ -203,7 +207,7 @@ def merge_inductance(netlist: str, sidecar: Sidecar, cell: str) -> Merged:
         raise BenchError(f"the netlist holds no .subckt {cell}")
     if stray:
         raise BenchError(f"resistor(s) outside .subckt {cell}: {' '.join(stray)}")
-    _check_ports(cell, ports)
+    check_ports(cell, ports, wanted)
 
     # ONE TO ONE
     bare = sorted(set(resistors) - set(sidecar.inductance))

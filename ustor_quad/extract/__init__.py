@@ -1,14 +1,26 @@
 import argparse
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from .. import kit
 from ..stack import load_stack
-from .devices import read_devices
+from .devices import Device, read_devices
 from .layout import ExtractionError, _Layout
-from .lines import Conductors, Ladders, Piece, cut_lines, find_couplings, ground_region, place_nodes
-from .nets import Circuit, Element, Extraction, Nets, read_labels
-from .wiring import add_lumps, capacitance_to_ground, connect_vias
+from .lines import Conductors, Coupling, Ladders, Piece, cut_lines, find_couplings, ground_region, place_nodes
+from .nets import Circuit, Element, Extraction, Key, Nets, read_labels
+from .wiring import (Wiring, add_lumps, mark_lines, capacitance_to_ground, connect_vias, is_inside, mesh_bars, outlines_of,
+                     shape_key, via_stacks)
+
+
+@dataclass
+class _Reading:
+    conductors: Conductors
+    labels: dict[str, list[Key]]
+    devices: list[Device]
+    couplings: list[Coupling]
+    nets: Nets
+    circuit: Circuit
 
 
 class Extractor:
@@ -25,31 +37,66 @@ class Extractor:
         return self.conductors.pieces
 
     def run(self) -> Extraction:
+        reading = self._read(None)
+        if any(device.model == "npn13G2" for device in reading.devices):
+            # The transistors' straps, vias and emitter metal are read again as wiring once their nets are known
+            reading = self._read(self._wiring(reading))
+        return self._write(reading)
+
+    def _read(self, wiring: Wiring | None) -> _Reading:
         # Keep the order of these steps. It fixes the piece numbers, the netN names and the order in which
         # the C of a node is summed, so a swap changes the netlist in its last digits.
+        conductors = Conductors()
+        self.conductors = conductors
+        circuit = Circuit()
+        cut_lines(self.source, conductors)
+        mark_lines(conductors, wiring)
+        add_lumps(self.source, conductors, wiring)
+        hops = connect_vias(self.source, conductors)
+        labels = read_labels(self.source, conductors, self.cell_name, self.ports)
+        devices = read_devices(self.source, self.cell_name, conductors.at)
+        via_stacks(hops, conductors, labels, devices, self.stack, circuit)
+        couplings = find_couplings(conductors)
+        place_nodes(conductors, couplings)
+        bridges = [(element.first, element.second) for element in circuit.elements if element.second is not None]
+        nets = Nets(self.cell_name, self.ports, conductors, labels, devices, bridges)
+        return _Reading(conductors, labels, devices, couplings, nets, circuit)
 
-        # READING
-        cut_lines(self.source, self.conductors)
-        add_lumps(self.source, self.conductors)
-        connect_vias(self.source, self.conductors)
-        labels = read_labels(self.source, self.conductors, self.cell_name, self.ports)
-        devices = read_devices(self.source, self.cell_name, self.conductors.at)
-        couplings = find_couplings(self.conductors)
-        place_nodes(self.conductors, couplings)
-
-        # NETS AND GROUND
-        nets = Nets(self.cell_name, self.ports, self.conductors, labels, devices)
+    def _wiring(self, reading: _Reading) -> Wiring:
+        nets = reading.nets
         ground_net = nets.of_label(self.ground)
-        ground_pieces = nets.pieces_on(ground_net)
-        ground = ground_region(self.conductors, ground_pieces)
+        device_nets = {nets.net_of[reading.conductors.nodes.find(node)] for device in reading.devices
+                       if device.model == "npn13G2" for node in device.nodes[:2]}
+        wiring = Wiring(outlines=outlines_of(self.source))
+        for piece in reading.conductors.pieces:
+            if piece.layer == kit.MIM:
+                continue
+            net = nets.of_piece(piece)
+            if net in device_nets:
+                wiring.device_shapes.add(shape_key(piece.layer, piece.polygon))
+            elif net == ground_net and piece.layer == kit.METAL1 and piece.kind == "lump":
+                wiring.ground_shapes.add(shape_key(piece.layer, piece.polygon))
+        return wiring
+
+    def _write(self, reading: _Reading) -> Extraction:
+        nets, circuit = reading.nets, reading.circuit
+        ground_net = nets.of_label(self.ground)
+        on_ground = nets.pieces_on(ground_net)
+        mesh = {piece.index for piece in self.pieces if piece.role == "mesh"}
+        outlines = outlines_of(self.source) if mesh else None
+        ground_pieces = {index for index in on_ground if index not in mesh
+                         and (outlines is None or not is_inside(self.pieces[index], outlines))}
+        ground = ground_region(reading.conductors, on_ground)
 
         # ELEMENTS
-        circuit = Circuit()
-        ladders = Ladders(self.conductors, couplings, ground, circuit)
+        ladders = Ladders(reading.conductors, reading.couplings, ground, circuit)
         for piece in self.pieces:
             if piece.index in ground_pieces:
                 continue
-            if piece.is_run:
+            if piece.role == "mesh":
+                if piece.is_run:
+                    mesh_bars(piece, reading.conductors, self.stack, circuit)
+            elif piece.is_run:
                 ladders.add(piece)
             elif piece.layer != kit.MIM:
                 circuit.elements.append(Element("C", "C", (piece.index, 0.0), None,

@@ -46,6 +46,20 @@ class _Layout:
             return db.Region()
         return db.Region(self.cell.begin_shapes_rec(index)).merged()
 
+    def outlines(self, layer: kit.Layer) -> list[Any]:
+        """Bounding boxes of the layer's shapes one by one, unmerged, as each cell instance drew them."""
+        index = self.layout.find_layer(layer.number, layer.datatype)
+        if index is None:
+            return []
+        found = []
+        iterator = self.cell.begin_shapes_rec(index)
+        while not iterator.at_end():
+            shape = iterator.shape()
+            if not shape.is_text():
+                found.append(shape.bbox().transformed(iterator.trans()))
+            iterator.next()
+        return sorted(found, key=lambda box: (box.left, box.bottom))
+
     def texts(self, layer: kit.Layer) -> list[tuple[str, Any]]:
         index = self.layout.find_layer(layer.number, layer.datatype)
         if index is None:

@@ -25,6 +25,7 @@ class Piece:
     polygon: Any
     kind: str  # "x", "y", "plate" or "lump"
     positions: set[float] = field(default_factory=set)
+    role: str = ""  # "wiring" on a transistor's net, "mesh" for emitter metal, "plane" for the ground around it
 
     @property
     def box(self) -> Any:
@@ -78,8 +79,8 @@ class Conductors:
         self.by_layer: dict[str, list[Piece]] = {}
         self.nodes = _Nodes()
 
-    def add(self, layer: kit.Layer, polygon: Any, kind: str) -> Piece:
-        piece = Piece(len(self.pieces), layer, polygon, kind)
+    def add(self, layer: kit.Layer, polygon: Any, kind: str, role: str = "") -> Piece:
+        piece = Piece(len(self.pieces), layer, polygon, kind, role=role)
         self.pieces.append(piece)
         self.by_layer.setdefault(layer.name, []).append(piece)
         return piece
@@ -105,7 +106,7 @@ class Conductors:
 
 
 # CUTTING
-def _settle(pieces: list[Piece], layer: kit.Layer, other_layer: Any) -> None:
+def settle(pieces: list[Piece], layer: kit.Layer, other_layer: Any) -> None:
     """A squat rectangle joined to its neighbours along one axis only is a run along that axis.
 
     A short piece of a line between two bends, a feed or a pad is squat and would otherwise be a plate,
@@ -127,7 +128,7 @@ def cut_lines(source: _Layout, conductors: Conductors) -> None:
     for polygon in top.each():
         for box in _boxes(polygon, kit.TOPMETAL2):
             conductors.add(kit.TOPMETAL2, db.Polygon(box), _kind(box, kit.TOPMETAL2))
-    _settle(conductors.on(kit.TOPMETAL2), kit.TOPMETAL2, source.region(kit.MIM))
+    settle(conductors.on(kit.TOPMETAL2), kit.TOPMETAL2, source.region(kit.MIM))
 
     # TopMetal1 under a TopMetal2 piece is cut along the same rectangle, so that both strips of a
     # broadside pair run the same way and can be coupled section by section
@@ -143,16 +144,16 @@ def cut_lines(source: _Layout, conductors: Conductors) -> None:
     for polygon in (bottom - top).each():
         for box in _boxes(polygon, kit.TOPMETAL1):
             conductors.add(kit.TOPMETAL1, db.Polygon(box), _kind(box, kit.TOPMETAL1))
-    _settle(conductors.on(kit.TOPMETAL1), kit.TOPMETAL1, top)
+    settle(conductors.on(kit.TOPMETAL1), kit.TOPMETAL1, top)
 
     for layer in LINE_LAYERS:
         parts = conductors.on(layer)
         for first in range(len(parts)):
             for second in range(first + 1, len(parts)):
-                _join_touching(conductors, parts[first], parts[second])
+                join_touching(conductors, parts[first], parts[second])
 
 
-def _join_touching(conductors: Conductors, first: Piece, second: Piece) -> None:
+def join_touching(conductors: Conductors, first: Piece, second: Piece) -> None:
     a, b = first.box, second.box
     if a.right == b.left or b.right == a.left:
         low, high = max(a.bottom, b.bottom), min(a.top, b.top)
@@ -294,7 +295,8 @@ class Ladders:
         circuit = self.circuit
         node = self.conductors.node
         ordered = sorted(piece.positions)
-        name = f"{'t' if piece.layer == kit.TOPMETAL2 else 'b'}{piece.index}"
+        prefix = {kit.TOPMETAL2.name: "t", kit.TOPMETAL1.name: "b"}.get(piece.layer.name, "w")
+        name = f"{prefix}{piece.index}"
         circuit.lengths[name] = ordered[-1] - ordered[0]
         section = 0
         for start, end in zip(ordered, ordered[1:]):

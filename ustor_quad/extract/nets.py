@@ -81,8 +81,10 @@ class Nets:
     """Net name of every node, with the lines as shorts, and the netlist written with them."""
 
     def __init__(self, cell_name: str, ports: tuple[str, ...], conductors: Conductors,
-                 labels: dict[str, list[Key]], devices: list[Device]) -> None:
+                 labels: dict[str, list[Key]], devices: list[Device],
+                 bridges: list[tuple[Key, Key]] | None = None) -> None:
         self.cell_name = cell_name
+        self.bridges = bridges or []  # wiring elements between nodes of one net (via stacks)
         self.ports = ports
         self.pieces = conductors.pieces
         self.nodes = conductors.nodes
@@ -104,6 +106,8 @@ class Nets:
         for device in self.devices:
             for node in device.nodes:
                 nets.find(self.nodes.find(node))
+        for first, second in self.bridges:
+            nets.join(self.nodes.find(first), self.nodes.find(second))
         names: dict[Key, str] = {}
         for text, keys in sorted(self.labels.items()):
             roots = {nets.find(self.nodes.find(key)) for key in keys}
@@ -144,10 +148,14 @@ class Nets:
         label_roots = {self.nodes.find(keys[0]): text for text, keys in self.labels.items()}
         piece_net = {piece.index: self.of_piece(piece) for piece in self.pieces}
 
+        # a node is the ground where it holds a piece of the ground itself; the emitter metal inside a
+        # transistor's outline is on the ground net but has nodes of its own
+        ground_roots = {self.nodes.find(key) for key in list(self.nodes.parent) if key[0] in ground_pieces}
+
         def node_name(key: Key) -> str:
             root = self.nodes.find(key)
             net = piece_net[root[0]]
-            if key[0] in ground_pieces or net == ground_net:
+            if key[0] in ground_pieces or root in ground_roots:
                 return ground_net
             if root not in names:
                 if label_roots.get(root) == net and net not in used:

@@ -1,6 +1,7 @@
 from .broadside import BroadsidePair
+from .emitter_array import EmitterArray
 from .mim import MimBank
 from .microstrip import Microstrip
 from .resistor import PolyResistor
 
-__all__ = ["BroadsidePair", "MimBank", "Microstrip", "PolyResistor"]
+__all__ = ["BroadsidePair", "EmitterArray", "MimBank", "Microstrip", "PolyResistor"]

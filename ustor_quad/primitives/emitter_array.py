@@ -1,0 +1,191 @@
+from __future__ import annotations
+
+from dataclasses import dataclass
+from typing import TYPE_CHECKING, Any
+
+from .. import kit
+from ..generator import Generator, require
+from ..netlist import Circuit, Device
+from .resistor import PolyResistor
+
+if TYPE_CHECKING:
+    from ..canvas import Canvas
+
+PORTS = ("c", "b", "bias", "vss")
+NX_RANGE = (1, 10)  # the model's valid range
+MIN_INSTANCES = 2
+PITCH_NX1_UM = 4.9  # the PCell's TRANS outlines abut; the outer Activ merges (Act.b fails from 5.0 to 6.6 um)
+PITCH_PER_NX_UM = 1.85  # the PCell's emitter step
+TRANS = kit.Layer("TRANS", 26)
+TEXT = kit.Layer("TEXT", 63)
+CLEARANCE_UM = 0.3  # Metal1 ground to the collector and base pads (M1.e, 0.22 um)
+PAD_EXTENSION_UM = 1.0  # Metal1 added beyond the PCell's collector and base pads, under the Via1 rows
+PLANE_MARGIN_UM = 2.0
+FEED_MIN_UM = 2.0  # TopMetal2 width
+BALLAST_WIDTH_UM = 1.0
+BALLAST_GAP_UM = 2.0  # ballast body to the ground plane
+SIDES = ("north", "south")
+
+
+@dataclass(frozen=True)
+class EmitterArray(Generator):
+    """Parallel npn13G2 in one row, never rotated, with its strap to TopMetal2 feeds and its bias feed.
+
+    The collectors and the bases are gathered on Metal2 straps and reach TopMetal2 through one via stack
+    each, at the middle of the row. Every emitter joins the Metal1 ground plane through the plane's own
+    fingers between the instances. The ballast rppd runs from the base strap to the bias pin.
+    """
+    instances: int = 8
+    nx: int = 1
+    pitch_um: float = PITCH_NX1_UM
+    collector_strap_um: float = 3.0  # Metal2 strap width across the row
+    base_strap_um: float = 3.0
+    feed_um: float = 4.0  # side of each via stack and its TopMetal2 pad
+    collector_side: str = "north"  # the base feed is on the other side
+    ballast_ohm: float = 1600.0
+    name: str = "emitter_array"
+
+    def __post_init__(self) -> None:
+        require(self.instances >= MIN_INSTANCES, f"{self.instances} instances; an array needs at least {MIN_INSTANCES}")
+        require(NX_RANGE[0] <= self.nx <= NX_RANGE[1], f"Nx {self.nx} is outside the model's range {NX_RANGE}")
+        require(self.pitch_um >= self.min_pitch_um() - 1e-9,
+                f"pitch {self.pitch_um} um is below {self.min_pitch_um():.2f} um for Nx = {self.nx}")
+        for label, width in (("collector strap", self.collector_strap_um), ("base strap", self.base_strap_um)):
+            require(width >= PAD_EXTENSION_UM, f"{label} {width} um is narrower than the pad's Via1 rows")
+        require(self.feed_um >= FEED_MIN_UM, f"feed {self.feed_um} um is below the TopMetal2 width")
+        require(self.feed_um <= self.row_length_um(),
+                f"feed {self.feed_um} um is wider than the strap, {self.row_length_um():.2f} um")
+        require(self.collector_side in SIDES, f"collector side {self.collector_side!r} is not one of {SIDES}")
+        require(self.ballast_ohm > kit.rppd_resistance(BALLAST_WIDTH_UM, kit.RPPD_MIN_LENGTH),
+                f"ballast {self.ballast_ohm} ohm is below the shortest rppd")
+
+    @property
+    def cell_name(self) -> str:
+        return self.name
+
+    def min_pitch_um(self) -> float:
+        return PITCH_NX1_UM + PITCH_PER_NX_UM * (self.nx - 1)
+
+    def row_length_um(self) -> float:
+        """From the first collector pad's west edge to the last one's east edge."""
+        return (self.instances - 1) * self.pitch_um + 1.85 + PITCH_PER_NX_UM * (self.nx - 1)
+
+    # PARTS
+    def ballast(self) -> PolyResistor:
+        contacts = 2.0 * kit.RPPD_CONTACT_OHM_M / (BALLAST_WIDTH_UM * 1e-6)
+        length = (self.ballast_ohm - contacts) * (BALLAST_WIDTH_UM + kit.RPPD_WIDTH_OFFSET_UM) / kit.RPPD_SHEET_OHM
+        return PolyResistor(BALLAST_WIDTH_UM, kit.snap(length), name=f"{self.name}_ballast")
+
+    def devices(self, prefix: str, collector: str, base: str, bias: str, ground: str) -> list[Device]:
+        transistors = [Device(f"{prefix}q{k}", "npn13G2", (collector, base, ground, ground), (("Nx", float(self.nx)),))
+                       for k in range(self.instances)]
+        return transistors + self.ballast().devices(f"{prefix}ballast", base, bias, ground)
+
+    def circuit(self) -> Circuit:
+        circuit = Circuit(self.name, PORTS)
+        for device in self.devices("", "c", "b", "bias", "vss"):
+            circuit.add(device)
+        return circuit
+
+    def pin_layers(self) -> dict[str, kit.Layer]:
+        return {"c": kit.TOPMETAL2, "b": kit.TOPMETAL2, "bias": kit.METAL1, "vss": kit.METAL1}
+
+    # LAYOUT
+    def draw(self, canvas: "Canvas") -> None:
+        """Drawn with the collectors north; a south collector side mirrors the cell about the row's axis."""
+        import klayout.db as db
+
+        unit = canvas.pcell("npn13G2", {"Nx": self.nx})
+        pads = _terminal_pads(unit)
+        trans = _box_um(unit.cell.dbbox_per_layer(canvas.index(TRANS)))
+        xs = [k * self.pitch_um for k in range(self.instances)]
+        holes = db.Region()
+
+        # INSTANCES AND PAD VIAS
+        for x in xs:
+            canvas.place(unit, x, 0.0)
+            c_x1, c_y1, c_x2, _ = pads["C"]
+            b_x1, _, b_x2, b_y2 = pads["B"]
+            collector = (x + c_x1, c_y1, x + c_x2, c_y1 + PAD_EXTENSION_UM)
+            base = (x + b_x1, b_y2 - PAD_EXTENSION_UM, x + b_x2, b_y2)
+            for box in (collector, base):
+                canvas.via_array(kit.VIA_RULES[0], *box)
+            holes.insert(_box(db, collector[0] - CLEARANCE_UM, collector[1] - CLEARANCE_UM,
+                              collector[2] + CLEARANCE_UM, trans[3]))
+            holes.insert(_box(db, base[0] - CLEARANCE_UM, trans[1], base[2] + CLEARANCE_UM,
+                              base[3] + CLEARANCE_UM))
+
+        # STRAPS AND FEEDS
+        middle = (xs[0] + xs[-1]) / 2
+        half = self.feed_um / 2
+        collector_strap = (xs[0] + pads["C"][0], pads["C"][1], xs[-1] + pads["C"][2],
+                           pads["C"][1] + self.collector_strap_um)
+        base_strap = (xs[0] + pads["B"][0], pads["B"][3] - self.base_strap_um, xs[-1] + pads["B"][2], pads["B"][3])
+        first = base_strap[0]
+        collector_feed = (middle - half, collector_strap[3], middle + half, collector_strap[3] + self.feed_um)
+        base_feed = (middle - half, base_strap[1] - self.feed_um, middle + half, base_strap[1])
+        for port, strap, feed in (("c", collector_strap, collector_feed), ("b", base_strap, base_feed)):
+            canvas.rect(kit.METAL2, *strap)
+            canvas.rect(kit.METAL2, *feed)
+            canvas.via_stack(kit.METAL2, kit.TOPMETAL2, *feed)
+            canvas.pin(kit.TOPMETAL2, port, *feed)
+
+        # GROUND PLANE
+        west, east = xs[0] + trans[0] - PLANE_MARGIN_UM, xs[-1] + trans[2] + PLANE_MARGIN_UM
+        south, north = base_feed[1] - PLANE_MARGIN_UM, collector_feed[3] + PLANE_MARGIN_UM
+        canvas.region(kit.METAL1, db.Region(_box(db, west, south, east, north)) - holes)
+        tap = canvas.pcell("ptap1", {"w": f"{east - west - 2.0:.3f}u", "l": "1u"})
+        canvas.place(tap, west + 1.0, south + 0.5)
+        canvas.pin(kit.METAL1, "vss", west + 1.0, south + 0.5, west + 2.0, south + 1.5)
+
+        # BALLAST
+        ballast = self.ballast()
+        ballast_x = west - BALLAST_GAP_UM - BALLAST_WIDTH_UM
+        head_y = (base_strap[1] + base_strap[3]) / 2
+        top = ballast.terminal("b")
+        ballast_y = head_y - (top[1] + top[3]) / 2
+        ballast.draw_at(canvas, ballast_x, ballast_y)
+        head = (ballast_x + top[0], ballast_y + top[1] - 0.1, ballast_x + top[2], ballast_y + top[3] + 0.1)
+        canvas.via_array(kit.VIA_RULES[0], *head)
+
+        # The base strap runs on to the ballast at its full width, so the strap stays one straight bar.
+        canvas.rect(kit.METAL2, head[0], base_strap[1], first, base_strap[3])
+        bottom = ballast.terminal("a")
+        canvas.pin(kit.METAL1, "bias", ballast_x + bottom[0], ballast_y + bottom[1], ballast_x + bottom[2],
+                   ballast_y + bottom[3])
+
+        if self.collector_side == "south":
+            canvas.cell.transform(db.Trans(db.Trans.M0))
+
+
+def _box(db: Any, x1: float, y1: float, x2: float, y2: float) -> Any:
+    scale = 1 / kit.DBU_UM
+    return db.Box(round(min(x1, x2) * scale), round(min(y1, y2) * scale), round(max(x1, x2) * scale),
+                  round(max(y1, y2) * scale))
+
+
+def _box_um(box: Any) -> tuple[float, float, float, float]:
+    return (box.left, box.bottom, box.right, box.top)
+
+
+def _terminal_pads(unit: "Canvas") -> dict[str, tuple[float, float, float, float]]:
+    """The PCell's Metal1 pad under each of its C, B and E labels, in um."""
+    import klayout.db as db
+
+    layout, cell = unit.layout, unit.cell
+    texts = [s.text for s in cell.shapes(layout.layer(TEXT.number, TEXT.datatype)).each() if s.is_text()]
+    metal = db.Region(cell.shapes(layout.layer(kit.METAL1.number, kit.METAL1.datatype)))
+    pads = {}
+    for text in texts:
+        if text.string not in ("C", "B", "E"):
+            continue
+        point = db.Point(text.x, text.y)
+        under = [p for p in metal.each() if p.inside(point)]
+        if len(under) != 1:
+            raise RuntimeError(f"npn13G2 label {text.string} is on {len(under)} Metal1 pads")
+        box = under[0].bbox()
+        pads[text.string] = (box.left * kit.DBU_UM, box.bottom * kit.DBU_UM, box.right * kit.DBU_UM,
+                             box.top * kit.DBU_UM)
+    if set(pads) != {"C", "B", "E"}:
+        raise RuntimeError(f"npn13G2 PCell labels {sorted(pads)}, not C, B and E")
+    return pads
