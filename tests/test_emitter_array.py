@@ -109,3 +109,18 @@ def test_registry_signs_off_the_branch_size_and_a_smaller_one() -> None:
 def test_pins() -> None:
     layers = EmitterArray().pin_layers()
     assert layers == {"c": kit.TOPMETAL2, "b": kit.TOPMETAL2, "bias": kit.METAL1, "vss": kit.METAL1}
+
+
+def test_feeds_one_or_two() -> None:
+    assert EmitterArray(feeds=2).feed_positions() == pytest.approx([3.5 * 4.9 / 2, 3.5 * 4.9 * 1.5])
+    assert EmitterArray(feeds=1).feed_positions() == pytest.approx([3.5 * 4.9])
+    for feeds in (0, 3):
+        with pytest.raises(ParameterError, match="one or two"):
+            EmitterArray(feeds=feeds)
+
+
+def test_split_feeds_stand_apart() -> None:
+    # four instances: the stacks sit 7.35 um apart, so a 5.35 um stack is the widest that keeps 2 um between
+    assert EmitterArray(instances=4, feeds=2, feed_um=5.35).feeds == 2
+    with pytest.raises(ParameterError, match="too close"):
+        EmitterArray(instances=4, feeds=2, feed_um=5.36)

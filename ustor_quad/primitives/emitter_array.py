@@ -42,6 +42,7 @@ class EmitterArray(Generator):
     base_strap_um: float = 3.0
     feed_um: float = 4.0  # side of each via stack and its TopMetal2 pad
     collector_side: str = "north"  # the base feed is on the other side
+    feeds: int = 1  # via stacks along each strap; two are joined on TopMetal2
     ballast_ohm: float = 1600.0
     name: str = "emitter_array"
 
@@ -56,6 +57,11 @@ class EmitterArray(Generator):
         require(self.feed_um <= self.row_length_um(),
                 f"feed {self.feed_um} um is wider than the strap, {self.row_length_um():.2f} um")
         require(self.collector_side in SIDES, f"collector side {self.collector_side!r} is not one of {SIDES}")
+        require(self.feeds in (1, 2), f"{self.feeds} feeds; an array has one or two")
+        if self.feeds == 2:
+            apart = self.feed_positions()[1] - self.feed_positions()[0]
+            require(apart >= self.feed_um + FEED_MIN_UM,
+                    f"the two feeds are {apart:.2f} um apart, too close for {self.feed_um} um stacks")
         require(self.ballast_ohm > kit.rppd_resistance(BALLAST_WIDTH_UM, kit.RPPD_MIN_LENGTH),
                 f"ballast {self.ballast_ohm} ohm is below the shortest rppd")
 
@@ -65,6 +71,13 @@ class EmitterArray(Generator):
 
     def min_pitch_um(self) -> float:
         return PITCH_NX1_UM + PITCH_PER_NX_UM * (self.nx - 1)
+
+    def feed_positions(self) -> list[float]:
+        """x of each via stack, from the first instance's centre."""
+        middle = (self.instances - 1) * self.pitch_um / 2
+        if self.feeds == 1:
+            return [middle]
+        return [middle / 2, middle * 3 / 2]
 
     def row_length_um(self) -> float:
         """From the first collector pad's west edge to the last one's east edge."""
@@ -122,13 +135,16 @@ class EmitterArray(Generator):
                            pads["C"][1] + self.collector_strap_um)
         base_strap = (xs[0] + pads["B"][0], pads["B"][3] - self.base_strap_um, xs[-1] + pads["B"][2], pads["B"][3])
         first = base_strap[0]
-        collector_feed = (middle - half, collector_strap[3], middle + half, collector_strap[3] + self.feed_um)
-        base_feed = (middle - half, base_strap[1] - self.feed_um, middle + half, base_strap[1])
+        stacks = [xs[0] + x for x in self.feed_positions()]
+        collector_feed = (stacks[0] - half, collector_strap[3], stacks[-1] + half, collector_strap[3] + self.feed_um)
+        base_feed = (stacks[0] - half, base_strap[1] - self.feed_um, stacks[-1] + half, base_strap[1])
         for port, strap, feed in (("c", collector_strap, collector_feed), ("b", base_strap, base_feed)):
             canvas.rect(kit.METAL2, *strap)
-            canvas.rect(kit.METAL2, *feed)
-            canvas.via_stack(kit.METAL2, kit.TOPMETAL2, *feed)
-            canvas.pin(kit.TOPMETAL2, port, *feed)
+            for x in stacks:
+                canvas.rect(kit.METAL2, x - half, feed[1], x + half, feed[3])
+                canvas.via_stack(kit.METAL2, kit.TOPMETAL2, x - half, feed[1], x + half, feed[3])
+            canvas.rect(kit.TOPMETAL2, *feed)
+            canvas.pin(kit.TOPMETAL2, port, middle - half, feed[1], middle + half, feed[3])
 
         # GROUND PLANE
         west, east = xs[0] + trans[0] - PLANE_MARGIN_UM, xs[-1] + trans[2] + PLANE_MARGIN_UM

@@ -1,0 +1,216 @@
+import collections
+import math
+import re
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from ustor_quad import kit
+from ustor_quad.blocks import ARRAYS
+from ustor_quad.extract import ExtractionError, extract, schematic_ports
+from ustor_quad.extract.wiring import bar_inductance, via_stack_inductance
+
+from test_layout import ROOT, run_klayout
+
+MU0_OVER_2PI = 2e-7
+
+
+@pytest.fixture(scope="module")
+def arrays(tmp_path_factory: pytest.TempPathFactory) -> dict[str, tuple[object, Path, Path]]:
+    out = tmp_path_factory.mktemp("array_pex")
+    names = ",".join(array.cell_name for array in ARRAYS)
+    result = run_klayout(ROOT / "scripts" / "draw.py", f"root={ROOT}", f"build={out}", f"cells={names}")
+    assert result.returncode == 0, result.stdout + result.stderr
+    found = {}
+    for array in ARRAYS:
+        schematic = out / f"{array.cell_name}.spice"
+        schematic.write_text(array.lvs_spice())
+        gds = out / "gds" / f"{array.cell_name}.gds"
+        found[array.cell_name] = (extract(gds, array.cell_name, schematic_ports(schematic, array.cell_name)),
+                                  schematic, gds)
+    return found
+
+
+def device_cards(text: str) -> collections.Counter[tuple[str, ...]]:
+    """Devices with their nets, a node's __N suffix dropped, and their sizes."""
+    found: collections.Counter[tuple[str, ...]] = collections.Counter()
+    for line in text.splitlines():
+        words = line.split()
+        if not words or not words[0].startswith("X"):
+            continue
+        model = next(word for word in words if word in ("npn13G2", "rppd", "cap_cmim"))
+        nodes = tuple(re.sub(r"__\d+$", "", word) for word in words[1:words.index(model)])
+        if model == "rppd":
+            nodes = (*sorted(nodes[:2]), *nodes[2:])  # a resistor reads the same either way round
+        sizes = tuple(sorted(f"{key}={float(value):.4g}" for key, value in
+                             (word.split("=") for word in words if "=" in word and not word.startswith("b="))))
+        found[(model, *nodes, *sizes)] += 1
+    return found
+
+
+def sidecar(text: str) -> dict[str, float]:
+    return {words[1]: float(words[2]) for words in (line.split() for line in text.splitlines())
+            if words and words[0] == "L"}
+
+
+def resistors(text: str) -> dict[str, tuple[str, str, float]]:
+    return {words[0]: (words[1], words[2], float(words[3])) for words in (line.split() for line in text.splitlines())
+            if words and words[0].startswith("R")}
+
+
+# DEVICES
+@pytest.mark.parametrize("cell", ["emitter_array_8", "emitter_array_4"])
+def test_extracted_devices_equal_the_lvs_view(arrays, cell: str) -> None:  # type: ignore[no-untyped-def]
+    extraction, schematic, _ = arrays[cell]
+    assert device_cards(extraction.spice) == device_cards(schematic.read_text())
+
+
+def test_every_emitter_has_a_node_of_its_own(arrays) -> None:  # type: ignore[no-untyped-def]
+    extraction = arrays["emitter_array_8"][0]
+    emitters = [line.split()[3] for line in extraction.spice.splitlines() if "npn13G2" in line]
+    assert len(emitters) == len(set(emitters)) == 8
+    assert all(re.fullmatch(r"vss__\d+", node) for node in emitters)
+
+
+def test_every_resistor_has_its_inductance(arrays) -> None:  # type: ignore[no-untyped-def]
+    for extraction, _, _ in arrays.values():
+        assert set(resistors(extraction.spice)) == set(sidecar(extraction.sidecar))
+
+
+# INDUCTANCE AGAINST HAND CALCULATIONS
+def test_bar_formula_against_a_hand_calculation() -> None:
+    # 10 um by 2 um by 0.42 um: ln(20/2.42) = 2.1122, 0.2235 * 2.42 / 10 = 0.0541,
+    # 2e-7 H/m * 10e-6 m * (2.1122 + 0.5 + 0.0541) = 5.333 pH
+    assert bar_inductance(10.0, 2.0, 0.42) == pytest.approx(5.333e-12, rel=0.10)
+    assert bar_inductance(10.0, 2.0, 0.42) == pytest.approx(5.333e-12, rel=1e-3)
+
+
+def test_via_stack_formula_against_a_hand_calculation() -> None:
+    # 8.74 um high on 2.86 by 2.86 um: r = 0.2235 * 5.72 = 1.2784 um, asinh(6.8367) = 2.6214,
+    # 8.74 * 2.6214 - hypot(8.74, 1.2784) + 1.2784 = 22.911 - 8.833 + 1.278 = 15.356 um, times 2e-7 H/m
+    assert via_stack_inductance(8.74, 2.86, 2.86) == pytest.approx(3.071e-12, rel=0.10)
+    assert via_stack_inductance(8.74, 2.86, 2.86) == pytest.approx(3.071e-12, rel=2e-3)
+
+
+def test_long_via_stack_tends_to_the_thin_wire() -> None:
+    height, side = 1000.0, 1.0
+    radius = 0.2235 * 2 * side
+    thin = MU0_OVER_2PI * height * 1e-6 * (math.log(2 * height / radius) - 1)
+    assert via_stack_inductance(height, side, side) == pytest.approx(thin, rel=1e-3)
+
+
+@pytest.mark.parametrize("arguments", [(0.0, 1.0, 0.4), (1.0, 0.0, 0.4), (1.0, 1.0, -0.1)])
+def test_bar_formula_refuses_an_empty_bar(arguments: tuple[float, float, float]) -> None:
+    with pytest.raises(ValueError):
+        bar_inductance(*arguments)
+
+
+@pytest.mark.parametrize("arguments", [(0.0, 1.0, 1.0), (1.0, 0.0, 1.0), (1.0, 1.0, -1.0)])
+def test_via_formula_refuses_an_empty_stack(arguments: tuple[float, float, float]) -> None:
+    with pytest.raises(ValueError):
+        via_stack_inductance(*arguments)
+
+
+def test_emitter_bar_in_the_sidecar_against_a_hand_calculation(arrays) -> None:  # type: ignore[no-untyped-def]
+    # Between two neighbouring emitter fingers the emitter metal is a Metal1 bar 2.45 um long and
+    # 1.43 um wide (the holes' 0.3 um clearance) and 0.42 um thick: ln(4.9/1.85) = 0.9741,
+    # 0.2235 * 1.85 / 2.45 = 0.1688, 2e-7 H/m * 2.45e-6 m * (0.9741 + 0.5 + 0.1688) = 0.805 pH.
+    extraction = arrays["emitter_array_8"][0]
+    values = [value for name, value in sidecar(extraction.sidecar).items() if name.startswith("Rm")]
+    assert max(set(round(v, 16) for v in values), key=values.count) == pytest.approx(0.805e-12, rel=0.10)
+
+
+def test_feed_stack_in_the_sidecar_against_a_hand_calculation(arrays) -> None:  # type: ignore[no-untyped-def]
+    # Metal2 top (2.89 um) to TopMetal2 bottom (11.63 um), narrowest landing the 2 by 2 TopVia2 cuts
+    # (2.86 um square): 3.07 pH, worked above. The cuts: 3 * 9/64 + 2.2/16 + 1.1/4 = 0.834 ohm.
+    extraction = arrays["emitter_array_8"][0]
+    feeds = {name: values for name, values in resistors(extraction.spice).items() if values[1] in ("b", "c")}
+    assert sorted(feeds) == ["Rv17", "Rv18"]
+    inductance = sidecar(extraction.sidecar)
+    for name, (_, _, ohms) in feeds.items():
+        assert inductance[name] == pytest.approx(3.07e-12, rel=0.10)
+        assert ohms == pytest.approx(3 * 9 / 64 + 2.2 / 16 + 1.1 / 4, rel=1e-6)
+
+
+# REFUSED LAYOUTS
+def copy_with(gds: Path, tmp_path: Path, cell: str, edit) -> Path:  # type: ignore[no-untyped-def]
+    layout = db.Layout()
+    layout.read(str(gds))
+    layout.flatten(layout.cell(cell).cell_index(), -1, True)
+    edit(layout, layout.cell(cell))
+    path = tmp_path / "edited.gds"
+    layout.write(str(path))
+    return path
+
+
+def layer_shapes(layout: db.Layout, cell: db.Cell, layer: kit.Layer) -> db.Shapes:
+    return cell.shapes(layout.layer(layer.number, layer.datatype))
+
+
+def test_emitter_outside_an_outline_fails(arrays, tmp_path: Path) -> None:  # type: ignore[no-untyped-def]
+    _, schematic, gds = arrays["emitter_array_4"]
+
+    def stray(layout: db.Layout, cell: db.Cell) -> None:
+        layer_shapes(layout, cell, kit.Layer("EmWind", 33)).insert(db.Box(-60000, 0, -59930, 900))
+
+    path = copy_with(gds, tmp_path, "emitter_array_4", stray)
+    with pytest.raises(ExtractionError, match="outside any TRANS outline"):
+        extract(path, "emitter_array_4", schematic_ports(schematic, "emitter_array_4"))
+
+
+def test_outline_without_emitter_fails(arrays, tmp_path: Path) -> None:  # type: ignore[no-untyped-def]
+    _, schematic, gds = arrays["emitter_array_4"]
+
+    def empty(layout: db.Layout, cell: db.Cell) -> None:
+        layer_shapes(layout, cell, kit.Layer("TRANS", 26)).insert(db.Box(-70000, 0, -65000, 5000))
+
+    path = copy_with(gds, tmp_path, "emitter_array_4", empty)
+    with pytest.raises(ExtractionError, match="holds no emitter"):
+        extract(path, "emitter_array_4", schematic_ports(schematic, "emitter_array_4"))
+
+
+def test_turned_emitter_fails(arrays, tmp_path: Path) -> None:  # type: ignore[no-untyped-def]
+    _, schematic, gds = arrays["emitter_array_4"]
+
+    def turned(layout: db.Layout, cell: db.Cell) -> None:
+        shapes = layer_shapes(layout, cell, kit.Layer("EmWind", 33))
+        first = next(iter(shapes.each()))
+        box = first.bbox()
+        centre = box.center()
+        shapes.erase(first)
+        shapes.insert(db.Box(centre.x - box.height() // 2, centre.y - box.width() // 2,
+                             centre.x + box.height() // 2, centre.y + box.width() // 2))
+
+    path = copy_with(gds, tmp_path, "emitter_array_4", turned)
+    with pytest.raises(ExtractionError, match="is turned"):
+        extract(path, "emitter_array_4", schematic_ports(schematic, "emitter_array_4"))
+
+
+def test_missing_collector_contact_fails(arrays, tmp_path: Path) -> None:  # type: ignore[no-untyped-def]
+    _, schematic, gds = arrays["emitter_array_4"]
+
+    def no_collector(layout: db.Layout, cell: db.Cell) -> None:
+        block = db.Region(layer_shapes(layout, cell, kit.Layer("nSD.block", 7, 21)))
+        first = min((shape.bbox() for shape in layer_shapes(layout, cell, kit.Layer("TRANS", 26)).each()),
+                    key=lambda box: box.left)
+        shapes = layer_shapes(layout, cell, kit.CONT)
+        for shape in list(shapes.each()):
+            inside = first.contains(shape.bbox().center())
+            if inside and not (db.Region(shape.bbox()) - block).is_empty():
+                shapes.erase(shape)
+
+    path = copy_with(gds, tmp_path, "emitter_array_4", no_collector)
+    with pytest.raises(ExtractionError, match="no collector contact"):
+        extract(path, "emitter_array_4", schematic_ports(schematic, "emitter_array_4"))
+
+
+def test_unknown_device_layer_fails_in_an_array(arrays, tmp_path: Path) -> None:  # type: ignore[no-untyped-def]
+    _, schematic, gds = arrays["emitter_array_4"]
+
+    def high_voltage(layout: db.Layout, cell: db.Cell) -> None:
+        layer_shapes(layout, cell, kit.Layer("EmWiHV", 156)).insert(db.Box(0, 0, 70, 900))
+
+    path = copy_with(gds, tmp_path, "emitter_array_4", high_voltage)
+    with pytest.raises(ExtractionError, match="EmWiHV"):
+        extract(path, "emitter_array_4", schematic_ports(schematic, "emitter_array_4"))
