@@ -46,8 +46,11 @@ signoff: views pex netcompare
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # STUDIES, outside signoff and CI
-device-msg: venv
-	$(PYTHON) -m ustor_quad.benches.device_msg --out build/device_msg
+device-msg: venv pex
+	@mkdir -p build/device_msg
+	$(PYTHON) -m ustor_quad.benches.device_msg --out build/device_msg --count 8 --count 4 \
+		--array emitter_array_8 --array emitter_array_4 > build/device_msg/points.txt
+	@cat build/device_msg/points.txt
 
 ATTEMPT ?= three_matched
 branch-study: venv

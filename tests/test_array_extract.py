@@ -87,7 +87,8 @@ def test_bar_formula_against_a_hand_calculation() -> None:
 
 
 def test_via_stack_formula_against_a_hand_calculation() -> None:
-    # 8.74 um high on 2.86 by 2.86 um: r = 0.2235 * 5.72 = 1.2784 um, asinh(6.8367) = 2.6214,
+    # 8.74 um high (Metal2 top at 2.89 um to TopMetal2 bottom at 11.63 um) on 2.86 by 2.86 um (2 by 2
+    # TopVia2 cuts): r = 0.2235 * 5.72 = 1.2784 um, asinh(6.8367) = 2.6214,
     # 8.74 * 2.6214 - hypot(8.74, 1.2784) + 1.2784 = 22.911 - 8.833 + 1.278 = 15.356 um, times 2e-7 H/m
     assert via_stack_inductance(8.74, 2.86, 2.86) == pytest.approx(3.071e-12, rel=0.10)
     assert via_stack_inductance(8.74, 2.86, 2.86) == pytest.approx(3.071e-12, rel=2e-3)
@@ -122,15 +123,19 @@ def test_emitter_bar_in_the_sidecar_against_a_hand_calculation(arrays) -> None: 
 
 
 def test_feed_stack_in_the_sidecar_against_a_hand_calculation(arrays) -> None:  # type: ignore[no-untyped-def]
-    # Metal2 top (2.89 um) to TopMetal2 bottom (11.63 um), narrowest landing the 2 by 2 TopVia2 cuts
-    # (2.86 um square): 3.07 pH, worked above. The cuts: 3 * 9/64 + 2.2/16 + 1.1/4 = 0.834 ohm.
+    # An 8 um feed holds 4 by 4 TopVia2 cuts, 6.78 um across, the narrowest landing of the stack:
+    # r = 0.2235 * 13.56 = 3.0307 um, asinh(8.74 / 3.0307) = 1.7811,
+    # 8.74 * 1.7811 - hypot(8.74, 3.0307) + 3.0307 = 15.567 - 9.251 + 3.031 = 9.347 um, times 2e-7 H/m.
+    # The cuts: 3 * 9/289 + 2.2/81 + 1.1/16 = 0.1893 ohm.
     extraction = arrays["emitter_array_8"][0]
-    feeds = {name: values for name, values in resistors(extraction.spice).items() if values[1] in ("b", "c")}
-    assert sorted(feeds) == ["Rv17", "Rv18"]
+    stacks = {name: values for name, values in resistors(extraction.spice).items()
+              if values[2] == pytest.approx(0.1893, abs=1e-3)}
+    assert len(stacks) == 4  # two feeds on each strap
     inductance = sidecar(extraction.sidecar)
-    for name, (_, _, ohms) in feeds.items():
-        assert inductance[name] == pytest.approx(3.07e-12, rel=0.10)
-        assert ohms == pytest.approx(3 * 9 / 64 + 2.2 / 16 + 1.1 / 4, rel=1e-6)
+    for name in stacks:
+        assert inductance[name] == pytest.approx(1.869e-12, rel=0.10)
+        assert inductance[name] == pytest.approx(1.869e-12, rel=2e-3)
+    assert stacks[min(stacks)][2] == pytest.approx(3 * 9 / 289 + 2.2 / 81 + 1.1 / 16, rel=1e-6)
 
 
 # REFUSED LAYOUTS

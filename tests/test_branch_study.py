@@ -273,3 +273,63 @@ def test_residuals_just_past_each_goal(change):
 def test_branch_s22_goal_is_off_unless_set():
     branch, driver = tuning_inputs(branch_s22=-3.0)
     assert not any(study.residuals(branch, driver, study.Goal()))
+
+
+# EXTRACTED ARRAYS IN THE BRANCH
+ARRAY = study.ArrayModel("arr", 8, ".subckt arr c b bias vss\n.ends arr")
+
+
+def test_arrays_take_the_place_of_each_stages_instances():
+    model = Design().model_spice()
+    text = study.with_arrays(model, ARRAY, 3)
+    assert "npn13G2" not in text
+    cards = [line.split() for line in text.splitlines() if line.startswith("Xq") and line.split()[0].endswith("_array")]
+    assert [card[0] for card in cards] == ["Xq1_array", "Xq2_array", "Xq3_array"]
+    bare = {words[0][:3]: words[1:5] for words in (line.split() for line in model.splitlines())
+            if words and "npn13G2" in words}
+    for card in cards:
+        collector, base, emitter, _ = bare[card[0][:3]]
+        assert card[1:6] == [collector, base, base, emitter, "arr"]
+
+
+def test_design_with_an_array_carries_its_subckt():
+    design = Design(array=ARRAY)
+    assert design.model_spice().startswith(".subckt arr c b bias vss")
+    assert "Xq2_array" in design.model_spice()
+
+
+def test_arrays_refuse_another_instance_count():
+    with pytest.raises(StudyError, match="has 8 instances; the array arr has 4"):
+        study.with_arrays(Design().model_spice(), study.ArrayModel("arr", 4, ""), 3)
+
+
+def test_arrays_refuse_a_missing_stage():
+    model = "\n".join(line for line in Design().model_spice().splitlines() if not line.startswith("Xq2_"))
+    with pytest.raises(StudyError, match="stages \\[1, 3\\]"):
+        study.with_arrays(model, ARRAY, 3)
+
+
+def test_arrays_refuse_instances_on_other_nodes():
+    model = Design().model_spice().replace("Xq1_3 c1", "Xq1_3 cx", 1)
+    assert "Xq1_3 cx" in model
+    with pytest.raises(StudyError, match="do not share their nodes"):
+        study.with_arrays(model, ARRAY, 3)
+
+
+def test_array_model_refuses_missing_or_garbled_files(tmp_path):
+    netlist, sidecar = tmp_path / "a.spice", tmp_path / "a.lk"
+    with pytest.raises(StudyError, match="no such file"):
+        study.array_model("arr", netlist, sidecar)
+    netlist.write_text(".subckt arr c b bias vss\nR1 c b 1\n.ends arr\n")
+    sidecar.write_text("* none\n")
+    with pytest.raises(StudyError, match="no L line"):
+        study.array_model("arr", netlist, sidecar)
+    sidecar.write_text("L R1 1e-12\n")
+    with pytest.raises(StudyError, match="holds no npn13G2"):
+        study.array_model("arr", netlist, sidecar)
+
+
+def test_currents_probe_the_arrays_first_instance():
+    lines = study.currents_cards("a", Design(array=ARRAY))
+    assert lines[0] == "let ic_a_1 = @q.xa.xq1_array.xq0.qnpn13g2[ic]"
+    assert study.currents_cards("a", Design())[0] == "let ic_a_1 = @q.xa.xq1_0.qnpn13g2[ic]"

@@ -331,3 +331,250 @@ def test_bench_fails_where_the_op_fails(tmp_path):
     assert done.returncode == 1
     assert "ngspice" in done.stderr
     assert done.stdout == ""
+
+
+# EXTRACTED ARRAY
+ARRAY = "emitter_array_2"
+ARRAY_NETLIST = (CASES / "array_extracted.spice").read_text()
+ARRAY_SIDECAR = (CASES / "array_extracted.lk").read_text()
+ARRAY_LOG = (CASES / "array_log.txt").read_text()
+ARRAY_SUBCKT = ".subckt emitter_array_2 c b bias vss"
+
+
+def fixture_array(netlist=ARRAY_NETLIST, sidecar=ARRAY_SIDECAR):
+    return device_msg.load_array(ARRAY, netlist, sidecar)
+
+
+def test_load_array_finds_transistors_and_feeds():
+    array = fixture_array()
+    assert array.ports == ("c", "b", "bias", "vss")
+    assert array.transistors == ("xq1", "xq2")
+    assert array.count == 2
+    assert array.feeds["c__3"] == array.feeds["c__1"] == array.feeds["rc_2_l"] == "c"
+    assert array.feeds["b__3"] == array.feeds["b__4"] == array.feeds["rb_head_l"] == "b"
+    assert array.feeds["e__1"] == array.feeds["re_2_l"] == "vss"
+    assert "bias" not in array.feeds.values()
+    assert "Lb_head rb_head_l b__3 1.2e-11" in array.text.splitlines()
+    assert "K2 Le_1 Le_2 0.35" in array.text.splitlines()
+
+
+@pytest.mark.parametrize("count, currents", [
+    (8, (12.8, 16.0, 18.8)), (4, (6.4, 8.0, 9.4)), (2, (3.2, 4.0, 4.7)), (6, (9.6, 12.0, 14.1))])
+def test_array_default_currents_scale_with_the_count(count, currents):
+    array = device_msg.Array("cell", "", device_msg.ARRAY_PORTS, tuple(f"xq{n}" for n in range(count)), {})
+    assert array.default_currents() == currents
+
+
+def drop_line(text, line):
+    assert text.count(line + "\n") == 1, line
+    return text.replace(line + "\n", "")
+
+
+@pytest.mark.parametrize("netlist, sidecar, message", [
+    (ARRAY_NETLIST, drop_line(ARRAY_SIDECAR, "L Rb_head 1.2e-11"), "no L line in the sidecar: rb_head"),
+    (ARRAY_NETLIST, ARRAY_SIDECAR + "L Rghost 1e-12\n", "name no resistor .*: rghost"),
+    (ARRAY_NETLIST, "", "holds no L line"),
+    (ARRAY_NETLIST, ARRAY_SIDECAR.replace("L Rc_1 4.4e-12", "L Rc_1 4.4e-1x"), "cannot read the number"),
+    (drop_line(ARRAY_NETLIST, ".ends emitter_array_2"), ARRAY_SIDECAR, "has no .ends"),
+    ("+ tc1=0.0032\n" + ARRAY_NETLIST, ARRAY_SIDECAR, "continuation with no card"),
+    (ARRAY_NETLIST.replace("Rb_2 b__4 b__2 0.93", "+ Rb_2 b__4 b__2 0.93"), ARRAY_SIDECAR, "name no resistor .*: rb_2"),
+    (ARRAY_NETLIST.replace("Rc_2 c__3 c__2 0.71 tc1=0.0032", "Rc_2 c__3"), ARRAY_SIDECAR, "resistor Rc_2: cannot read"),
+    (ARRAY_NETLIST.replace("XQ2 c__2 b__2 e__2 vss npn13G2", "XQ2 c__2 b__2 e__2 npn13G2"), ARRAY_SIDECAR,
+     "XQ2: npn13G2 takes the nodes c b e bn"),
+    (ARRAY_NETLIST.replace(" npn13G2 Nx=1", " npn13G3 Nx=1"), ARRAY_SIDECAR, "holds no npn13G2"),
+    (ARRAY_NETLIST.replace(ARRAY_SUBCKT, ".subckt emitter_array_2 c b vss"), ARRAY_SIDECAR, r"lacks the port\(s\) bias"),
+    (ARRAY_NETLIST.replace(ARRAY_SUBCKT, ARRAY_SUBCKT + " sub"), ARRAY_SIDECAR, "drives exactly c b bias vss"),
+    (ARRAY_NETLIST.replace("Rb_head b__4 b__3", "Rb_head b__4 c__3"), ARRAY_SIDECAR, "ports c and b are joined"),
+    (ARRAY_NETLIST.replace("Re_2 e__2 vss", "Re_2 c__2 vss"), ARRAY_SIDECAR, "ports c and vss are joined"),
+    ("garbage\n", ARRAY_SIDECAR, "no .subckt emitter_array_2"),
+])
+def test_load_array_refuses(netlist, sidecar, message):
+    with pytest.raises(BenchError, match=message):
+        fixture_array(netlist, sidecar)
+
+
+def test_read_array_needs_both_files(tmp_path):
+    (tmp_path / "cell.spice").write_text(ARRAY_NETLIST)
+    (tmp_path / "cell.lk").write_text(ARRAY_SIDECAR)
+    assert device_msg.read_array(ARRAY, tmp_path / "cell.spice", tmp_path / "cell.lk").count == 2
+    with pytest.raises(BenchError, match="cell.lk: no such file"):
+        device_msg.read_array(ARRAY, tmp_path / "cell.spice", tmp_path / "missing" / "cell.lk")
+    with pytest.raises(BenchError, match="other.spice: no such file"):
+        device_msg.read_array(ARRAY, tmp_path / "other.spice", tmp_path / "cell.lk")
+
+
+def nodesets(deck):
+    return [word for line in deck.splitlines() if line.startswith(".nodeset") for word in line.split()[1:]]
+
+
+def test_array_deck_with_the_servo():
+    lines = device_msg.array_deck_text("slow_hot", fixture_array(), (3.2, 4.0), MODELS).splitlines()
+    assert lines[:4] == ["device_msg slow_hot emitter_array_2", f".lib {MODELS / 'cornerHBT.lib'} hbt_wcs",
+                         f".lib {MODELS / 'cornerRES.lib'} res_wcs", ".temp 85"]
+    for line in ("Xdut c b bias 0 emitter_array_2", "Ibias 0 feed dc 3.2m", "Lc feed sense 1", "Vsense sense c 0",
+                 "Cc c p2 1", "Esense buffered 0 c 0 1", "Rsense buffered held 1", "Csense held 0 1",
+                 "Eb drive 0 vol='0.85+1000*(v(held)-1.2)'", "Vbsense drive bias 0", "Cb b p1 1",
+                 "foreach ma 3.2 4.0", "  alter ibias dc = $ma / 1000", "  let vbias_v = v(bias)",
+                 "  let ib_ua = i(vbsense)*1e6", "  print ic_ma vce_v vbe_v vbias_v ib_ua"):
+        assert line in lines, line
+    assert not any(line.startswith(("Lb ", "Vcc", "Vb ")) for line in lines)
+    starts = nodesets("\n".join(lines))
+    assert starts[:5] == ["v(c)=1.2", "v(b)=0.9", "v(bias)=0.9", "v(buffered)=1.2", "v(held)=1.2"]
+    assert {"v(xdut.c__3)=1.2", "v(xdut.rc_1_l)=1.2", "v(xdut.b__3)=0.9", "v(xdut.rb_head_l)=0.9",
+            "v(xdut.xq1.t)=10", "v(xdut.xq2.t)=10"} <= set(starts)
+    assert not [start for start in starts if "e__" in start or "re_" in start]
+    assert all(len(line.split()) <= 1 + device_msg.NODESET_LINE for line in lines if line.startswith(".nodeset"))
+
+
+def test_array_deck_at_a_bias_voltage():
+    lines = device_msg.array_deck("title", ["* models"], fixture_array(), bias_volts=0.92).splitlines()
+    assert lines[:2] == ["title", "* models"]
+    for line in ("Vcc feed 0 dc 1.2", "Lc feed sense 1", "Vsense sense c 0", "Vb drive 0 dc 0.92",
+                 "Vbsense drive bias 0", "op", "print ic_ma vce_v vbe_v vbias_v ib_ua"):
+        assert line in lines, line
+    assert not any(line.startswith(("Eb", "Esense", "Ibias", "foreach", "alter")) for line in lines)
+    assert nodesets("\n".join(lines))[:4] == ["v(c)=1.2", "v(b)=0.92", "v(bias)=0.92", "v(xdut.rc_feed_l)=1.2"]
+
+
+def test_array_deck_follows_the_port_order():
+    netlist = ARRAY_NETLIST.replace(ARRAY_SUBCKT, ".subckt emitter_array_2 vss bias b c")
+    deck = device_msg.array_deck("title", [], fixture_array(netlist), currents_ma=(4.0,))
+    assert "Xdut 0 bias b c emitter_array_2" in deck.splitlines()
+
+
+@pytest.mark.parametrize("currents, volts, message", [
+    ((4.0,), 0.9, "either collector currents or a bias voltage"),
+    (None, None, "either collector currents or a bias voltage"),
+    ((), None, "no collector current"),
+    (None, 0.0, "not a positive number"),
+    (None, -0.9, "not a positive number"),
+    (None, math.nan, "not a positive number"),
+])
+def test_array_deck_refuses(currents, volts, message):
+    with pytest.raises(BenchError, match=message):
+        device_msg.array_deck("title", [], fixture_array(), currents_ma=currents, bias_volts=volts)
+
+
+def test_read_array_points_of_a_case_log():
+    [point] = read_points(ARRAY_LOG, "typical", 2, (4.0,), ARRAY)
+    assert point.label == "typical,emitter_array_2,4mA"
+    assert list(point.figures) == list(device_msg.ARRAY_FIGURES)
+    assert point.figures["vbias_v"] == 0.933361001511
+    assert point.figures["ib_ua"] == 8.835370373106
+    assert point.figures["gain_db"] == 11.03565477908
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("vbias_v = 9.333610015110e-01\n", "", r"typical,emitter_array_2,4mA: no vbias_v"),
+    ("ib_ua = 8.835370373106e+00\n", "", r"no ib_ua"),
+    ("point_ma = 4.000000000000e+00", "point_ma = 4.1", r"typical emitter_array_2: the log holds the points \[4.1\]"),
+    ("ic_ma = 4.000000000000e+00", "ic_ma = 4.1", "does not hold the set 4 mA"),
+    ("vbias_v = 9.333610015110e-01", "vbias_v = 9.3336100.5110e-01", "cannot read the number"),
+])
+def test_read_array_points_refuses(old, new, message):
+    with pytest.raises(BenchError, match=message):
+        read_points(edited(ARRAY_LOG, old, new), "typical", 2, (4.0,), ARRAY)
+
+
+@pytest.mark.parametrize("ib, holds", [
+    ("1.0e-12", True), ("0.0", False), ("-1.0e-12", False), ("3.99999e+03", True), ("4.0e+03", False)])
+def test_base_current_must_lie_between_zero_and_ic(ib, holds):
+    log = edited(ARRAY_LOG, "ib_ua = 8.835370373106e+00", f"ib_ua = {ib}")
+    if holds:
+        assert read_points(log, "typical", 2, (4.0,), ARRAY)[0].figures["ib_ua"] == float(ib)
+    else:
+        with pytest.raises(BenchError, match="base current .* is not between 0 and Ic"):
+            read_points(log, "typical", 2, (4.0,), ARRAY)
+
+
+def test_a_run_without_bare_counts_or_arrays_fails(tmp_path):
+    with pytest.raises(BenchError, match="nothing to run"):
+        device_msg.run(tmp_path, ("typical",), (), None, ())
+
+
+def test_a_bare_read_keeps_the_bare_figures():
+    assert list(read_points(LOG, "typical", 8, (4.0, 6.0))[0].figures) == list(device_msg.FIGURES)
+
+
+def recorded_array_sweeps(monkeypatch):
+    calls = []
+
+    def record(out, corner, array, currents):
+        calls.append((corner, array.cell, currents))
+        return []
+
+    monkeypatch.setattr(device_msg, "run_array_sweep", record)
+    return calls
+
+
+def array_files(tmp_path, cell=ARRAY):
+    (tmp_path / f"{cell}.spice").write_text(ARRAY_NETLIST.replace(ARRAY, cell))
+    (tmp_path / f"{cell}.lk").write_text(ARRAY_SIDECAR)
+    return ["--netlist", str(tmp_path / f"{cell}.spice"), "--sidecar", str(tmp_path / f"{cell}.lk")]
+
+
+def test_array_plan(monkeypatch, tmp_path):
+    bare = recorded_sweeps(monkeypatch)
+    arrays = recorded_array_sweeps(monkeypatch)
+    assert device_msg.main(["--out", str(tmp_path), "--array", ARRAY, *array_files(tmp_path)]) == 0
+    assert bare == []
+    assert arrays == [(corner, ARRAY, (3.2, 4.0, 4.7)) for corner in ("typical", "slow_hot", "fast_cold")]
+
+
+def test_a_count_with_an_array_runs_both(monkeypatch, tmp_path):
+    bare = recorded_sweeps(monkeypatch)
+    arrays = recorded_array_sweeps(monkeypatch)
+    assert device_msg.main(["--out", str(tmp_path), "--corner", "slow_hot", "--count", "2", "--currents", "4",
+                            "--array", ARRAY, *array_files(tmp_path)]) == 0
+    assert bare == [("slow_hot", 2, (4.0,))]
+    assert arrays == [("slow_hot", ARRAY, (4.0,))]
+
+
+def test_arrays_default_to_the_pex_folder(monkeypatch, tmp_path):
+    arrays = recorded_array_sweeps(monkeypatch)
+    pex = tmp_path / "pex"
+    pex.mkdir()
+    array_files(pex, "emitter_array_8")
+    array_files(pex, "emitter_array_4")
+    monkeypatch.setattr(device_msg, "PEX", pex)
+    assert device_msg.main(["--out", str(tmp_path), "--corner", "typical", "--array", "emitter_array_8",
+                            "--array", "emitter_array_4"]) == 0
+    assert arrays == [("typical", "emitter_array_8", (3.2, 4.0, 4.7)), ("typical", "emitter_array_4", (3.2, 4.0, 4.7))]
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--netlist", "x.spice"], "need exactly one --array"),
+    (["--array", ARRAY, "--array", "other", "--sidecar", "x.lk"], "need exactly one --array"),
+    (["--array", ARRAY, "--array", ARRAY], "repeats a cell"),
+    (["--array", ARRAY, "--netlist", "missing.spice", "--sidecar", "missing.lk"], "missing.spice: no such file"),
+])
+def test_array_options_refused(monkeypatch, capsys, tmp_path, arguments, message):
+    calls = recorded_array_sweeps(monkeypatch)
+    monkeypatch.chdir(tmp_path)
+    assert device_msg.main(["--out", str(tmp_path), *arguments]) == 1
+    out, err = capsys.readouterr()
+    assert message in err
+    assert out == "" and calls == []
+
+
+def test_array_bench_with_ngspice(tmp_path):
+    done = bench("--corner", "typical", "--currents", "4", "--array", ARRAY, "--netlist",
+                 str(CASES / "array_extracted.spice"), "--sidecar", str(CASES / "array_extracted.lk"),
+                 "--out", str(tmp_path))
+    assert done.returncode == 0, done.stderr
+    assert done.stderr == ""
+    values = {}
+    for line in done.stdout.splitlines():
+        match = re.fullmatch(r"([a-z0-9_]+)\[typical,emitter_array_2,4mA\] = (\S+)", line)
+        assert match, line
+        values[match.group(1)] = float(match.group(2))
+    assert list(values) == list(device_msg.ARRAY_FIGURES)
+    assert all(math.isfinite(value) for value in values.values())
+
+    assert values["ic_ma"] == pytest.approx(4.0, rel=1e-6)
+    assert values["vce_v"] == pytest.approx(1.2, abs=1e-3)
+    assert 0 < values["ib_ua"] < 100
+    assert values["vbias_v"] > values["vbe_v"] > 0.8
+    check_gains(values)
+    deck = (tmp_path / "typical_emitter_array_2" / "device_msg.sp").read_text()
+    assert "Xdut c b bias 0 emitter_array_2" in deck.splitlines()

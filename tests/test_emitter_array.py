@@ -10,7 +10,7 @@ from ustor_quad.primitives.emitter_array import PITCH_NX1_UM, PITCH_PER_NX_UM
 # PARAMETER RULES
 @pytest.mark.parametrize("instances", [2, 8, 16])
 def test_instances_inside(instances: int) -> None:
-    assert EmitterArray(instances=instances).instances == instances
+    assert EmitterArray(instances=instances, feed_um=4.0).instances == instances
 
 
 def test_one_instance_is_no_array() -> None:
@@ -51,7 +51,7 @@ def test_feed_width_limits() -> None:
     assert EmitterArray(feed_um=2.0).feed_um == 2.0
     with pytest.raises(ParameterError, match="TopMetal2 width"):
         EmitterArray(feed_um=1.99)
-    row = EmitterArray(instances=2).row_length_um()
+    row = EmitterArray(instances=2, feed_um=4.0).row_length_um()
     assert row == pytest.approx(4.9 + 1.85)
     assert EmitterArray(instances=2, feed_um=row).feed_um == row
     with pytest.raises(ParameterError, match="wider than the strap"):
@@ -124,3 +124,5 @@ def test_split_feeds_stand_apart() -> None:
     assert EmitterArray(instances=4, feeds=2, feed_um=5.35).feeds == 2
     with pytest.raises(ParameterError, match="too close"):
         EmitterArray(instances=4, feeds=2, feed_um=5.36)
+    with pytest.raises(ParameterError, match="too close"):
+        EmitterArray(instances=4, feeds=2)

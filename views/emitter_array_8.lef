@@ -6,14 +6,14 @@ MACRO emitter_array_8
   CLASS BLOCK ;
   ORIGIN 0.000 0.000 ;
   FOREIGN emitter_array_8 0.000 0.000 ;
-  SIZE 46.400 BY 20.030 ;
+  SIZE 46.400 BY 34.030 ;
   SYMMETRY X Y ;
   PIN c
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER TopMetal2 ;
-      RECT 22.800 14.030 26.800 18.030 ;
+      RECT 20.800 24.030 28.800 32.030 ;
     END
   END c
   PIN b
@@ -21,7 +21,7 @@ MACRO emitter_array_8
     USE SIGNAL ;
     PORT
       LAYER TopMetal2 ;
-      RECT 22.800 2.000 26.800 6.000 ;
+      RECT 20.800 2.000 28.800 10.000 ;
     END
   END b
   PIN bias
@@ -29,7 +29,7 @@ MACRO emitter_array_8
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-      RECT 0.220 0.870 1.180 1.170 ;
+      RECT 0.220 6.370 1.180 6.670 ;
     END
   END bias
   PIN vss
@@ -42,47 +42,60 @@ MACRO emitter_array_8
   END vss
   OBS
     LAYER Metal1 ;
-      RECT 0.220 7.250 1.180 7.750 ;
-      RECT 6.675 8.000 8.625 9.000 ;
-      RECT 11.575 8.000 13.525 9.000 ;
-      RECT 16.475 8.000 18.425 9.000 ;
-      RECT 21.375 8.000 23.325 9.000 ;
-      RECT 26.275 8.000 28.225 9.000 ;
-      RECT 31.175 8.000 33.125 9.000 ;
-      RECT 36.075 8.000 38.025 9.000 ;
-      RECT 40.975 8.000 42.925 9.000 ;
-      RECT 6.725 11.030 8.575 12.030 ;
-      RECT 11.625 11.030 13.475 12.030 ;
-      RECT 16.525 11.030 18.375 12.030 ;
-      RECT 21.425 11.030 23.275 12.030 ;
-      RECT 26.325 11.030 28.175 12.030 ;
-      RECT 31.225 11.030 33.075 12.030 ;
-      RECT 36.125 11.030 37.975 12.030 ;
-      RECT 41.025 11.030 42.875 12.030 ;
-      POLYGON 3.200 0.000 3.200 20.030 46.400 20.030 46.400 0.000 ;
+      RECT 0.220 12.750 1.180 13.250 ;
+      RECT 6.675 15.000 8.625 16.000 ;
+      RECT 11.575 15.000 13.525 16.000 ;
+      RECT 16.475 15.000 18.425 16.000 ;
+      RECT 21.375 15.000 23.325 16.000 ;
+      RECT 26.275 15.000 28.225 16.000 ;
+      RECT 31.175 15.000 33.125 16.000 ;
+      RECT 36.075 15.000 38.025 16.000 ;
+      RECT 40.975 15.000 42.925 16.000 ;
+      RECT 6.725 18.030 8.575 19.030 ;
+      RECT 11.625 18.030 13.475 19.030 ;
+      RECT 16.525 18.030 18.375 19.030 ;
+      RECT 21.425 18.030 23.275 19.030 ;
+      RECT 26.325 18.030 28.175 19.030 ;
+      RECT 31.225 18.030 33.075 19.030 ;
+      RECT 36.125 18.030 37.975 19.030 ;
+      RECT 41.025 18.030 42.875 19.030 ;
+      POLYGON 3.200 0.000 3.200 34.030 46.400 34.030 46.400 0.000 ;
     LAYER Metal2 ;
-      POLYGON 22.800 2.000 22.800 6.000 0.220 6.000 0.220 9.000 42.925 9.000 42.925 6.000 26.800 6.000 26.800 2.000 ;
-      RECT 6.725 9.235 8.575 10.790 ;
-      RECT 11.625 9.235 13.475 10.790 ;
-      RECT 16.525 9.235 18.375 10.790 ;
-      RECT 21.425 9.235 23.275 10.790 ;
-      RECT 26.325 9.235 28.175 10.790 ;
-      RECT 31.225 9.235 33.075 10.790 ;
-      RECT 36.125 9.235 37.975 10.790 ;
-      RECT 41.025 9.235 42.875 10.790 ;
-      POLYGON 6.725 11.030 6.725 14.030 22.800 14.030 22.800 18.030 26.800 18.030 26.800 14.030 42.875 14.030 42.875 11.030 ;
+      POLYGON 12.225 2.000 12.225 10.000 0.220 10.000 0.220 16.000 42.925 16.000 42.925 10.000 37.375 10.000 37.375 2.000 29.375 2.000 29.375 10.000 20.225 10.000 20.225 2.000 ;
+      RECT 6.725 16.235 8.575 17.790 ;
+      RECT 11.625 16.235 13.475 17.790 ;
+      RECT 16.525 16.235 18.375 17.790 ;
+      RECT 21.425 16.235 23.275 17.790 ;
+      RECT 26.325 16.235 28.175 17.790 ;
+      RECT 31.225 16.235 33.075 17.790 ;
+      RECT 36.125 16.235 37.975 17.790 ;
+      RECT 41.025 16.235 42.875 17.790 ;
+      POLYGON 6.725 18.030 6.725 24.030 12.225 24.030 12.225 32.030 20.225 32.030 20.225 24.030 29.375 24.030 29.375 32.030 37.375 32.030 37.375 24.030 42.875 24.030 42.875 18.030 ;
     LAYER Metal3 ;
-      RECT 22.800 2.000 26.800 6.000 ;
-      RECT 22.800 14.030 26.800 18.030 ;
+      RECT 12.225 2.000 20.225 10.000 ;
+      RECT 29.375 2.000 37.375 10.000 ;
+      RECT 12.225 24.030 20.225 32.030 ;
+      RECT 29.375 24.030 37.375 32.030 ;
     LAYER Metal4 ;
-      RECT 22.800 2.000 26.800 6.000 ;
-      RECT 22.800 14.030 26.800 18.030 ;
+      RECT 12.225 2.000 20.225 10.000 ;
+      RECT 29.375 2.000 37.375 10.000 ;
+      RECT 12.225 24.030 20.225 32.030 ;
+      RECT 29.375 24.030 37.375 32.030 ;
     LAYER Metal5 ;
-      RECT 22.800 2.000 26.800 6.000 ;
-      RECT 22.800 14.030 26.800 18.030 ;
+      RECT 12.225 2.000 20.225 10.000 ;
+      RECT 29.375 2.000 37.375 10.000 ;
+      RECT 12.225 24.030 20.225 32.030 ;
+      RECT 29.375 24.030 37.375 32.030 ;
     LAYER TopMetal1 ;
-      RECT 22.800 2.000 26.800 6.000 ;
-      RECT 22.800 14.030 26.800 18.030 ;
+      RECT 12.225 2.000 20.225 10.000 ;
+      RECT 29.375 2.000 37.375 10.000 ;
+      RECT 12.225 24.030 20.225 32.030 ;
+      RECT 29.375 24.030 37.375 32.030 ;
+    LAYER TopMetal2 ;
+      RECT 12.225 2.000 20.800 10.000 ;
+      RECT 28.800 2.000 37.375 10.000 ;
+      RECT 12.225 24.030 20.800 32.030 ;
+      RECT 28.800 24.030 37.375 32.030 ;
   END
 END emitter_array_8
 

@@ -14,6 +14,7 @@ import numpy as np
 
 from .. import kit, rf, stability
 from ..benches import hybrid_sp
+from ..benches.device_msg import ARRAY_PORTS
 from ..blocks.branch_amplifier import BranchAmplifier, Stage
 from ..blocks.quad_hybrid import QuadHybrid
 
@@ -132,12 +133,73 @@ def bias_cards(branch: str, bias: Bias, code: int) -> list[str]:
 
 
 @dataclass(frozen=True)
+class ArrayModel:
+    """An extracted emitter array, its inductance merged, that stands in for each stage's bare instances."""
+    cell: str
+    instances: int
+    text: str  # the merged .subckt
+
+
+@dataclass(frozen=True)
 class Design:
     branch: BranchAmplifier = field(default_factory=BranchAmplifier)
     bias: Bias = field(default_factory=Bias)
+    array: ArrayModel | None = None
 
     def amplifier(self) -> BranchAmplifier:
         return biased(self.branch, self.bias)
+
+    def model_spice(self) -> str:
+        text = self.amplifier().model_spice()
+        if self.array is None:
+            return text
+        return self.array.text + "\n" + with_arrays(text, self.array, len(self.branch.stages))
+
+
+def with_arrays(model: str, array: ArrayModel, stages: int) -> str:
+    """Each stage's npn13G2 cards replaced by one array instance on the same collector, base and emitter.
+
+    The array's bias pin goes to the base node, so its ballast lies across its own base wiring and the
+    branch keeps its own bias feed at the stub ends.
+    """
+    kept = []
+    found: dict[int, list[list[str]]] = {}
+    for line in model.splitlines():
+        words = line.split()
+        match = re.fullmatch(r"Xq(\d+)_\d+", words[0]) if words else None
+        if match and "npn13G2" in words:
+            found.setdefault(int(match.group(1)), []).append(words[1:5])
+            if len(found[int(match.group(1))]) == 1:
+                kept.append(f"@array{match.group(1)}")
+            continue
+        kept.append(line)
+    if sorted(found) != list(range(1, stages + 1)):
+        raise StudyError(f"the model has transistors for stages {sorted(found)}, not 1 to {stages}")
+    for number, cards in found.items():
+        if len(cards) != array.instances:
+            raise StudyError(f"stage {number} has {len(cards)} instances; the array {array.cell} has {array.instances}")
+        if any(card != cards[0] for card in cards):
+            raise StudyError(f"stage {number}: its instances do not share their nodes")
+    text = "\n".join(kept)
+    for number, cards in found.items():
+        collector, base, emitter, _ = cards[0]
+        text = text.replace(f"@array{number}", f"Xq{number}_array {collector} {base} {base} {emitter} {array.cell}")
+    return text
+
+
+def array_model(cell: str, netlist: Path, sidecar: Path) -> ArrayModel:
+    for path in (netlist, sidecar):
+        if not path.is_file():
+            raise StudyError(f"{path}: no such file")
+    try:
+        merged = hybrid_sp.merge_inductance(netlist.read_text(), hybrid_sp.read_sidecar(sidecar.read_text()), cell,
+                                            ARRAY_PORTS)
+    except hybrid_sp.BenchError as error:
+        raise StudyError(f"array {cell}: {error}") from error
+    instances = sum(1 for line in merged.text.splitlines() if "npn13G2" in line.split())
+    if instances == 0:
+        raise StudyError(f"array {cell} holds no npn13G2")
+    return ArrayModel(cell, instances, merged.text)
 
 
 CURRENTS_OUTPUT = "currents.txt"
@@ -154,7 +216,7 @@ def branch_deck(design: Design, corner: Corner, code: int, sweeps: Sequence[str]
     return "\n".join([
         f"branch_study branch {corner.name}",
         header(corner),
-        amplifier.model_spice(),
+        design.model_spice(),
         "Vsense_a_in in branch_a_in dc 0",
         "Vsense_a_out branch_a_out out dc 0",
         f"Xa branch_a_in branch_a_out bias_a vcc 0 {amplifier.cell_name}",
@@ -176,7 +238,7 @@ def driver_netlist(design: Design, hybrid: QuadHybrid, corner: Corner, codes: tu
     cell = amplifier.cell_name
     return [
         hybrid.model_spice(),
-        amplifier.model_spice(),
+        design.model_spice(),
         f"Xhin rfin hin_a iso_in hin_b 0 {hybrid.cell_name}",
         f"Xhout rfout hout_b iso_out hout_a 0 {hybrid.cell_name}",
         "Vsense_a_in hin_a branch_a_in dc 0",
@@ -328,7 +390,8 @@ def currents_cards(branches: Sequence[str], design: Design) -> list[str]:
     lines = []
     for branch in branches:
         for number in range(1, len(design.branch.stages) + 1):
-            lines.append(f"let ic_{branch}_{number} = @q.x{branch}.xq{number}_0.qnpn13g2[ic]")
+            instance = f"xq{number}_array.xq0" if design.array else f"xq{number}_0"  # the extraction names Q0 first
+            lines.append(f"let ic_{branch}_{number} = @q.x{branch}.{instance}.qnpn13g2[ic]")
     names = [f"ic_{branch}_{number}" for branch in branches for number in range(1, len(design.branch.stages) + 1)]
     lines.append(f"print {' '.join(names)} > {CURRENTS_OUTPUT}")
     return lines
@@ -674,11 +737,16 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--gain", type=float, default=Goal.gain_db, help="slow_hot gain goal of the tuning, dB")
     parser.add_argument("--branch-s22", type=float, default=Goal.branch_s22_db,
                         help="goal for the branch alone's S22 over 90 to 100 GHz in the tuning, dB")
+    parser.add_argument("--array", nargs=3, metavar=("CELL", "NETLIST", "SIDECAR"),
+                        help="an extracted emitter array in place of each stage's bare instances")
     arguments = parser.parse_args(argv)
     folder = arguments.folder or ROOT / "build" / "branch_study" / arguments.attempt
     try:
         corners, rows = load_limits()
         design = ATTEMPTS[arguments.attempt]
+        if arguments.array:
+            cell, netlist, sidecar = arguments.array
+            design = replace(design, array=array_model(cell, Path(netlist), Path(sidecar)))
         hybrid = QuadHybrid()
         if arguments.tune:
             goal = Goal(gain_db=arguments.gain, branch_s22_db=arguments.branch_s22)

@@ -28,6 +28,7 @@ VBE_START = 0.85
 VBE_NODESET = 0.9
 DRIVE_GAIN = 1000.0  # V/V from collector error to base, so Vce holds within 0.1 mV
 THERMAL_START = 10.0  # K, nodeset of each instance's thermal node
+NODESET_LINE = 8  # entries per .nodeset card
 FREQUENCY_HZ = 94e9
 Z0 = 50.0
 DECK = "device_msg.sp"
@@ -73,6 +74,7 @@ class Array:
     text: str  # the extracted netlist with the sidecar's inductance merged in
     ports: tuple[str, ...]
     transistors: tuple[str, ...]  # the npn13G2 cards of the cell, lower case
+    feeds: dict[str, str]  # inner node: the port that it reaches through resistors and inductors
 
     @property
     def count(self) -> int:
@@ -108,9 +110,8 @@ def checked_count(count: int) -> int:
 
 
 # EXTRACTED ARRAY
-def transistors(netlist: str, cell: str) -> tuple[str, ...]:
-    """Names of the npn13G2 cards written directly in the cell's .subckt."""
-    names = []
+def _cell_cards(netlist: str, cell: str) -> list[list[str]]:
+    cards = []
     inside = False
     for line in logical_lines(netlist):
         words = line.split()
@@ -121,20 +122,49 @@ def transistors(netlist: str, cell: str) -> tuple[str, ...]:
             inside = len(words) > 1 and words[1].lower() == cell.lower()
         elif card == ".ends":
             inside = False
-        elif inside and card.startswith("x"):
-            nodes = [word for word in words[1:] if "=" not in word]
-            if nodes and nodes[-1].lower() == DEVICE.lower():
-                if len(nodes) != 5:
-                    raise BenchError(f"{words[0]}: {DEVICE} takes the nodes c b e bn, not {' '.join(nodes[:-1])!r}")
-                names.append(card)
+        elif inside:
+            cards.append(words)
+    return cards
+
+
+def transistors(cards: list[list[str]], cell: str) -> tuple[str, ...]:
+    """Names of the npn13G2 cards written directly in the cell's .subckt."""
+    names = []
+    for words in cards:
+        nodes = [word for word in words[1:] if "=" not in word]
+        if words[0].lower().startswith("x") and nodes and nodes[-1].lower() == DEVICE.lower():
+            if len(nodes) != 5:
+                raise BenchError(f"{words[0]}: {DEVICE} takes the nodes c b e bn, not {' '.join(nodes[:-1])!r}")
+            names.append(words[0].lower())
     if not names:
         raise BenchError(f".subckt {cell} holds no {DEVICE}")
     return tuple(names)
 
 
+def feeds(cards: list[list[str]], cell: str) -> dict[str, str]:
+    """Inner nodes that reach a port through resistors and inductors, with that port."""
+    parent: dict[str, str] = {}
+
+    def root(node: str) -> str:
+        while parent.setdefault(node, node) != node:
+            node = parent[node]
+        return node
+
+    for words in cards:
+        if words[0][0].lower() in "rl" and len(words) >= 3:
+            parent[root(words[1].lower())] = root(words[2].lower())
+    reached: dict[str, str] = {}
+    for port in ARRAY_PORTS:
+        if root(port) in reached:
+            raise BenchError(f".subckt {cell}: the ports {reached[root(port)]} and {port} are joined by resistors")
+        reached[root(port)] = port
+    return {node: reached[root(node)] for node in parent if node not in ARRAY_PORTS and root(node) in reached}
+
+
 def load_array(cell: str, netlist: str, sidecar: str) -> Array:
     merged = merge_inductance(netlist, read_sidecar(sidecar), cell, ARRAY_PORTS)
-    return Array(cell, merged.text, merged.ports, transistors(merged.text, cell))
+    cards = _cell_cards(merged.text, cell)
+    return Array(cell, merged.text, merged.ports, transistors(cards, cell), feeds(cards, cell))
 
 
 def read_array(cell: str, netlist: Path, sidecar: Path) -> Array:
@@ -191,7 +221,7 @@ def _control(operating: tuple[str, ...], currents_ma: tuple[float, ...] | None) 
     return [".control", "set num_threads=1", "set numdgt=12", *body, ".endc", ".end"]
 
 
-def _deck(title: str, models: list[str], device: list[str], collector: str, base: list[str], nodeset: str,
+def _deck(title: str, models: list[str], device: list[str], collector: str, base: list[str], nodesets: list[str],
           control: list[str]) -> str:
     return "\n".join([
         title,
@@ -213,7 +243,7 @@ def _deck(title: str, models: list[str], device: list[str], collector: str, base
         f"V1 p1 0 dc 0 ac 1 portnum 1 z0 {Z0:g}",
         f"V2 p2 0 dc 0 ac 1 portnum 2 z0 {Z0:g}",
         "",
-        nodeset,
+        *nodesets,
         "",
         *control,
     ]) + "\n"
@@ -223,10 +253,10 @@ def _servo(node: str, sensed: str = "c") -> str:
     return f"Eb {node} 0 vol='{VBE_START:g}+{DRIVE_GAIN:g}*(v({sensed})-{VCE:g})'"
 
 
-def _thermal(instances: list[str]) -> str:
+def _thermal(instances: list[str]) -> list[str]:
     # Start the thermal nodes warm. From a zero rise the VBIC temperature limiter sees NaN at 85 C,
     # and gmin and source stepping then fail at every point.
-    return " ".join(f"v({instance}.t)={THERMAL_START:g}" for instance in instances)
+    return [f"v({instance}.t)={THERMAL_START:g}" for instance in instances]
 
 
 def deck_text(corner: str, count: int, currents_ma: tuple[float, ...], models: Path) -> str:
@@ -234,14 +264,14 @@ def deck_text(corner: str, count: int, currents_ma: tuple[float, ...], models: P
     checked_count(count)
     checked_currents(currents_ma)
     instances = [f"X{number} c b 0 0 {DEVICE} Nx=1" for number in range(1, count + 1)]
-    thermal = _thermal([f"x{number}" for number in range(1, count + 1)])
+    thermal = " ".join(_thermal([f"x{number}" for number in range(1, count + 1)]))
     return _deck(
         f"device_msg {corner} N{count}",
         [f".lib {models / 'cornerHBT.lib'} {section}", f".temp {temperature:g}"],
         ["* DEVICE", *instances],
         f"Ibias 0 feed dc {currents_ma[0]!r}m",
         [_servo("drive"), "Lb drive b 1"],
-        f".nodeset v(c)={VCE:g} v(b)={VBE_NODESET:g} {thermal}",
+        [f".nodeset v(c)={VCE:g} v(b)={VBE_NODESET:g} {thermal}"],
         _control(OPERATING, currents_ma),
     )
 
@@ -258,7 +288,6 @@ def array_deck(title: str, models: list[str], array: Array, currents_ma: tuple[f
     nodes = {"c": "c", "b": "b", "bias": "bias", "vss": "0"}
     device = ["* ARRAY", *array.text.splitlines(), f"{ARRAY_INSTANCE} {' '.join(nodes[port] for port in array.ports)} "
               f"{array.cell}"]
-    thermal = _thermal([f"{ARRAY_INSTANCE.lower()}.{name}" for name in array.transistors])
     if currents_ma is not None:
         checked_currents(currents_ma)
         collector = f"Ibias 0 feed dc {currents_ma[0]!r}m"
@@ -266,6 +295,7 @@ def array_deck(title: str, models: list[str], array: Array, currents_ma: tuple[f
         # AC as well, and without the filter it fed 1000 v(c) back into the bias pin at 94 GHz.
         drive = ["Esense buffered 0 c 0 1", "Rsense buffered held 1", "Csense held 0 1", _servo("drive", "held")]
         start = VBE_NODESET
+        held = ["buffered", "held"]
     else:
         assert bias_volts is not None
         if not (math.isfinite(bias_volts) and bias_volts > 0):
@@ -273,10 +303,20 @@ def array_deck(title: str, models: list[str], array: Array, currents_ma: tuple[f
         collector = f"Vcc feed 0 dc {VCE:g}"
         drive = [f"Vb drive 0 dc {bias_volts!r}"]
         start = bias_volts
-    # Leave the collector out of the nodeset. With v(c) there the op converged on a false point where the
-    # ballast's internal nodes sat at 1 V and 2 V and the bias source gave no current.
-    return _deck(title, models, device, collector, [*drive, "Vbsense drive bias 0"],
-                 f".nodeset v(b)={start:g} v(bias)={start:g} {thermal}", _control(ARRAY_OPERATING, currents_ma))
+        held = []
+    # Start every inner node at the voltage of the port that it reaches through the straps. With the ports
+    # alone the op failed for 4 and 8 instances at some corners, and with v(c) among them it converged on a
+    # false point where the bias source gave no current.
+    level = {"c": VCE, "b": start, "bias": start}
+    inside = ARRAY_INSTANCE.lower()
+    starts = [f"v({node})={level[node]:g}" for node in ("c", "b", "bias")]
+    starts += [f"v({node})={VCE:g}" for node in held]
+    starts += [f"v({inside}.{node})={level[port]:g}" for node, port in array.feeds.items() if port in level]
+    starts += _thermal([f"{inside}.{name}" for name in array.transistors])
+    nodesets = [f".nodeset {' '.join(starts[first:first + NODESET_LINE])}"
+                for first in range(0, len(starts), NODESET_LINE)]
+    return _deck(title, models, device, collector, [*drive, "Vbsense drive bias 0"], nodesets,
+                 _control(ARRAY_OPERATING, currents_ma))
 
 
 def array_deck_text(corner: str, array: Array, currents_ma: tuple[float, ...], models: Path) -> str:
@@ -384,11 +424,11 @@ def models_folder() -> Path:
     return folder
 
 
-def simulate(folder: Path, text: str) -> str:
+def simulate(folder: Path, text: str, name: str = DECK) -> str:
     """The log of one ngspice session on the deck text, run in its own folder."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / LOG).unlink(missing_ok=True)
-    deck = folder / DECK
+    deck = folder / name
     deck.write_text(text)
     run_ngspice(folder, deck)
     log = folder / LOG

@@ -38,9 +38,9 @@ class EmitterArray(Generator):
     instances: int = 8
     nx: int = 1
     pitch_um: float = PITCH_NX1_UM
-    collector_strap_um: float = 3.0  # Metal2 strap width across the row
-    base_strap_um: float = 3.0
-    feed_um: float = 4.0  # side of each via stack and its TopMetal2 pad
+    collector_strap_um: float = 6.0  # Metal2 strap width across the row
+    base_strap_um: float = 6.0
+    feed_um: float = 8.0  # side of each via stack and its TopMetal2 pad
     collector_side: str = "north"  # the base feed is on the other side
     feeds: int = 1  # via stacks along each strap; two are joined on TopMetal2
     ballast_ohm: float = 1600.0

@@ -55,6 +55,62 @@ The bench exits with 1 and prints nothing on stdout if ngspice reports an error,
 
 `tests/test_device_msg.py` runs the bench at one point (typical, N = 8, 10 mA) and recomputes MSG, K, MAG and h21 with numpy from the printed S parameters. MSG must agree within 0.01 dB, which catches a `db()` factor of 2, and K within 1e-6. A lossy pad run through the same control lines checks the MAG branch.
 
+## Extracted array
+
+The same sweep runs on the extracted EmitterArray cell in place of the bare instances. The cell's netlist (`build/pex/<cell>.spice`) is merged with its sidecar (`build/pex/<cell>.lk`) by `hybrid_sp.merge_inductance`, so each L is placed in series with its resistor and each K line couples two of them. A resistor without an L line is refused. The subcircuit must have exactly the ports `c`, `b`, `bias` and `vss` (in any order), and it must hold its npn13G2 instances directly.
+
+| Port | Deck node | Connection |
+|---|---|---|
+| `c` | `c` | collector feed, as for the bare instances, and port 2 through `Cc` |
+| `b` | `b` | port 1 through `Cb`, with no choke, because the array's own ballast carries the base current |
+| `bias` | `bias` | driven by the servo through `Vbsense` (0 V), which senses the base current |
+| `vss` | `0` | ground |
+
+The servo `Eb` drives the bias pin directly, so the pin is an AC ground, as the branch's decoupled bias node is. Note that an E source passes its control voltage at AC as well. The servo therefore reads the collector through a buffer and a 1 s low pass (`Esense`, `Rsense`, `Csense`). Without the filter it fed 1000 v(c) into the bias pin at 94 GHz, and MSG of the two-instance test case came out between -15 and -11 dB.
+
+The op needs a start for every inner node. Each node that reaches a port through resistors and inductors gets a nodeset at that port's voltage (1.2 V for the collector side, 0.9 V for the base and bias side), and the thermal nodes start at 10 K as before. With nodesets on the ports alone, the op failed on 4 and 8 instance arrays at some corners. With the collector among them it also converged on a false point where the bias source gave no current. We keep a check against that point: the base current from the bias pin must lie between 0 and Ic. The netlist is refused if two ports are joined by resistors.
+
+The ballast is an rppd, so the deck also loads `cornerRES.lib` (`res_typ`, `res_wcs` and `res_bcs` for typical, slow_hot and fast_cold). The default currents are 12.8, 16 and 18.8 mA per transistor for 8 instances, scaled by N/8 for an array of N (6.4, 8 and 9.4 mA for 4).
+
+```
+.venv/bin/python -m ustor_quad.benches.device_msg --array emitter_array_8 --out build/device_msg
+```
+
+`--netlist` and `--sidecar` replace the files in `build/pex` when one `--array` is given. `--array` can be repeated, and a `--count` given with it runs the bare instances in the same call. The deck and log of each session are kept in `<out>/<corner>_<cell>/`. An array point is printed under its cell name, for example `msg_db[slow_hot,emitter_array_8,16mA] = ...`, and carries two more figures after `vbe_v`.
+
+| Name | Unit | Figure |
+|---|---|---|
+| `vbe_v` | V | base pin voltage at the op (the devices' own Vbe is lower by the strap drop) |
+| `vbias_v` | V | bias pin voltage at the op |
+| `ib_ua` | uA | base current drawn from the bias pin |
+
+## Signoff bench
+
+`ustor_quad/benches/array_sp.py` runs one array deck per corner for signoff. It takes the model libraries and temperature from `$SIGNOFF_HEADER`, the netlist from `$SIGNOFF_NETLIST`, and works in `$SIGNOFF_DIR`. It has two bias modes:
+
+- `--current MA` sets the collector current of the whole array with the servo as above.
+- `--bias-volts V` holds the bias pin at V and the collector at 1.2 V through the choke, so Ic is free to spread in mismatch runs.
+
+```
+.venv/bin/python -m ustor_quad.benches.array_sp --cell emitter_array_8 --sidecar build/pex/emitter_array_8.lk --current 16
+```
+
+It prints `gain_db`, `msg_db`, `k`, `h21_db`, `s21_db` (20 log10 |S21|), `ic_ma`, `vce_v` and `vbias_v` as `name = value` lines, and exits with 1 on any failure, with the same checks as above. In the bias voltage mode Vce must still lie within 1 mV of 1.2 V, but Ic is not checked.
+
+## Emitter feedback estimate
+
+`ustor_quad/analysis/emitter_feedback.py` estimates what a series emitter impedance Ze = R + jwL does to the bare device. It adds Ze to all four entries of the bare two-port's Z at 94 GHz and gives K, MSG and MAG-or-MSG of the result. It reads the printed output of device_msg, which must hold both the bare point and the array point.
+
+```
+mkdir -p build/device_msg
+.venv/bin/python -m ustor_quad.benches.device_msg --count 8 --currents 16 --array emitter_array_8 > build/device_msg/points.txt
+.venv/bin/python -m ustor_quad.analysis.emitter_feedback build/device_msg/points.txt --corner slow_hot --current 16 --array emitter_array_8 --emitter-ph 2
+```
+
+The table gives K, MSG and MAG-or-MSG of the bare instances (`--count`, 8 unless given), of the array as simulated and of the estimate, with the drop of MAG-or-MSG against the bare figure. The printed K and gains of the bare point must follow from its printed S parameters within 1e-6, which catches a log whose lines were mixed up.
+
+The test checks the estimate against ngspice. Eight bare instances at slow_hot and 16 mA, with their emitters and substrate on an ideal 2 pH inductor to ground, simulated at K = 1.1174 and MAG = 9.440 dB. The estimate from the bare run's printed S parameters gave K = 1.1183 and MAG = 9.437 dB, and at 4 pH it gave K = 1.2218 and MAG = 8.606 dB. With the substrate left on ground the simulation moved by 0.05 dB and 0.016 in K, so the estimate treats bn as part of the common lead.
+
 ## Results
 
 Run on Sun Dec 20 01:02:07 UTC 2026 with `.venv/bin/python -m ustor_quad.benches.device_msg` and its default currents of that time (0.5 to 1.75 mA per instance), written to a scratch folder (ngspice 45). K stayed below 1 at every point, so every `gain_db` is MSG.
