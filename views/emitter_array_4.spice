@@ -4,5 +4,5 @@ Xq0 c b vss vss npn13G2 Nx=1
 Xq1 c b vss vss npn13G2 Nx=1
 Xq2 c b vss vss npn13G2 Nx=1
 Xq3 c b vss vss npn13G2 Nx=1
-Xballast_0 b bias vss rppd w=1e-06 l=5.92e-06
+Xballast_0 b bias vss rppd w=1e-06 l=5.05e-07
 .ends emitter_array_4

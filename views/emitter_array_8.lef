@@ -29,7 +29,7 @@ MACRO emitter_array_8
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-      RECT 0.220 6.370 1.180 6.670 ;
+      RECT 0.220 11.785 1.180 12.085 ;
     END
   END bias
   PIN vss

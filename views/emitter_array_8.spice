@@ -8,5 +8,5 @@ Xq4 c b vss vss npn13G2 Nx=1
 Xq5 c b vss vss npn13G2 Nx=1
 Xq6 c b vss vss npn13G2 Nx=1
 Xq7 c b vss vss npn13G2 Nx=1
-Xballast_0 b bias vss rppd w=1e-06 l=5.92e-06
+Xballast_0 b bias vss rppd w=1e-06 l=5.05e-07
 .ends emitter_array_8

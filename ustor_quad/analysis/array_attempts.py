@@ -73,11 +73,17 @@ def main(argv: list[str] | None = None) -> int:
                                      description=f"the recorded layouts of {CELL}, extracted, at {CORNER} and {CURRENT_MA:g} mA")
     parser.add_argument("--attempt", action="append", choices=sorted(ATTEMPTS), help="every attempt unless given")
     parser.add_argument("--folder", type=Path, default=ROOT / "build" / "array_attempts")
+    parser.add_argument("--records", type=Path, help="also write each attempt's lines to RECORDS/NAME.txt")
     arguments = parser.parse_args(argv)
     try:
         for name in arguments.attempt or list(ATTEMPTS):
-            for line in attempt(name, arguments.folder / name):
+            lines = attempt(name, arguments.folder / name)
+            for line in lines:
                 print(line)
+            if arguments.records:
+                arguments.records.mkdir(parents=True, exist_ok=True)
+                header = f"# array_gain attempt {name}, written by python -m ustor_quad.analysis.array_attempts"
+                (arguments.records / f"{name}.txt").write_text("\n".join([header, *lines]) + "\n")
     except (BenchError, ExtractionError, OSError) as error:
         print(f"array_attempts: {error}", file=sys.stderr)
         return 1

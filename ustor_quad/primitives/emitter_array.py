@@ -43,7 +43,7 @@ class EmitterArray(Generator):
     feed_um: float = 8.0  # side of each via stack and its TopMetal2 pad
     collector_side: str = "north"  # the base feed is on the other side
     feeds: int = 1  # via stacks along each strap; two are joined on TopMetal2
-    ballast_ohm: float = 1600.0
+    ballast_ohm: float = 200.0  # the plan's ballast a stage, which keeps the reference's drop equal
     name: str = "emitter_array"
 
     def __post_init__(self) -> None:
