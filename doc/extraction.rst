@@ -56,8 +56,60 @@ How the layout is read
 - cap_cmim is read from each MIM rectangle (top plate through Vmim first, Metal5 bottom plate
   second). rppd is read from its body marker (layer 128), with l between the two contact heads, w
   across them and the substrate tap's net as its third node.
+- npn13G2 is read from the outline the PCell draws on TRANS (26/0), one device per outline, with Nx
+  the emitter windows (EmWind, 33/0) inside it. The collector contact is the one outside nSD.block
+  (7/21) and the base contact the one inside it, which holds for the PCell and its mirror image. The
+  emitter is the Metal1 under the window's centre and the fourth node is the substrate tap's net.
+  An emitter window wider than it is tall (a turned device, whose le and we the kit's LVS misreads),
+  an outline without a window, a window outside every outline and a missing contact each fail.
 - Nets are named by the labels on the metal text layers. The node that holds a label takes the bare
   net name and the other nodes of the net are ``NET__k``.
+
+Transistor wiring
+-----------------
+
+At 94 GHz 1 pH is 0.6 ohm, so the metal between an npn13G2 and its TopMetal2 line is extracted with
+its R and L. A cell that holds an npn13G2 is read twice. The first reading finds the nets of every
+collector and base and the ground net. The second reading cuts the lower-metal shapes of those nets
+into rectangles like a line layer, and the vias on them become elements instead of joins:
+
+- A rectangle of Metal2 to Metal5 on a collector or base net that is a run (the straps) is a section
+  of the line model over the Metal1 ground, with the ground opening probed under it as for TopMetal2.
+  Its L comes from the line model.
+- The cuts of one via layer between two pieces are a via element with R = RPV / n (RPV per cut from
+  the kit's ITF, n cuts) and no temperature coefficient, since the ITF gives none. A chain of via
+  elements through landings that carry nothing else (Metal3 to TopMetal1 pads) is one via stack from
+  its bottom metal to its top metal, with the R of its cuts added. Its L is that of a round tube as
+  high as the stack (the top of the bottom metal to the bottom of the top metal), whose radius has the
+  geometric mean distance of the narrowest landing's cut footprint, a by b:
+
+  .. math::
+
+     L = \frac{\mu_0}{2\pi}\left(h\,\mathrm{asinh}\frac{h}{r} - \sqrt{h^2 + r^2} + r\right),
+     \qquad r = 0.2235\,(a + b)
+
+  The expression is exact for a tube of any length, so it also holds for a single Via1 hop, which is
+  lower than it is wide. For h much larger than r it tends to the thin wire's h (ln(2h/r) - 1).
+- Metal1 of the ground net inside the transistors' outlines is the emitter metal. Its rectangles
+  are runs between their nodes (the emitters and the joins to the ground around them) and each
+  section is a bar with the partial self-inductance of a straight conductor of rectangular section,
+  w by t, as long as the section:
+
+  .. math::
+
+     L = \frac{\mu_0 l}{2\pi}\left(\ln\frac{2l}{w + t} + \frac{1}{2} + 0.2235\,\frac{w + t}{l}\right)
+
+  and R from the Metal1 sheet resistance in one skin depth at 94 GHz. The mutual inductance between
+  sections of one run is left out, which suits the array, where each emitter's current splits to the
+  fingers on both sides of it. The ground net's Metal1 outside the outlines is the reference and has
+  no R or L.
+- The inductances go into the sidecar under the element names (``Rv`` via stacks, ``Rm`` emitter
+  metal, ``Rw`` straps), so the benches merge them as they merge the lines'.
+
+The via elements are kept in the net naming, so every node of a transistor's wiring carries its net's
+name. A cell without an npn13G2 is read once, exactly as before. ``ustor_quad.analysis.array_wiring``
+sums the series R and L of each path of an extracted array (the emitters, the bases and the
+collectors each tied together, against vss, b and c) at 94 GHz, with the capacitance left out.
 
 Code
 ----
@@ -77,10 +129,10 @@ runs it as ``python -m ustor_quad.extract``.
      - TopMetal2 and TopMetal1 cut into pieces, the squat rule, the broadside pairs, the ground opening
        and the R, L and C ladders
    * - ``devices.py``
-     - cap_cmim, rppd and the substrate tap, and the device layers that stop the extraction
+     - cap_cmim, rppd, npn13G2 and the substrate tap, and the device layers that stop the extraction
    * - ``wiring.py``
-     - Metal1 to Metal5 and the MIM top plates as lumps, the vias, and the plate capacitance of lumps
-       and plates
+     - Metal1 to Metal5 and the MIM top plates as lumps, or as a transistor's straps and emitter metal,
+       the vias and via stacks with their R and L, and the plate capacitance of lumps and plates
    * - ``nets.py``
      - the labels, the nodes and their net names, and the two written files
 
@@ -98,8 +150,10 @@ What it leaves out
   holds its corner, so a bend of a line of width w reads up to w/2 shorter than its centre line.
 - A section that a lumped conductor shorts (a strap with vias at both ends) is dropped together with
   its L.
-- Devices other than cap_cmim and rppd. A cell with an NWell or an HBT emitter window fails the
-  extraction until those devices are read.
+- Devices other than cap_cmim, rppd and npn13G2. A cell with an NWell or a high-voltage emitter window
+  (EmWiHV) fails the extraction until those devices are read.
+- Lower-metal wiring off the transistors' nets stays lumped, and a via stack's landings join its
+  bottom node with their capacitance. The Metal1 pad of a collector or base contact is one node.
 
 Checks
 ------
@@ -114,3 +168,12 @@ and size, every resistor to have exactly one L line, the four stubs to read thei
 half the lead width, and the coupled length of the pair to lie within 10 % of the pair length. A
 missing layout, cell, port label or schematic, a non-Manhattan shape, a via that lands on nothing, a
 label on empty space, two ports on one net and an unread device layer each fail it.
+
+``tests/test_array_extract.py`` extracts both drawn arrays and requires their devices, with nets and
+sizes, to equal the LVS view's, every emitter to have a node of its own and every resistor an L
+line. The bar formula gives 5.333 pH for a bar 10 by 2 by 0.42 um and the tube 3.071 pH for a stack
+8.74 um high on 2.86 by 2.86 um, each against a hand calculation written out in the test; the
+sidecar of the drawn array must hold 0.805 pH for an emitter bar between two fingers and 1.869 pH
+(0.1893 ohm) for each feed stack, within 10 % of the hand values. A window outside every outline,
+an outline without a window, a turned window, a missing collector contact and an EmWiHV shape each
+fail the extraction.

@@ -12,3 +12,12 @@ def test_attempts_set_only_fields_of_the_array() -> None:
     for values in ATTEMPTS.values():
         assert all(hasattr(drawn, key) for key in values)
     assert len(ATTEMPTS) >= 3
+
+
+def test_capacitance_of_a_net_adds_its_nodes() -> None:
+    from ustor_quad.analysis.array_attempts import capacitance_ff
+
+    text = "Cg0 b vss 1e-15\nCg1 b__3 vss 2.5e-15\nCg2 bias vss 4e-15\nCg3 c__1 vss 7e-15\nCc0 b c 9e-15\n"
+    assert capacitance_ff(text, "b") == 3.5
+    assert capacitance_ff(text, "c") == 7.0
+    assert capacitance_ff(text, "vss") == 0.0

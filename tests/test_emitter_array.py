@@ -126,3 +126,14 @@ def test_split_feeds_stand_apart() -> None:
         EmitterArray(instances=4, feeds=2, feed_um=5.36)
     with pytest.raises(ParameterError, match="too close"):
         EmitterArray(instances=4, feeds=2)
+
+
+@pytest.mark.parametrize("layers", [1, 2, 3])
+def test_strap_layers_inside(layers: int) -> None:
+    assert EmitterArray(strap_layers=layers).strap_layers == layers
+
+
+@pytest.mark.parametrize("layers", [0, 4])
+def test_strap_layers_outside(layers: int) -> None:
+    with pytest.raises(ParameterError, match="strap layers"):
+        EmitterArray(strap_layers=layers)

@@ -25,6 +25,8 @@ ATTEMPTS: dict[str, dict[str, Any]] = {
     "wider": {"feeds": 1, "feed_um": 8.0, "collector_strap_um": 5.0, "base_strap_um": 5.0},
     "split": {"feeds": 2, "feed_um": 8.0, "collector_strap_um": 6.0, "base_strap_um": 6.0},
     "split_wider": {"feeds": 2, "feed_um": 10.0, "collector_strap_um": 8.0, "base_strap_um": 8.0},
+    "stacked": {"feeds": 1, "feed_um": 6.0, "collector_strap_um": 3.0, "base_strap_um": 3.0, "strap_layers": 3},
+    "stacked_split": {"feeds": 2, "feed_um": 6.0, "collector_strap_um": 3.0, "base_strap_um": 3.0, "strap_layers": 3},
 }
 
 
@@ -64,8 +66,20 @@ def attempt(name: str, folder: Path) -> list[str]:
     for path in ("emitter", "base", "collector"):
         lines.append(f"{path}_ohm[{label}] = {paths[path].resistance_ohm:.6g}")
         lines.append(f"{path}_ph[{label}] = {paths[path].inductance_h * 1e12:.6g}")
+    for port in ("b", "c"):
+        lines.append(f"{port}_ff[{label}] = {capacitance_ff(result.spice, port):.4g}")
     lines += [f"{figure}[{label}] = {point.figures[figure]:.6g}" for figure in ("k", "msg_db", "gain_db")]
     return lines
+
+
+def capacitance_ff(netlist: str, net: str) -> float:
+    """Capacitance to ground of every node of a net in an extracted netlist, in fF."""
+    total = 0.0
+    for line in netlist.splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0].startswith("Cg") and words[1].split("__")[0] == net:
+            total += float(words[3])
+    return total * 1e15
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -25,6 +25,7 @@ FEED_MIN_UM = 2.0  # TopMetal2 width
 BALLAST_WIDTH_UM = 1.0
 BALLAST_GAP_UM = 2.0  # ballast body to the ground plane
 SIDES = ("north", "south")
+STRAP_LAYERS = (kit.METAL2, kit.METAL3, kit.METAL4)
 
 
 @dataclass(frozen=True)
@@ -43,6 +44,7 @@ class EmitterArray(Generator):
     feed_um: float = 8.0  # side of each via stack and its TopMetal2 pad
     collector_side: str = "north"  # the base feed is on the other side
     feeds: int = 1  # via stacks along each strap; two are joined on TopMetal2
+    strap_layers: int = 1  # Metal2, and Metal3 and Metal4 above it, joined by vias at every instance
     ballast_ohm: float = 200.0  # the plan's ballast a stage, which keeps the reference's drop equal
     name: str = "emitter_array"
 
@@ -58,6 +60,8 @@ class EmitterArray(Generator):
                 f"feed {self.feed_um} um is wider than the strap, {self.row_length_um():.2f} um")
         require(self.collector_side in SIDES, f"collector side {self.collector_side!r} is not one of {SIDES}")
         require(self.feeds in (1, 2), f"{self.feeds} feeds; an array has one or two")
+        require(1 <= self.strap_layers <= len(STRAP_LAYERS),
+                f"{self.strap_layers} strap layers; Metal2 to Metal{len(STRAP_LAYERS) + 1} give one to {len(STRAP_LAYERS)}")
         if self.feeds == 2:
             apart = self.feed_positions()[1] - self.feed_positions()[0]
             require(apart >= self.feed_um + FEED_MIN_UM,
@@ -140,6 +144,11 @@ class EmitterArray(Generator):
         base_feed = (stacks[0] - half, base_strap[1] - self.feed_um, stacks[-1] + half, base_strap[1])
         for port, strap, feed in (("c", collector_strap, collector_feed), ("b", base_strap, base_feed)):
             canvas.rect(kit.METAL2, *strap)
+            for upper in range(1, self.strap_layers):
+                canvas.rect(STRAP_LAYERS[upper], *strap)
+                # one via patch at every instance, so the extraction sees the layers joined all along
+                for x in xs:
+                    canvas.via_array(kit.VIA_RULES[upper], x + pads["C"][0], strap[1], x + pads["C"][2], strap[3])
             for x in stacks:
                 canvas.rect(kit.METAL2, x - half, feed[1], x + half, feed[3])
                 canvas.via_stack(kit.METAL2, kit.TOPMETAL2, x - half, feed[1], x + half, feed[3])
