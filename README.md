@@ -3,7 +3,8 @@
 ustor-quad is a Python library of typed layout primitives for IHP SG13G2 and the blocks built from
 them. The first product is a trimmed W-band balanced driver for the mm-wave transmitter group: an
 input quadrature hybrid, two common-emitter branches on npn13G2 with a 4-bit bias trim each, and an
-output hybrid. The first block built is the quadrature hybrid (cell `quad_hybrid`).
+output hybrid. The first block built is the quadrature hybrid (cell `quad_hybrid`); the npn13G2
+emitter arrays of the branch follow (cells `emitter_array_8` and `emitter_array_4`).
 
 Each generator is a frozen dataclass that writes a SPICE subcircuit, a GDS cell and a LEF macro from
 one set of parameters. Devices are placed through the kit's SG13_dev PCells in `klayout -zz -r`.
@@ -40,12 +41,22 @@ patches in `tests/faults/`, listed as `[[fault]]` entries in `signoff/quad_hybri
 signoff applies to a copy of the project on every run.
 
 The branch study (`doc/branch.rst`) fixes the branch amplifier before its layout. `make device-msg`
-prints MSG, K and |h21| of the npn13G2 transistor at 94 GHz at the three corners, and
-`make branch-study` runs the chosen branch (`ustor_quad.blocks.branch_amplifier`) in the driver
+prints MSG, K and |h21| of the npn13G2 transistor at 94 GHz at the three corners, bare and as the
+extracted emitter arrays, and `make branch-study` runs the chosen branch (`ustor_quad.blocks.branch_amplifier`) in the driver
 between two model-view hybrids at every corner: gain, S11, S22 and mu at five trim code pairs,
 each branch's wave gain at codes 0, 8 and 15, and the internal stability check
 (`ustor_quad.stability`) at every base and collector. `make branch-study ATTEMPT=two_stable` runs
 one of the recorded attempts instead. Neither runs in CI; a study run took four to seven minutes here.
+
+The emitter arrays (`ustor_quad/primitives/emitter_array.py`) are signed off in
+`signoff/branch_amplifier.toml` with the `array_sp` bench, MAG or MSG of the extracted array at 16 mA
+and 94 GHz. `.venv/bin/python -m ustor_quad.analysis.array_wiring` sums the series R and L of an
+extracted array's emitter, base and collector paths, `.venv/bin/python -m
+ustor_quad.analysis.emitter_feedback` estimates what such impedances do to the bare device from
+device_msg's output, and `.venv/bin/python -m ustor_quad.analysis.array_attempts` draws, extracts and
+runs the recorded array layouts (doc/branch.rst, Emitter array). `make branch-study` takes an
+extracted array in place of the bare instances with `--array CELL NETLIST SIDECAR` when run as
+`.venv/bin/python -m ustor_quad.analysis.branch_study`.
 
 `.venv/bin/python -m ustor_quad.analysis.hybrid_extracted` draws, extracts and simulates the hybrid
 at the three locked corners outside signoff and prints its figures; with `--tune NAME ...` it tunes
@@ -74,10 +85,10 @@ limits are copied unchanged into `signoff/` from the shared lock.
 | folder | contents |
 |---|---|
 | `ustor_quad/` | kit facts, ITF stack reader, line model, plate terms, netlists, drawing helpers, extraction (package `ustor_quad/extract/`), RF figures, netcompare, model-check, internal stability check |
-| `ustor_quad/primitives/` | Microstrip, BroadsidePair, MimBank, PolyResistor |
+| `ustor_quad/primitives/` | Microstrip, BroadsidePair, MimBank, PolyResistor, EmitterArray |
 | `ustor_quad/blocks/` | quad_hybrid; branch_amplifier (model view only, no layout yet) |
 | `ustor_quad/analysis/` | hybrid topology derivation (sympy), coupled inductors (sympy), scikit-rf cascade cross-check, fits and tuning studies, neighbour coupling study, branch study |
-| `ustor_quad/benches/` | signoff command benches (hybrid_sp) and the device bench (device_msg, notes in `benches/device_msg/`) |
+| `ustor_quad/benches/` | signoff command benches (hybrid_sp, array_sp) and the device bench (device_msg, notes in `benches/device_msg/`) |
 | `scripts/` | `draw.py` (KLayout entry point) and `netlists.py` |
 | `signoff/` | configurations, locked limits, pending list |
 | `views/` | committed LVS netlists and LEF |
