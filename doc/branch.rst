@@ -523,6 +523,290 @@ code (A above B) instead of 0.01 to 0.07 dB, which the trim must absorb. Rematch
 input between the matched hybrids should recover both; it belongs to the branch's layout issue,
 where the branch is tuned again on its own extraction.
 
+Emitter array
+-------------
+
+Each transistor is drawn as an ``EmitterArray`` (``ustor_quad/primitives/emitter_array.py``): the
+eight npn13G2 instances in one row at 4.9 um pitch, where the PCell's TRANS outlines abut, never
+turned. Each collector and base pad is extended by 1 um of Metal1 under two rows of Via1 (8 cuts)
+and joined to a Metal2 strap 6 um wide across the row, the collectors to the north and the bases to
+the south. Each strap reaches TopMetal2 through two via stacks 8 um square at a quarter and three
+quarters of the row, joined by a TopMetal2 bar whose middle is the pin (``c``, ``b``). The Metal1
+ground plane covers the cell with a hole around each pad, so every emitter meets the plane through
+its own fingers between the instances. The bias feed is the plan's 200 ohm ballast rppd from the
+``bias`` pin to the base strap. The cell is 1579 um2 (``emitter_array_8``); ``emitter_array_4``, one
+feed, is 912 um2. Both pass drc, lvs, pex, lef and rebuilt in ``signoff/branch_amplifier.toml``.
+
+Our extraction gives the straps, vias and emitter metal their R and L (doc/extraction.rst), and
+``python -m ustor_quad.analysis.array_wiring`` sums each path of the drawn array with every
+instance tied, at 94 GHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - R (ohm)
+     - L (pH)
+     - C to ground (fF)
+   * - emitter, per transistor
+     - 0.018
+     - 0.060
+     -
+   * - base, ``b`` pin to the bases
+     - 0.388
+     - 2.81
+     - 58.2
+   * - collector, ``c`` pin to the collectors
+     - 0.388
+     - 2.81
+     - 54.4
+
+The emitter inductance per transistor is 0.06 pH, so the emitter straps are not what the array
+costs.
+
+Device figures
+~~~~~~~~~~~~~~
+
+``make device-msg`` now runs the extracted arrays beside the bare instances: the array's netlist with
+its sidecar inductance merged, the collector fed through an ideal choke, and a servo holding
+Vce = 1.2 V through the ``bias`` pin, which is an AC ground as the branch's decoupled bias node is.
+The run below was made at b96910d on 2026-12-20 at 08:58 UTC. The gain is MAG where K is at least 1
+and MSG below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 14 18 18 18
+
+   * - Corner
+     - Transistor
+     - Ic (mA)
+     - K
+     - MSG or MAG (dB)
+     - \|h21\| (dB)
+   * - typical
+     - bare
+     - 12.8 / 16 / 18.8
+     - 0.711 / 0.723 / 0.735
+     - 12.43 / 12.73 / 12.93
+     - 11.15 / 11.40 / 11.51
+   * -
+     - extracted array
+     - 12.8 / 16 / 18.8
+     - 0.834 / 0.847 / 0.861
+     - 12.41 / 12.72 / 12.91
+     - 6.31 / 6.74 / 6.99
+   * - slow_hot
+     - bare
+     - 12.8 / 16 / 18.8
+     - 0.963 / 0.981 / 1.000
+     - 11.20 / 11.49 / 11.67
+     - 8.85 / 9.09 / 9.20
+   * -
+     - extracted array
+     - 12.8 / 16 / 18.8
+     - 1.119 / 1.139 / 1.160
+     - **9.09 / 9.21 / 9.22** (MAG)
+     - 4.27 / 4.69 / 4.93
+   * - fast_cold
+     - bare
+     - 12.8 / 16 / 18.8
+     - 0.500 / 0.507 / 0.514
+     - 13.91 / 14.22 / 14.43
+     - 14.02 / 14.25 / 14.35
+   * -
+     - extracted array
+     - 12.8 / 16 / 18.8
+     - 0.597 / 0.606 / 0.615
+     - 13.89 / 14.20 / 14.41
+     - 8.83 / 9.25 / 9.51
+
+MSG hardly moves (12.72 against 12.73 dB at typical, 11.47 against 11.49 dB at slow_hot), because
+the wiring is nearly lossless and reciprocal. Its resistance raises K, though, and the bare device at
+slow_hot stands at K = 0.981. The array crosses K = 1, and MAG falls steeply just above 1, so the
+drop at slow_hot and 16 mA is 2.28 dB (11.49 to 9.21 dB, MAG against MSG). Three transistors would
+take 6.8 dB against the arrays' 0.8 dB share of the margin. The binding row ``array_gain`` (at least
+11.22 dB) is unmet at 9.21 dB and stands in signoff/pending. \|h21\| falls by 4 to 5 dB because the
+feed inductance and capacitance sit at its ports, which does not change K or MAG.
+
+Where the drop comes from
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python -m ustor_quad.analysis.emitter_feedback`` loads the bare device's S parameters from the
+same run with series impedances (Z plus the impedance matrix of the base, collector and common
+emitter paths) and with a shunt at the base for the ballast:
+
+.. list-table::
+   :header-rows: 1
+
+   * - slow_hot, 16 mA, bare device plus
+     - K
+     - MAG or MSG (dB)
+     - drop (dB)
+   * - emitter path (0.018 ohm, 0.060 pH)
+     - 0.984
+     - 11.48
+     - 0.01
+   * - emitter and collector path
+     - 1.002
+     - 11.21
+     - 0.28
+   * - emitter and base path
+     - 1.022
+     - 10.58
+     - 0.91
+   * - emitter and the 200 ohm ballast
+     - 1.033
+     - 10.37
+     - 1.12
+   * - every path and the ballast
+     - 1.094
+     - 9.62
+     - 1.87
+   * - extracted array (simulated)
+     - 1.139
+     - 9.21
+     - 2.28
+
+The ballast at the base costs most, then the base path's resistance (the Via1 rows, the strap and
+the stacks), then the collector path. The emitter costs nothing. The lumped estimate reaches K 1.094
+against 1.139 simulated and stops 0.41 dB short of the simulated drop, because it leaves out the
+straps' capacitance and the wiring's rise in resistance at 85 C. At typical, where K stays below 1,
+the emitter path alone is estimated to cost 0.010 dB of MSG and the array reads 0.017 dB less than
+the bare device, which agree within 0.3 dB. ``tests/test_emitter_feedback.py`` holds the emitter
+estimate to a second simulation, eight bare instances with an ideal 2 pH emitter inductor at
+slow_hot (K 1.118 and 9.437 dB estimated, 1.117 and 9.440 dB simulated), and shows that 4 pH would
+miss by 0.83 dB.
+
+Attempts
+~~~~~~~~
+
+Each attempt was drawn, extracted and run at slow_hot and 16 mA with
+``python -m ustor_quad.analysis.array_attempts --records doc/array_gain`` at b96910d. The records
+are committed in ``doc/array_gain`` and listed as ``out_of_reach`` in the configuration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Feeds
+     - Straps
+     - Base R (ohm)
+     - Base C (fF)
+     - K
+     - MAG (dB)
+   * - first
+     - one, 4 um
+     - Metal2, 3 um
+     - 1.245
+     - 21.4
+     - 1.304
+     - 8.16
+   * - wider
+     - one, 8 um
+     - Metal2, 5 um
+     - 0.535
+     - 38.5
+     - 1.156
+     - 9.08
+   * - split (drawn)
+     - two, 8 um
+     - Metal2, 6 um
+     - 0.388
+     - 58.2
+     - 1.139
+     - 9.21
+   * - split_wider
+     - two, 10 um
+     - Metal2, 8 um
+     - 0.331
+     - 78.0
+     - 1.134
+     - 9.25
+   * - stacked
+     - one, 6 um
+     - Metal2 to Metal4, 3 um
+     - 0.571
+     - 35.5
+     - 1.165
+     - 9.01
+   * - stacked_split
+     - two, 6 um
+     - Metal2 to Metal4, 3 um
+     - 0.456
+     - 45.3
+     - 1.150
+     - 9.12
+
+Wider straps, more via columns and a split feed took the drop from 3.33 to 2.28 dB, and the last
+widening bought 0.04 dB for 20 fF more on each feed. The ballast alone lifts K past 1 (1.033), and
+the Via1 rows and TopVia2 cuts hold the base path near 0.3 ohm, so no drawn array brings K back below
+1 at slow_hot. More instances do not help: K and MAG do not change when identical devices are put in
+parallel, and the straps grow with the row (``emitter_array_4`` at 8 mA reads K 1.155 and 9.09 dB).
+The row is therefore out of reach for a drawn array and stays listed with its best figure.
+
+Mismatch
+~~~~~~~~
+
+``signoff sim signoff/branch_amplifier.toml array_mismatch --samples 30`` (b96910d, 08:58 UTC) holds
+the ``bias`` pin at its nominal 16 mA voltage at typical (0.9264 V) and the collector at 1.2 V, so Ic
+is free to follow each sample. Over the 30 samples Ic runs from 15.36 to 17.59 mA with a sigma of
+0.568 mA, 3.52 % of the mean, against the plan's 10 % area sigma per instance over eight instances
+(10 % / sqrt 8 = 3.54 %). \|S21\| at 94 GHz has a sigma of 0.015 dB and the MSG one of 0.005 dB.
+The configuration prints both spreads as stretch rows.
+
+In the branch
+~~~~~~~~~~~~~
+
+``python -m ustor_quad.analysis.branch_study --array emitter_array_8 NETLIST SIDECAR`` puts the
+extracted array, its inductance merged, in place of each stage's eight instances. The array's
+``bias`` pin is tied to its ``b`` pin there, so its ballast lies across its own feed and the branch
+keeps the study's ballasts at the stub ends. These runs leave out the internal check
+(``--skip-internal``). They ran on the extraction of the array as drawn since b96910d, on
+2026-12-20 between 08:57 and 09:08 UTC.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Transistors in three_matched
+     - typical
+     - slow_hot
+     - fast_cold
+   * - the array's devices without wiring (a netlist of eight instances and the ballast)
+     - 19.54 dB
+     - 11.56 dB
+     - 28.26 dB
+   * - the extracted drawn array, the match unchanged
+     - 9.83 dB
+     - 2.11 dB
+     - 18.22 dB
+   * - the extracted drawn array, the match tuned again (``--tune 25``, 55 evaluations)
+     - 15.13 dB
+     - **7.27 dB**
+     - 23.83 dB
+
+The figures are the least gain at 94 GHz over the five code pairs. The branch's match was tuned
+around bare devices, and the drawn array adds 54 to 58 fF on each feed, so the untuned branch falls
+by about 10 dB. Tuned again, with S11 and S22 at -18.8 dB or better and mu at least 1.095, the
+branch still reads 4.3 dB less at slow_hot than without the wiring, and the driver misses its
+10 dB gain row there. That agrees in size with three times the array's drop without its ballast
+(1.23 dB a transistor by the path estimate).
+
+Fall-back
+~~~~~~~~~
+
+The array is over its allowance: 2.28 dB a transistor at slow_hot against 0.27 dB, and 4.3 dB in
+the tuned branch against 0.8 dB. Wider straps, more via columns and a split feed are already drawn
+and the next widening buys 0.04 dB. More instances do not lower the drop. The fall-back chosen is
+a fourth stage, because it is the only one of the plan's fall-backs that can return several dB at
+slow_hot. The branch's layout issue designs it with the extracted arrays in the study at all three
+corners, where fast_cold stability becomes the harder row. Two findings go with it:
+
+- The ballast at the base strap alone costs 1.12 dB a transistor at slow_hot. In the branch it
+  belongs behind the base stub's RF short, where the study has it, so the array's own ballast must
+  be left out or fed through the stub there.
+- The feeds' capacitance (54 to 58 fF) is matched into the branch, and the Metal1 ground under the
+  straps sets most of it.
+
 Open points
 -----------
 
@@ -532,8 +816,8 @@ Open points
   model views, which read 1.05 to 1.6 dB of imbalance and 77.6 to 82.4 deg over 90 to 100 GHz in
   the same bench run, without their DC-block plate capacitance (doc/cascade.rst). The last section
   uses the matched hybrid's model view, which make model-check holds to its extraction.
-  Layout parasitics of the transistors' wiring, emitter inductance and the feed ends are not
-  included.
+  The transistors' wiring is included only in the Emitter array section. The branch's own lines,
+  stubs and feed ends are still the model netlist's.
 - The internal check drops right half-plane poles that its fits do without or do not repeat. The
   two rules came from earlier study runs, whose sweeps are kept in ``tests/cases`` with their
   tests: a real pole at 18.6 GHz at Q1A's collector (three stages at 1.5 mA, fast_cold), which the

@@ -266,8 +266,12 @@ case here.
      - The hybrid's excess loss at 94 GHz after extraction is printed by hybrid_sp
        (``excess_loss_94ghz_db``, a stretch row) and reads 1.70 dB at slow_hot, inside its
        allowance (doc/hybrid.rst). The branch study with the new hybrid's model view reads
-       11.64 dB at slow_hot (doc/branch.rst). The arrays' share waits for the emitter array
-       (``unbuilt:cell:emitter_array``).
+       11.64 dB at slow_hot (doc/branch.rst). The extracted eight-instance array reads 9.21 dB
+       (MAG, K 1.139) against the bare instances' 11.49 dB at slow_hot and 16 mA, a drop of 2.28 dB
+       a transistor (``make device-msg`` at b96910d), and the branch tuned again with it reads
+       7.27 dB at slow_hot; ``array_gain`` stands in signoff/pending as out of reach with six
+       recorded attempts, and the fall-back chosen is a fourth stage (doc/branch.rst, Emitter
+       array).
    * - 21
      - The PMOS output's headroom at slow_hot is 0.22 V at code 15, not 0.24 V; a mirror sized for
        0.24 V keeps about 30 mV of margin.
