@@ -75,10 +75,18 @@ def attempt(name: str, folder: Path) -> list[str]:
 def capacitance_ff(netlist: str, net: str) -> float:
     """Capacitance to ground of every node of a net in an extracted netlist, in fF."""
     total = 0.0
+    found = False
     for line in netlist.splitlines():
         words = line.split()
-        if len(words) == 4 and words[0].startswith("Cg") and words[1].split("__")[0] == net:
+        if not words or not words[0].startswith("Cg") or words[1].split("__")[0] != net:
+            continue
+        try:
             total += float(words[3])
+        except (IndexError, ValueError) as error:
+            raise BenchError(f"cannot read {line.strip()!r}") from error
+        found = True
+    if not found:
+        raise BenchError(f"the netlist holds no capacitance on {net}")
     return total * 1e15
 
 
