@@ -9,6 +9,7 @@ import pytest
 from ustor_quad import kit
 from ustor_quad.blocks import ARRAYS
 from ustor_quad.extract import ExtractionError, extract, schematic_ports
+from ustor_quad.extract.devices import EMITTER, NSD_BLOCK, TRANS
 from ustor_quad.extract.wiring import bar_inductance, via_stack_inductance
 
 from test_layout import ROOT, run_klayout
@@ -153,33 +154,32 @@ def layer_shapes(layout: db.Layout, cell: db.Cell, layer: kit.Layer) -> db.Shape
     return cell.shapes(layout.layer(layer.number, layer.datatype))
 
 
-def test_emitter_outside_an_outline_fails(arrays, tmp_path: Path) -> None:  # type: ignore[no-untyped-def]
+def extract_edited(arrays, tmp_path: Path, edit) -> None:  # type: ignore[no-untyped-def]
+    """The four-instance array, flattened, edited and extracted again."""
     _, schematic, gds = arrays["emitter_array_4"]
+    path = copy_with(gds, tmp_path, "emitter_array_4", edit)
+    extract(path, "emitter_array_4", schematic_ports(schematic, "emitter_array_4"))
 
+
+def test_emitter_outside_an_outline_fails(arrays, tmp_path: Path) -> None:  # type: ignore[no-untyped-def]
     def stray(layout: db.Layout, cell: db.Cell) -> None:
-        layer_shapes(layout, cell, kit.Layer("EmWind", 33)).insert(db.Box(-60000, 0, -59930, 900))
+        layer_shapes(layout, cell, EMITTER).insert(db.Box(-60000, 0, -59930, 900))
 
-    path = copy_with(gds, tmp_path, "emitter_array_4", stray)
     with pytest.raises(ExtractionError, match="outside any TRANS outline"):
-        extract(path, "emitter_array_4", schematic_ports(schematic, "emitter_array_4"))
+        extract_edited(arrays, tmp_path, stray)
 
 
 def test_outline_without_emitter_fails(arrays, tmp_path: Path) -> None:  # type: ignore[no-untyped-def]
-    _, schematic, gds = arrays["emitter_array_4"]
-
     def empty(layout: db.Layout, cell: db.Cell) -> None:
-        layer_shapes(layout, cell, kit.Layer("TRANS", 26)).insert(db.Box(-70000, 0, -65000, 5000))
+        layer_shapes(layout, cell, TRANS).insert(db.Box(-70000, 0, -65000, 5000))
 
-    path = copy_with(gds, tmp_path, "emitter_array_4", empty)
     with pytest.raises(ExtractionError, match="holds no emitter"):
-        extract(path, "emitter_array_4", schematic_ports(schematic, "emitter_array_4"))
+        extract_edited(arrays, tmp_path, empty)
 
 
 def test_turned_emitter_fails(arrays, tmp_path: Path) -> None:  # type: ignore[no-untyped-def]
-    _, schematic, gds = arrays["emitter_array_4"]
-
     def turned(layout: db.Layout, cell: db.Cell) -> None:
-        shapes = layer_shapes(layout, cell, kit.Layer("EmWind", 33))
+        shapes = layer_shapes(layout, cell, EMITTER)
         first = next(iter(shapes.each()))
         box = first.bbox()
         centre = box.center()
@@ -187,35 +187,27 @@ def test_turned_emitter_fails(arrays, tmp_path: Path) -> None:  # type: ignore[n
         shapes.insert(db.Box(centre.x - box.height() // 2, centre.y - box.width() // 2,
                              centre.x + box.height() // 2, centre.y + box.width() // 2))
 
-    path = copy_with(gds, tmp_path, "emitter_array_4", turned)
     with pytest.raises(ExtractionError, match="is turned"):
-        extract(path, "emitter_array_4", schematic_ports(schematic, "emitter_array_4"))
+        extract_edited(arrays, tmp_path, turned)
 
 
 def test_missing_collector_contact_fails(arrays, tmp_path: Path) -> None:  # type: ignore[no-untyped-def]
-    _, schematic, gds = arrays["emitter_array_4"]
-
     def no_collector(layout: db.Layout, cell: db.Cell) -> None:
-        block = db.Region(layer_shapes(layout, cell, kit.Layer("nSD.block", 7, 21)))
-        first = min((shape.bbox() for shape in layer_shapes(layout, cell, kit.Layer("TRANS", 26)).each()),
-                    key=lambda box: box.left)
+        block = db.Region(layer_shapes(layout, cell, NSD_BLOCK))
+        first = min((shape.bbox() for shape in layer_shapes(layout, cell, TRANS).each()), key=lambda box: box.left)
         shapes = layer_shapes(layout, cell, kit.CONT)
         for shape in list(shapes.each()):
             inside = first.contains(shape.bbox().center())
             if inside and not (db.Region(shape.bbox()) - block).is_empty():
                 shapes.erase(shape)
 
-    path = copy_with(gds, tmp_path, "emitter_array_4", no_collector)
     with pytest.raises(ExtractionError, match="no collector contact"):
-        extract(path, "emitter_array_4", schematic_ports(schematic, "emitter_array_4"))
+        extract_edited(arrays, tmp_path, no_collector)
 
 
 def test_unknown_device_layer_fails_in_an_array(arrays, tmp_path: Path) -> None:  # type: ignore[no-untyped-def]
-    _, schematic, gds = arrays["emitter_array_4"]
-
     def high_voltage(layout: db.Layout, cell: db.Cell) -> None:
         layer_shapes(layout, cell, kit.Layer("EmWiHV", 156)).insert(db.Box(0, 0, 70, 900))
 
-    path = copy_with(gds, tmp_path, "emitter_array_4", high_voltage)
     with pytest.raises(ExtractionError, match="EmWiHV"):
-        extract(path, "emitter_array_4", schematic_ports(schematic, "emitter_array_4"))
+        extract_edited(arrays, tmp_path, high_voltage)

@@ -6,9 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-from ..benches.hybrid_sp import BenchError, logical_lines, read_sidecar
+from ..benches.device_msg import FREQUENCY_HZ, cell_cards
+from ..benches.hybrid_sp import BenchError, read_sidecar
 
-FREQUENCY_HZ = 94e9
 PATHS = {"emitter": (2, "vss"), "base": (1, "b"), "collector": (0, "c")}  # device node index, port
 
 
@@ -28,26 +28,12 @@ def read_wiring(netlist: str, sidecar_text: str, cell: str) -> tuple[list[tuple[
     inductance = sidecar.inductance
     branches: list[tuple[str, str, complex]] = []
     transistors: list[list[str]] = []
-    inside = False
-    found = False
     omega = 2 * math.pi * FREQUENCY_HZ
-    for line in logical_lines(netlist):
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
+    for words in cell_cards(netlist, cell):
         card = words[0].lower()
-        if card == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == cell.lower()
-            found = found or inside
-            continue
-        if card == ".ends":
-            inside = False
-            continue
-        if not inside:
-            continue
         if card.startswith("r"):
             if len(words) < 4:
-                raise BenchError(f"resistor {words[0]}: cannot read {line.strip()!r}")
+                raise BenchError(f"resistor {words[0]}: cannot read {' '.join(words)!r}")
             try:
                 ohms = float(words[3])
             except ValueError as error:
@@ -60,8 +46,6 @@ def read_wiring(netlist: str, sidecar_text: str, cell: str) -> tuple[list[tuple[
             if len(nodes) < 4 or any("=" in node for node in nodes):
                 raise BenchError(f"transistor {words[0]}: cannot read its four nodes")
             transistors.append([node.lower() for node in nodes])
-    if not found:
-        raise BenchError(f"the netlist holds no .subckt {cell}")
     if not transistors:
         raise BenchError(f".subckt {cell} holds no npn13G2")
     return branches, transistors

@@ -110,9 +110,11 @@ def checked_count(count: int) -> int:
 
 
 # EXTRACTED ARRAY
-def _cell_cards(netlist: str, cell: str) -> list[list[str]]:
+def cell_cards(netlist: str, cell: str) -> list[list[str]]:
+    """The words of every card inside the cell's .subckt, continuations joined."""
     cards = []
     inside = False
+    found = False
     for line in logical_lines(netlist):
         words = line.split()
         if not words or words[0].startswith("*"):
@@ -120,10 +122,13 @@ def _cell_cards(netlist: str, cell: str) -> list[list[str]]:
         card = words[0].lower()
         if card == ".subckt":
             inside = len(words) > 1 and words[1].lower() == cell.lower()
+            found = found or inside
         elif card == ".ends":
             inside = False
         elif inside:
             cards.append(words)
+    if not found:
+        raise BenchError(f"the netlist holds no .subckt {cell}")
     return cards
 
 
@@ -163,7 +168,7 @@ def feeds(cards: list[list[str]], cell: str) -> dict[str, str]:
 
 def load_array(cell: str, netlist: str, sidecar: str) -> Array:
     merged = merge_inductance(netlist, read_sidecar(sidecar), cell, ARRAY_PORTS)
-    cards = _cell_cards(merged.text, cell)
+    cards = cell_cards(merged.text, cell)
     return Array(cell, merged.text, merged.ports, transistors(cards, cell), feeds(cards, cell))
 
 

@@ -9,8 +9,8 @@ from .devices import Device, read_devices
 from .layout import ExtractionError, _Layout
 from .lines import Conductors, Coupling, Ladders, Piece, cut_lines, find_couplings, ground_region, place_nodes
 from .nets import Circuit, Element, Extraction, Key, Nets, read_labels
-from .wiring import (Wiring, add_lumps, mark_lines, capacitance_to_ground, connect_vias, is_inside, mesh_bars, outlines_of,
-                     shape_key, via_stacks)
+from .wiring import (Wiring, add_lumps, capacitance_to_ground, connect_vias, is_inside, mark_lines, mesh_bars,
+                     outlines_of, shape_key, via_stacks)
 
 
 @dataclass
@@ -21,6 +21,7 @@ class _Reading:
     couplings: list[Coupling]
     nets: Nets
     circuit: Circuit
+    wiring: Wiring | None
 
 
 class Extractor:
@@ -60,7 +61,7 @@ class Extractor:
         place_nodes(conductors, couplings)
         bridges = [(element.first, element.second) for element in circuit.elements if element.second is not None]
         nets = Nets(self.cell_name, self.ports, conductors, labels, devices, bridges)
-        return _Reading(conductors, labels, devices, couplings, nets, circuit)
+        return _Reading(conductors, labels, devices, couplings, nets, circuit, wiring)
 
     def _wiring(self, reading: _Reading) -> Wiring:
         nets = reading.nets
@@ -82,10 +83,9 @@ class Extractor:
         nets, circuit = reading.nets, reading.circuit
         ground_net = nets.of_label(self.ground)
         on_ground = nets.pieces_on(ground_net)
-        mesh = {piece.index for piece in self.pieces if piece.role == "mesh"}
-        outlines = outlines_of(self.source) if mesh else None
-        ground_pieces = {index for index in on_ground if index not in mesh
-                         and (outlines is None or not is_inside(self.pieces[index], outlines))}
+        wiring = reading.wiring
+        ground_pieces = {index for index in on_ground if wiring is None
+                         or (self.pieces[index].role != "mesh" and not is_inside(self.pieces[index], wiring.outlines))}
         ground = ground_region(reading.conductors, on_ground)
 
         # ELEMENTS

@@ -1,5 +1,5 @@
 from pathlib import Path
-from typing import Any
+from typing import Any, Iterator
 
 import klayout.db as db
 
@@ -46,32 +46,27 @@ class _Layout:
             return db.Region()
         return db.Region(self.cell.begin_shapes_rec(index)).merged()
 
-    def outlines(self, layer: kit.Layer) -> list[Any]:
-        """Bounding boxes of the layer's shapes one by one, unmerged, as each cell instance drew them."""
+    def _shapes(self, layer: kit.Layer) -> Iterator[tuple[Any, Any]]:
+        """Each shape of the layer in the flattened cell, with the transformation that places it."""
         index = self.layout.find_layer(layer.number, layer.datatype)
         if index is None:
-            return []
-        found = []
+            return
         iterator = self.cell.begin_shapes_rec(index)
         while not iterator.at_end():
-            shape = iterator.shape()
-            if not shape.is_text():
-                found.append(shape.bbox().transformed(iterator.trans()))
+            yield iterator.shape(), iterator.trans()
             iterator.next()
+
+    def outlines(self, layer: kit.Layer) -> list[Any]:
+        """Bounding boxes of the layer's shapes one by one, unmerged, as each cell instance drew them."""
+        found = [shape.bbox().transformed(trans) for shape, trans in self._shapes(layer) if not shape.is_text()]
         return sorted(found, key=lambda box: (box.left, box.bottom))
 
     def texts(self, layer: kit.Layer) -> list[tuple[str, Any]]:
-        index = self.layout.find_layer(layer.number, layer.datatype)
-        if index is None:
-            return []
         found = []
-        iterator = self.cell.begin_shapes_rec(index)
-        while not iterator.at_end():
-            shape = iterator.shape()
+        for shape, trans in self._shapes(layer):
             if shape.is_text():
-                text = shape.text.transformed(iterator.trans())
+                text = shape.text.transformed(trans)
                 found.append((text.string, db.Point(text.x, text.y)))
-            iterator.next()
         return found
 
 
