@@ -2,9 +2,12 @@ PYTHON ?= .venv/bin/python
 KLAYOUT ?= klayout
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CELLS := quad_hybrid emitter_array_8 emitter_array_4
-CONFIGS := signoff/quad_hybrid.toml signoff/branch_amplifier.toml
+# DC cells: signoff extracts them with Magic, so our own extraction leaves them out
+DC_CELLS := nmos_mirror guard_ring guard_ring_ntap
+CONFIGS := signoff/quad_hybrid.toml signoff/branch_amplifier.toml signoff/bias_trim.toml
 
-.PHONY: all venv views gds netlists pex netcompare model-check signoff test mypy pytest clean device-msg branch-study
+.PHONY: all venv views gds netlists pex netcompare check-layout model-check signoff test mypy pytest clean device-msg \
+	branch-study
 
 all: views pex
 
@@ -34,15 +37,19 @@ pex: views
 
 # the committed LVS view against the model view just written
 netcompare: netlists
-	@for cell in $(CELLS); do \
+	@for cell in $(CELLS) nmos_mirror; do \
 		$(PYTHON) -m ustor_quad.netcompare --lvs views/$$cell.spice --model build/spice/$$cell.spice \
 			--cell $$cell || exit 1; \
 	done
 
+# every MOS and npn13G2 group inside a closed guard ring tied to its rail
+check-layout: gds
+	$(PYTHON) -m ustor_quad.layout_check $(foreach cell,$(CELLS) $(DC_CELLS),build/gds/$(cell).gds:$(cell))
+
 model-check: netlists pex
 	$(PYTHON) -m ustor_quad.model_check --cell quad_hybrid --model build/spice/quad_hybrid.spice --extracted build/pex/quad_hybrid.spice --sidecar build/pex/quad_hybrid.lk --folder build/model_check
 
-signoff: views pex netcompare
+signoff: views pex netcompare check-layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # STUDIES, outside signoff and CI

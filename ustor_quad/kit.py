@@ -60,6 +60,7 @@ TOPMETAL2 = Layer("TopMetal2", 134)
 MIM = Layer("MIM", 36)
 VMIM = Layer("Vmim", 129)
 PSD = Layer("pSD", 14)
+NWELL = Layer("NWell", 31)
 
 METALS = (METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2)
 LEF_NAMES = {layer.name: layer.name for layer in METALS}
@@ -85,6 +86,10 @@ VIA_RULES = (
     ViaRule(TOPVIA1, METAL5, TOPMETAL1, 0.42, 0.42, 0.10, 0.42),
     ViaRule(TOPVIA2, TOPMETAL1, TOPMETAL2, 0.90, 1.06, 0.50, 0.50),
 )
+
+# Cont from diffusion or gate poly up to Metal1; drawn with the same filler as a via
+CONT_ACTIV = ViaRule(CONT, ACTIV, METAL1, 0.16, 0.18, 0.07, 0.05)
+CONT_POLY = ViaRule(CONT, GATPOLY, METAL1, 0.16, 0.18, 0.07, 0.05)
 
 # WIDTH AND SPACE RULES (um)
 MIN_WIDTH = {

@@ -6,14 +6,14 @@ MACRO emitter_array_4
   CLASS BLOCK ;
   ORIGIN 0.000 0.000 ;
   FOREIGN emitter_array_4 0.000 0.000 ;
-  SIZE 26.800 BY 34.030 ;
+  SIZE 27.830 BY 36.090 ;
   SYMMETRY X Y ;
   PIN c
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER TopMetal2 ;
-      RECT 11.000 24.030 19.000 32.030 ;
+      RECT 11.000 25.060 19.000 33.060 ;
     END
   END c
   PIN b
@@ -21,7 +21,7 @@ MACRO emitter_array_4
     USE SIGNAL ;
     PORT
       LAYER TopMetal2 ;
-      RECT 11.000 2.000 19.000 10.000 ;
+      RECT 11.000 3.030 19.000 11.030 ;
     END
   END b
   PIN bias
@@ -29,7 +29,7 @@ MACRO emitter_array_4
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-      RECT 0.220 11.785 1.180 12.085 ;
+      RECT 0.220 12.815 1.180 13.115 ;
     END
   END bias
   PIN vss
@@ -37,40 +37,40 @@ MACRO emitter_array_4
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-      POLYGON 4.200 0.500 4.200 1.500 5.200 1.500 5.200 1.420 25.620 1.420 25.620 0.580 5.200 0.580 5.200 0.500 ;
+      RECT 4.200 1.530 5.200 2.530 ;
     END
   END vss
   OBS
     LAYER Metal1 ;
-      RECT 0.220 12.750 1.180 13.250 ;
-      RECT 6.675 15.000 8.625 16.000 ;
-      RECT 11.575 15.000 13.525 16.000 ;
-      RECT 16.475 15.000 18.425 16.000 ;
-      RECT 21.375 15.000 23.325 16.000 ;
-      RECT 6.725 18.030 8.575 19.030 ;
-      RECT 11.625 18.030 13.475 19.030 ;
-      RECT 16.525 18.030 18.375 19.030 ;
-      RECT 21.425 18.030 23.275 19.030 ;
-      POLYGON 3.200 0.000 3.200 34.030 26.800 34.030 26.800 0.000 ;
+      RECT 0.220 13.780 1.180 14.280 ;
+      RECT 6.675 16.030 8.625 17.030 ;
+      RECT 11.575 16.030 13.525 17.030 ;
+      RECT 16.475 16.030 18.425 17.030 ;
+      RECT 21.375 16.030 23.325 17.030 ;
+      RECT 6.725 19.060 8.575 20.060 ;
+      RECT 11.625 19.060 13.475 20.060 ;
+      RECT 16.525 19.060 18.375 20.060 ;
+      RECT 21.425 19.060 23.275 20.060 ;
+      POLYGON 2.200 0.030 2.200 36.060 27.800 36.060 27.800 0.030 ;
     LAYER Metal2 ;
-      POLYGON 11.000 2.000 11.000 10.000 0.220 10.000 0.220 16.000 23.325 16.000 23.325 10.000 19.000 10.000 19.000 2.000 ;
-      RECT 6.725 16.235 8.575 17.790 ;
-      RECT 11.625 16.235 13.475 17.790 ;
-      RECT 16.525 16.235 18.375 17.790 ;
-      RECT 21.425 16.235 23.275 17.790 ;
-      POLYGON 6.725 18.030 6.725 24.030 11.000 24.030 11.000 32.030 19.000 32.030 19.000 24.030 23.275 24.030 23.275 18.030 ;
+      POLYGON 11.000 3.030 11.000 11.030 0.220 11.030 0.220 17.030 23.325 17.030 23.325 11.030 19.000 11.030 19.000 3.030 ;
+      RECT 6.725 17.265 8.575 18.820 ;
+      RECT 11.625 17.265 13.475 18.820 ;
+      RECT 16.525 17.265 18.375 18.820 ;
+      RECT 21.425 17.265 23.275 18.820 ;
+      POLYGON 6.725 19.060 6.725 25.060 11.000 25.060 11.000 33.060 19.000 33.060 19.000 25.060 23.275 25.060 23.275 19.060 ;
     LAYER Metal3 ;
-      RECT 11.000 2.000 19.000 10.000 ;
-      RECT 11.000 24.030 19.000 32.030 ;
+      RECT 11.000 3.030 19.000 11.030 ;
+      RECT 11.000 25.060 19.000 33.060 ;
     LAYER Metal4 ;
-      RECT 11.000 2.000 19.000 10.000 ;
-      RECT 11.000 24.030 19.000 32.030 ;
+      RECT 11.000 3.030 19.000 11.030 ;
+      RECT 11.000 25.060 19.000 33.060 ;
     LAYER Metal5 ;
-      RECT 11.000 2.000 19.000 10.000 ;
-      RECT 11.000 24.030 19.000 32.030 ;
+      RECT 11.000 3.030 19.000 11.030 ;
+      RECT 11.000 25.060 19.000 33.060 ;
     LAYER TopMetal1 ;
-      RECT 11.000 2.000 19.000 10.000 ;
-      RECT 11.000 24.030 19.000 32.030 ;
+      RECT 11.000 3.030 19.000 11.030 ;
+      RECT 11.000 25.060 19.000 33.060 ;
   END
 END emitter_array_4
 

@@ -6,14 +6,14 @@ MACRO emitter_array_8
   CLASS BLOCK ;
   ORIGIN 0.000 0.000 ;
   FOREIGN emitter_array_8 0.000 0.000 ;
-  SIZE 46.400 BY 34.030 ;
+  SIZE 47.430 BY 36.090 ;
   SYMMETRY X Y ;
   PIN c
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER TopMetal2 ;
-      RECT 20.800 24.030 28.800 32.030 ;
+      RECT 20.800 25.060 28.800 33.060 ;
     END
   END c
   PIN b
@@ -21,7 +21,7 @@ MACRO emitter_array_8
     USE SIGNAL ;
     PORT
       LAYER TopMetal2 ;
-      RECT 20.800 2.000 28.800 10.000 ;
+      RECT 20.800 3.030 28.800 11.030 ;
     END
   END b
   PIN bias
@@ -29,7 +29,7 @@ MACRO emitter_array_8
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-      RECT 0.220 11.785 1.180 12.085 ;
+      RECT 0.220 12.815 1.180 13.115 ;
     END
   END bias
   PIN vss
@@ -37,65 +37,65 @@ MACRO emitter_array_8
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-      POLYGON 4.200 0.500 4.200 1.500 5.200 1.500 5.200 1.420 45.280 1.420 45.280 0.580 5.200 0.580 5.200 0.500 ;
+      RECT 4.200 1.530 5.200 2.530 ;
     END
   END vss
   OBS
     LAYER Metal1 ;
-      RECT 0.220 12.750 1.180 13.250 ;
-      RECT 6.675 15.000 8.625 16.000 ;
-      RECT 11.575 15.000 13.525 16.000 ;
-      RECT 16.475 15.000 18.425 16.000 ;
-      RECT 21.375 15.000 23.325 16.000 ;
-      RECT 26.275 15.000 28.225 16.000 ;
-      RECT 31.175 15.000 33.125 16.000 ;
-      RECT 36.075 15.000 38.025 16.000 ;
-      RECT 40.975 15.000 42.925 16.000 ;
-      RECT 6.725 18.030 8.575 19.030 ;
-      RECT 11.625 18.030 13.475 19.030 ;
-      RECT 16.525 18.030 18.375 19.030 ;
-      RECT 21.425 18.030 23.275 19.030 ;
-      RECT 26.325 18.030 28.175 19.030 ;
-      RECT 31.225 18.030 33.075 19.030 ;
-      RECT 36.125 18.030 37.975 19.030 ;
-      RECT 41.025 18.030 42.875 19.030 ;
-      POLYGON 3.200 0.000 3.200 34.030 46.400 34.030 46.400 0.000 ;
+      RECT 0.220 13.780 1.180 14.280 ;
+      RECT 6.675 16.030 8.625 17.030 ;
+      RECT 11.575 16.030 13.525 17.030 ;
+      RECT 16.475 16.030 18.425 17.030 ;
+      RECT 21.375 16.030 23.325 17.030 ;
+      RECT 26.275 16.030 28.225 17.030 ;
+      RECT 31.175 16.030 33.125 17.030 ;
+      RECT 36.075 16.030 38.025 17.030 ;
+      RECT 40.975 16.030 42.925 17.030 ;
+      RECT 6.725 19.060 8.575 20.060 ;
+      RECT 11.625 19.060 13.475 20.060 ;
+      RECT 16.525 19.060 18.375 20.060 ;
+      RECT 21.425 19.060 23.275 20.060 ;
+      RECT 26.325 19.060 28.175 20.060 ;
+      RECT 31.225 19.060 33.075 20.060 ;
+      RECT 36.125 19.060 37.975 20.060 ;
+      RECT 41.025 19.060 42.875 20.060 ;
+      POLYGON 2.200 0.030 2.200 36.060 47.400 36.060 47.400 0.030 ;
     LAYER Metal2 ;
-      POLYGON 12.225 2.000 12.225 10.000 0.220 10.000 0.220 16.000 42.925 16.000 42.925 10.000 37.375 10.000 37.375 2.000 29.375 2.000 29.375 10.000 20.225 10.000 20.225 2.000 ;
-      RECT 6.725 16.235 8.575 17.790 ;
-      RECT 11.625 16.235 13.475 17.790 ;
-      RECT 16.525 16.235 18.375 17.790 ;
-      RECT 21.425 16.235 23.275 17.790 ;
-      RECT 26.325 16.235 28.175 17.790 ;
-      RECT 31.225 16.235 33.075 17.790 ;
-      RECT 36.125 16.235 37.975 17.790 ;
-      RECT 41.025 16.235 42.875 17.790 ;
-      POLYGON 6.725 18.030 6.725 24.030 12.225 24.030 12.225 32.030 20.225 32.030 20.225 24.030 29.375 24.030 29.375 32.030 37.375 32.030 37.375 24.030 42.875 24.030 42.875 18.030 ;
+      POLYGON 12.225 3.030 12.225 11.030 0.220 11.030 0.220 17.030 42.925 17.030 42.925 11.030 37.375 11.030 37.375 3.030 29.375 3.030 29.375 11.030 20.225 11.030 20.225 3.030 ;
+      RECT 6.725 17.265 8.575 18.820 ;
+      RECT 11.625 17.265 13.475 18.820 ;
+      RECT 16.525 17.265 18.375 18.820 ;
+      RECT 21.425 17.265 23.275 18.820 ;
+      RECT 26.325 17.265 28.175 18.820 ;
+      RECT 31.225 17.265 33.075 18.820 ;
+      RECT 36.125 17.265 37.975 18.820 ;
+      RECT 41.025 17.265 42.875 18.820 ;
+      POLYGON 6.725 19.060 6.725 25.060 12.225 25.060 12.225 33.060 20.225 33.060 20.225 25.060 29.375 25.060 29.375 33.060 37.375 33.060 37.375 25.060 42.875 25.060 42.875 19.060 ;
     LAYER Metal3 ;
-      RECT 12.225 2.000 20.225 10.000 ;
-      RECT 29.375 2.000 37.375 10.000 ;
-      RECT 12.225 24.030 20.225 32.030 ;
-      RECT 29.375 24.030 37.375 32.030 ;
+      RECT 12.225 3.030 20.225 11.030 ;
+      RECT 29.375 3.030 37.375 11.030 ;
+      RECT 12.225 25.060 20.225 33.060 ;
+      RECT 29.375 25.060 37.375 33.060 ;
     LAYER Metal4 ;
-      RECT 12.225 2.000 20.225 10.000 ;
-      RECT 29.375 2.000 37.375 10.000 ;
-      RECT 12.225 24.030 20.225 32.030 ;
-      RECT 29.375 24.030 37.375 32.030 ;
+      RECT 12.225 3.030 20.225 11.030 ;
+      RECT 29.375 3.030 37.375 11.030 ;
+      RECT 12.225 25.060 20.225 33.060 ;
+      RECT 29.375 25.060 37.375 33.060 ;
     LAYER Metal5 ;
-      RECT 12.225 2.000 20.225 10.000 ;
-      RECT 29.375 2.000 37.375 10.000 ;
-      RECT 12.225 24.030 20.225 32.030 ;
-      RECT 29.375 24.030 37.375 32.030 ;
+      RECT 12.225 3.030 20.225 11.030 ;
+      RECT 29.375 3.030 37.375 11.030 ;
+      RECT 12.225 25.060 20.225 33.060 ;
+      RECT 29.375 25.060 37.375 33.060 ;
     LAYER TopMetal1 ;
-      RECT 12.225 2.000 20.225 10.000 ;
-      RECT 29.375 2.000 37.375 10.000 ;
-      RECT 12.225 24.030 20.225 32.030 ;
-      RECT 29.375 24.030 37.375 32.030 ;
+      RECT 12.225 3.030 20.225 11.030 ;
+      RECT 29.375 3.030 37.375 11.030 ;
+      RECT 12.225 25.060 20.225 33.060 ;
+      RECT 29.375 25.060 37.375 33.060 ;
     LAYER TopMetal2 ;
-      RECT 12.225 2.000 20.800 10.000 ;
-      RECT 28.800 2.000 37.375 10.000 ;
-      RECT 12.225 24.030 20.800 32.030 ;
-      RECT 28.800 24.030 37.375 32.030 ;
+      RECT 12.225 3.030 20.800 11.030 ;
+      RECT 28.800 3.030 37.375 11.030 ;
+      RECT 12.225 25.060 20.800 33.060 ;
+      RECT 28.800 25.060 37.375 33.060 ;
   END
 END emitter_array_8
 

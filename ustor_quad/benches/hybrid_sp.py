@@ -137,15 +137,19 @@ def check_ports(cell: str, ports: tuple[str, ...], wanted: tuple[str, ...]) -> N
         raise BenchError(f".subckt {cell} has ports {' '.join(ports)}; the bench drives exactly {' '.join(wanted)}")
 
 
-def cell_ports(netlist: str, cell: str) -> tuple[str, ...]:
-    """Ports of the cell's .subckt, which must be exactly the four RF ports and ground."""
+def subckt_ports(netlist: str, cell: str) -> tuple[str, ...]:
     for line in logical_lines(netlist):
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
-            ports = _subckt_ports(words)
-            check_ports(cell, ports, CELL_PORTS)
-            return ports
+            return _subckt_ports(words)
     raise BenchError(f"the netlist has no .subckt {cell}")
+
+
+def cell_ports(netlist: str, cell: str) -> tuple[str, ...]:
+    """Ports of the cell's .subckt, which must be exactly the four RF ports and ground."""
+    ports = subckt_ports(netlist, cell)
+    check_ports(cell, ports, CELL_PORTS)
+    return ports
 
 
 def merge_inductance(netlist: str, sidecar: Sidecar, cell: str, wanted: tuple[str, ...] = CELL_PORTS) -> Merged:

@@ -6,6 +6,7 @@ from typing import TYPE_CHECKING, Any
 from .. import kit
 from ..generator import Generator, require
 from ..netlist import Circuit, Device
+from .guard_ring import GuardRing
 from .resistor import PolyResistor
 
 if TYPE_CHECKING:
@@ -21,6 +22,7 @@ TEXT = kit.Layer("TEXT", 63)
 CLEARANCE_UM = 0.3  # Metal1 ground to the collector and base pads (M1.e, 0.22 um)
 PAD_EXTENSION_UM = 1.0  # Metal1 added beyond the PCell's collector and base pads, under the Via1 rows
 PLANE_MARGIN_UM = 2.0
+RING_UM = 1.0  # the ptap guard ring around the plane, its Metal1 joined to the plane
 FEED_MIN_UM = 2.0  # TopMetal2 width
 BALLAST_WIDTH_UM = 1.0
 BALLAST_GAP_UM = 2.0  # ballast body to the ground plane
@@ -159,8 +161,8 @@ class EmitterArray(Generator):
         west, east = xs[0] + trans[0] - PLANE_MARGIN_UM, xs[-1] + trans[2] + PLANE_MARGIN_UM
         south, north = base_feed[1] - PLANE_MARGIN_UM, collector_feed[3] + PLANE_MARGIN_UM
         canvas.region(kit.METAL1, db.Region(_box(db, west, south, east, north)) - holes)
-        tap = canvas.pcell("ptap1", {"w": f"{east - west - 2.0:.3f}u", "l": "1u"})
-        canvas.place(tap, west + 1.0, south + 0.5)
+        ring = GuardRing((west, south, east, north), RING_UM, "ptap")
+        ring.draw_at(canvas)
         canvas.pin(kit.METAL1, "vss", west + 1.0, south + 0.5, west + 2.0, south + 1.5)
 
         # BALLAST

@@ -1,0 +1,175 @@
+import argparse
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..blocks import registry
+from ..primitives.nmos_mirror import GATE, GROUND, NmosMirror
+from .hybrid_sp import LOG, BenchError, check_ports, run_ngspice, subckt_ports
+
+DECK = "mirror_dc.sp"
+IREF_UA = 50.0  # sunk into the diode leg, as the bias block takes it
+OFFSET_V = 0.05  # drains moved this far either side of the diode's voltage for the sensitivity
+STEP = 1.01  # iref raised 1 % for the diode's gm/Id
+MARK = "MIRROR"
+
+
+@dataclass(frozen=True)
+class Legs:
+    diode_units: int
+    legs: tuple[tuple[str, int], ...]
+
+    @classmethod
+    def of(cls, mirror: NmosMirror) -> "Legs":
+        return cls(mirror.diode_units, mirror.legs)
+
+    def ideal_ua(self, leg: str, iref_ua: float) -> float:
+        return dict(self.legs)[leg] / self.diode_units * iref_ua
+
+    @property
+    def names(self) -> tuple[str, ...]:
+        return tuple(name for name, _ in self.legs)
+
+
+def find_mirror(cell: str) -> NmosMirror:
+    for generator in registry():
+        if generator.cell_name == cell:
+            if not isinstance(generator, NmosMirror):
+                raise BenchError(f"{cell} is not an NMOS mirror")
+            return generator
+    raise BenchError(f"no cell {cell} in the registry")
+
+
+# DECK
+def deck_text(title: str, header: Path, netlist: Path, cell: str, ports: tuple[str, ...], legs: Legs,
+              iref_ua: float) -> str:
+    nodes = " ".join("0" if port == GROUND else port for port in ports)
+    lines = [f"* {title}", f".include {header}", f".include {netlist}", "",
+             f"Iref 0 {GATE} dc {iref_ua}u", f"Xdut {nodes} {cell}"]
+
+    # each drain follows the diode's voltage less the offset of its ammeter
+    for leg in legs.names:
+        lines += [f"E_{leg} e_{leg} 0 {GATE} 0 1", f"V_{leg} e_{leg} {leg} dc 0"]
+    # each op opens a plot of its own, so its values are printed before the next one
+    lines += ["", ".control", "op"]
+    lines += _echo([(f"i_{leg}_0", f"i(v_{leg})") for leg in legs.names] + [("vgs_0", f"v({GATE})")])
+    for label, offset in (("low", OFFSET_V), ("high", -OFFSET_V)):
+        lines += [f"alter v_{leg} dc = {offset}" for leg in legs.names]
+        lines.append("op")
+        lines += _echo([(f"i_{leg}_{label}", f"i(v_{leg})") for leg in legs.names])
+    lines += [f"alter v_{leg} dc = 0" for leg in legs.names]
+    lines += [f"alter iref dc = {iref_ua * STEP}u", "op"]
+    lines += _echo([("vgs_step", f"v({GATE})")])
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def _echo(values: list[tuple[str, str]]) -> list[str]:
+    lines = []
+    for name, expression in values:
+        lines += [f"let {name} = {expression}", f'echo "{MARK} {name} $&{name}"']
+    return lines
+
+
+def wanted_values(legs: Legs) -> tuple[str, ...]:
+    return tuple([f"i_{leg}_{label}" for leg in legs.names for label in ("0", "low", "high")] + ["vgs_0", "vgs_step"])
+
+
+def read_values(log: str, legs: Legs) -> dict[str, float]:
+    values: dict[str, float] = {}
+    for line in log.splitlines():
+        words = line.split()
+        if not words or words[0] != MARK:
+            continue
+        if len(words) != 3:
+            raise BenchError(f"unreadable line: {line.strip()!r}")
+        name = words[1]
+        if name in values:
+            raise BenchError(f"{name} is printed twice")
+        try:
+            value = float(words[2])
+        except ValueError:
+            raise BenchError(f"{name}: {words[2]!r} is not a number") from None
+        if not math.isfinite(value):
+            raise BenchError(f"{name} = {value}")
+        values[name] = value
+    missing = [name for name in wanted_values(legs) if name not in values]
+    if missing:
+        raise BenchError(f"the log lacks {', '.join(missing)}")
+    return values
+
+
+# FIGURES
+def figures(values: dict[str, float], legs: Legs, iref_ua: float) -> list[tuple[str, float]]:
+    errors = []
+    slopes = []
+    for leg in legs.names:
+        ideal = legs.ideal_ua(leg, iref_ua) * 1e-6
+        if values[f"i_{leg}_0"] <= 0:
+            raise BenchError(f"leg {leg} carries {values[f'i_{leg}_0']:.4g} A")
+        errors.append((leg, 100 * (values[f"i_{leg}_0"] / ideal - 1)))
+        slopes.append(100 * (values[f"i_{leg}_high"] - values[f"i_{leg}_low"]) / ideal * (0.1 / (2 * OFFSET_V)))
+    rise = values["vgs_step"] - values["vgs_0"]
+    if rise <= 0:
+        raise BenchError(f"the diode's voltage moved {rise:.4g} V for a larger iref")
+    return [
+        ("ratio_error_pct", max(abs(error) for _, error in errors)),
+        *((f"error_{leg}_pct", error) for leg, error in errors),
+        ("drain_pct_per_100mv", max(slopes, key=abs)),
+        ("vgs_v", values["vgs_0"]),
+        ("gm_over_id", math.log(STEP) / rise),
+    ]
+
+
+def _setting(name: str) -> str:
+    value = os.environ.get(name, "")
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+def run(cell: str, iref_ua: float = IREF_UA) -> list[tuple[str, float]]:
+    if not iref_ua > 0:
+        raise BenchError(f"iref {iref_ua} uA")
+    netlist = Path(_setting("SIGNOFF_NETLIST")).resolve()
+    header = Path(_setting("SIGNOFF_HEADER")).resolve()
+    folder = Path(_setting("SIGNOFF_DIR")).resolve()
+    corner = _setting("SIGNOFF_CORNER")
+    for path in (netlist, header):
+        if not path.is_file():
+            raise BenchError(f"{path}: no such file")
+    if not folder.is_dir():
+        raise BenchError(f"{folder}: no such folder")
+
+    mirror = find_mirror(cell)
+    legs = Legs.of(mirror)
+    ports = subckt_ports(netlist.read_text(), cell)
+    check_ports(cell, ports, mirror.ports)
+    deck = folder / DECK
+    deck.write_text(deck_text(f"mirror_dc {cell} {corner}", header, netlist, cell, ports, legs, iref_ua))
+    run_ngspice(folder, deck)
+    log = folder / LOG
+    if not log.is_file():
+        raise BenchError(f"{log}: ngspice left no log")
+    return figures(read_values(log.read_text(errors="replace"), legs), legs, iref_ua)
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="mirror_dc", description="leg currents of an NMOS mirror against its ratios")
+    parser.add_argument("--cell", required=True)
+    parser.add_argument("--iref", type=float, default=IREF_UA, help="current sunk into the diode leg, uA")
+    arguments = parser.parse_args(argv)
+    try:
+        results = run(arguments.cell, arguments.iref)
+    except (BenchError, OSError) as error:
+        print(f"mirror_dc: {error}", file=sys.stderr)
+        return 1
+    for name, value in results:
+        print(f"{name} = {value:.10g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
