@@ -534,8 +534,12 @@ the south. Each strap reaches TopMetal2 through two via stacks 8 um square at a 
 quarters of the row, joined by a TopMetal2 bar whose middle is the pin (``c``, ``b``). The Metal1
 ground plane covers the cell with a hole around each pad, so every emitter meets the plane through
 its own fingers between the instances. The bias feed is the plan's 200 ohm ballast rppd from the
-``bias`` pin to the base strap. The cell is 1579 um2 (``emitter_array_8``); ``emitter_array_4``, one
-feed, is 912 um2. Both pass drc, lvs, pex, lef and rebuilt in ``signoff/branch_amplifier.toml``.
+``bias`` pin to the base strap. A ptap guard ring 1 um wide runs around the plane, its Metal1 joined
+to the plane's edge, so the layout check (doc/bias.rst, Guard ring) finds the instances ringed. The
+cell is 1712 um2 (``emitter_array_8``); ``emitter_array_4``, one feed, is 1004 um2 (``signoff run
+signoff/branch_amplifier.toml`` after the ring was added; 1579 and 912 um2 without it). Both pass drc,
+lvs, pex, lef and rebuilt in ``signoff/branch_amplifier.toml``. The ring left our extraction of both
+arrays byte-identical, since its Metal1 only widens the ground plane.
 
 Our extraction gives the straps, vias and emitter metal their R and L (doc/extraction.rst), and
 ``python -m ustor_quad.analysis.array_wiring`` sums each path of the drawn array with every

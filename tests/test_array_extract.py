@@ -211,3 +211,20 @@ def test_unknown_device_layer_fails_in_an_array(arrays, tmp_path: Path) -> None:
 
     with pytest.raises(ExtractionError, match="EmWiHV"):
         extract_edited(arrays, tmp_path, high_voltage)
+
+
+def test_mos_gate_fails_in_an_array(arrays, tmp_path: Path) -> None:  # type: ignore[no-untyped-def]
+    def gate(layout: db.Layout, cell: db.Cell) -> None:
+        layer_shapes(layout, cell, kit.ACTIV).insert(db.Box(-80000, 0, -78000, 2000))
+        layer_shapes(layout, cell, kit.GATPOLY).insert(db.Box(-79500, -200, -78500, 2200))
+
+    with pytest.raises(ExtractionError, match="MOS gates"):
+        extract_edited(arrays, tmp_path, gate)
+
+
+def test_poly_beside_activ_is_no_gate(arrays, tmp_path: Path) -> None:  # type: ignore[no-untyped-def]
+    def apart(layout: db.Layout, cell: db.Cell) -> None:
+        layer_shapes(layout, cell, kit.ACTIV).insert(db.Box(-80000, 0, -78000, 2000))
+        layer_shapes(layout, cell, kit.GATPOLY).insert(db.Box(-77995, -200, -77000, 2200))
+
+    extract_edited(arrays, tmp_path, apart)

@@ -603,3 +603,16 @@ def test_cell_ports_refuses(text, message):
 def test_cell_ports_joins_continuations():
     text = ".subckt QUAD_HYBRID p1 p2\n+ p3 p4 vss\n.ends quad_hybrid\n"
     assert hybrid_sp.cell_ports(text, "quad_hybrid") == ("p1", "p2", "p3", "p4", "vss")
+
+
+def test_main_reports_a_netlist_that_is_not_text(tmp_path, monkeypatch, capsys):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (tmp_path / "cells.spice").write_bytes(b"\xff\xfe" + NETLIST.encode())
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "sidecar.lk").write_text(SIDECAR)
+    for name, value in (("SIGNOFF_NETLIST", tmp_path / "cells.spice"), ("SIGNOFF_HEADER", tmp_path / "header.spice"),
+                        ("SIGNOFF_DIR", folder), ("SIGNOFF_CORNER", "typical")):
+        monkeypatch.setenv(name, str(value))
+    assert hybrid_sp.main(["--cell", CELL, "--sidecar", str(tmp_path / "sidecar.lk")]) == 1
+    assert capsys.readouterr().err.startswith("hybrid_sp: ")

@@ -7,7 +7,7 @@ import klayout.db as db
 import pytest
 
 from ustor_quad import kit, layout_check
-from ustor_quad.layout_check import NWELL, TRANS, check_cell, main
+from ustor_quad.layout_check import TRANS, check_cell, main
 
 ROOT = Path(__file__).resolve().parents[1]
 Box = tuple[float, float, float, float]
@@ -83,13 +83,13 @@ def ring(drawing: Drawing, tap: str = "ptap", inner: Box = INNER, width: float =
         if tap == "ptap":
             drawing.box(kit.PSD, *side)
         elif well == "ring":
-            drawing.box(NWELL, side[0] - 0.31, side[1] - 0.31, side[2] + 0.31, side[3] + 0.31)
+            drawing.box(kit.NWELL, side[0] - 0.31, side[1] - 0.31, side[2] + 0.31, side[3] + 0.31)
         if cont:
             contacts(drawing, side, opening)
         if metal:
             drawing.box(kit.METAL1, *side)
     if tap == "ntap" and well == "box":
-        drawing.box(NWELL, x1 - width - 0.31, y1 - width - 0.31, x2 + width + 0.31, y2 + width + 0.31)
+        drawing.box(kit.NWELL, x1 - width - 0.31, y1 - width - 0.31, x2 + width + 0.31, y2 + width + 0.31)
     if rail is not None:
         name = ("vss" if tap == "ptap" else "vcc") if rail == "default" else rail
         drawing.label(kit.METAL1, name, x1 - width / 2, y1 - width / 2)
@@ -105,7 +105,7 @@ def pmos(drawing: Drawing, x: float, y: float, well: bool = False) -> None:
     nmos(drawing, x, y)
     drawing.box(kit.PSD, x - 0.1, y - 0.1, x + 0.9, y + 1.1)
     if well:
-        drawing.box(NWELL, x - 1.0, y - 1.0, x + 1.8, y + 2.0)
+        drawing.box(kit.NWELL, x - 1.0, y - 1.0, x + 1.8, y + 2.0)
 
 
 def npn(drawing: Drawing, x: float, y: float, substrate: bool = False) -> None:
@@ -638,6 +638,6 @@ def test_cluster_distance_limit(tmp_path: Path, space: float, groups: int) -> No
 def test_nwell_overlap_limit(tmp_path: Path, overlap: float, kind: str) -> None:
     drawing = Drawing()
     nmos(drawing, 3.0, 4.0)
-    drawing.box(NWELL, 3.465 - overlap, 2.0, 6.0, 7.0)
+    drawing.box(kit.NWELL, 3.465 - overlap, 2.0, 6.0, 7.0)
     tap = "ntap" if kind == "pmos" else "ptap"
     assert check(drawing, tmp_path).messages == (unringed(1, kind, 3.4, 4.5, tap),)

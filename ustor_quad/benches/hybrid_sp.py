@@ -382,7 +382,7 @@ def main(argv: list[str] | None = None) -> int:
     arguments = parser.parse_args(argv)
     try:
         results = run(arguments.cell, arguments.sidecar)
-    except (BenchError, rf.RfError, OSError) as error:
+    except (BenchError, rf.RfError, OSError, UnicodeDecodeError) as error:
         print(f"hybrid_sp: {error}", file=sys.stderr)
         return 1
     for name, value in results:

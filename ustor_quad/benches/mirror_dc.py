@@ -1,6 +1,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -13,7 +14,8 @@ DECK = "mirror_dc.sp"
 IREF_UA = 50.0  # sunk into the diode leg, as the bias block takes it
 OFFSET_V = 0.05  # drains moved this far either side of the diode's voltage for the sensitivity
 STEP = 1.01  # iref raised 1 % for the diode's gm/Id
-MARK = "MIRROR"
+PREFIX = "mirror_"  # every value the deck prints, so no other ngspice line is taken for one
+VALUE = re.compile(r"^(\S+) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)$")
 
 
 @dataclass(frozen=True)
@@ -52,8 +54,9 @@ def deck_text(title: str, header: Path, netlist: Path, cell: str, ports: tuple[s
     # each drain follows the diode's voltage less the offset of its ammeter
     for leg in legs.names:
         lines += [f"E_{leg} e_{leg} 0 {GATE} 0 1", f"V_{leg} e_{leg} {leg} dc 0"]
-    # each op opens a plot of its own, so its values are printed before the next one
-    lines += ["", ".control", "op"]
+    # each op opens a plot of its own, so its values are printed before the next one; echo would keep
+    # only six digits of them
+    lines += ["", ".control", "set numdgt=12", "op"]
     lines += _echo([(f"i_{leg}_0", f"i(v_{leg})") for leg in legs.names] + [("vgs_0", f"v({GATE})")])
     for label, offset in (("low", OFFSET_V), ("high", -OFFSET_V)):
         lines += [f"alter v_{leg} dc = {offset}" for leg in legs.names]
@@ -69,7 +72,7 @@ def deck_text(title: str, header: Path, netlist: Path, cell: str, ports: tuple[s
 def _echo(values: list[tuple[str, str]]) -> list[str]:
     lines = []
     for name, expression in values:
-        lines += [f"let {name} = {expression}", f'echo "{MARK} {name} $&{name}"']
+        lines += [f"let {PREFIX}{name} = {expression}", f"print {PREFIX}{name}"]
     return lines
 
 
@@ -78,24 +81,25 @@ def wanted_values(legs: Legs) -> tuple[str, ...]:
 
 
 def read_values(log: str, legs: Legs) -> dict[str, float]:
+    wanted = wanted_values(legs)
     values: dict[str, float] = {}
     for line in log.splitlines():
-        words = line.split()
-        if not words or words[0] != MARK:
+        text = line.strip()
+        if not text.startswith(PREFIX):
             continue
-        if len(words) != 3:
-            raise BenchError(f"unreadable line: {line.strip()!r}")
-        name = words[1]
+        match = VALUE.match(text)
+        if match is None:
+            raise BenchError(f"unreadable line: {text!r}")
+        name = match.group(1)[len(PREFIX):]
+        if name not in wanted:
+            raise BenchError(f"{name} is not a value of this bench")
         if name in values:
             raise BenchError(f"{name} is printed twice")
-        try:
-            value = float(words[2])
-        except ValueError:
-            raise BenchError(f"{name}: {words[2]!r} is not a number") from None
+        value = float(match.group(2))
         if not math.isfinite(value):
             raise BenchError(f"{name} = {value}")
         values[name] = value
-    missing = [name for name in wanted_values(legs) if name not in values]
+    missing = [name for name in wanted if name not in values]
     if missing:
         raise BenchError(f"the log lacks {', '.join(missing)}")
     return values
@@ -114,13 +118,33 @@ def figures(values: dict[str, float], legs: Legs, iref_ua: float) -> list[tuple[
     rise = values["vgs_step"] - values["vgs_0"]
     if rise <= 0:
         raise BenchError(f"the diode's voltage moved {rise:.4g} V for a larger iref")
+
+    # The diode's gate and drain rise together, so its step gives (gm + gds)/Id. The largest leg's
+    # drain sweep gives gds/Id of the same unit, which is taken off.
+    largest = max(legs.legs, key=lambda leg: leg[1])[0]
+    output = (values[f"i_{largest}_high"] - values[f"i_{largest}_low"]) / (2 * OFFSET_V * values[f"i_{largest}_0"])
     return [
         ("ratio_error_pct", max(abs(error) for _, error in errors)),
         *((f"error_{leg}_pct", error) for leg, error in errors),
         ("drain_pct_per_100mv", max(slopes, key=abs)),
         ("vgs_v", values["vgs_0"]),
-        ("gm_over_id", math.log(STEP) / rise),
+        ("gm_over_id", math.log(STEP) / rise - output),
     ]
+
+
+def check_netlist(text: str, cell: str) -> None:
+    """The netlist is included into the deck, so an .end in it would end the deck early."""
+    heads = 0
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".end":
+            raise BenchError("the netlist holds an .end card")
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
+            heads += 1
+    if heads != 1:
+        raise BenchError(f"the netlist defines .subckt {cell} {heads} times")
 
 
 def _setting(name: str) -> str:
@@ -145,7 +169,9 @@ def run(cell: str, iref_ua: float = IREF_UA) -> list[tuple[str, float]]:
 
     mirror = find_mirror(cell)
     legs = Legs.of(mirror)
-    ports = subckt_ports(netlist.read_text(), cell)
+    text = netlist.read_text()
+    ports = subckt_ports(text, cell)
+    check_netlist(text, cell)
     check_ports(cell, ports, mirror.ports)
     deck = folder / DECK
     deck.write_text(deck_text(f"mirror_dc {cell} {corner}", header, netlist, cell, ports, legs, iref_ua))
@@ -163,7 +189,7 @@ def main(argv: list[str] | None = None) -> int:
     arguments = parser.parse_args(argv)
     try:
         results = run(arguments.cell, arguments.iref)
-    except (BenchError, OSError) as error:
+    except (BenchError, OSError, UnicodeDecodeError) as error:
         print(f"mirror_dc: {error}", file=sys.stderr)
         return 1
     for name, value in results:

@@ -32,6 +32,8 @@ def read_devices(source: _Layout, cell_name: str, piece_at: PieceAt) -> list[Dev
     for layer in UNSUPPORTED:
         if not source.region(layer).is_empty():
             raise ExtractionError(f"{cell_name} holds {layer.name}, a device this extraction does not read")
+    if not (source.region(kit.GATPOLY) & source.region(kit.ACTIV)).is_empty():
+        raise ExtractionError(f"{cell_name} holds MOS gates, which this extraction does not read")
     return (read_mims(source, piece_at) + read_resistors(source, cell_name, piece_at)
             + read_npns(source, cell_name, piece_at))
 

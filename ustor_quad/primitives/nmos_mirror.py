@@ -68,7 +68,6 @@ class NmosMirror(Generator):
         require(total % self.rows == 0, f"{total} units do not fill {self.rows} rows")
         odd = [name for name, units in self.counts() if units % 2]
         require(len(odd) <= 1, f"legs {', '.join(odd)} have odd counts; only one can take the centre")
-        require(not odd or self.rows % 2 == 1, f"{self.rows} rows leave no centre unit for leg {odd[0] if odd else ''}")
 
     @property
     def cell_name(self) -> str:
