@@ -150,8 +150,9 @@ What it leaves out
   holds its corner, so a bend of a line of width w reads up to w/2 shorter than its centre line.
 - A section that a lumped conductor shorts (a strap with vias at both ends) is dropped together with
   its L.
-- Devices other than cap_cmim, rppd and npn13G2. A cell with an NWell or a high-voltage emitter window
-  (EmWiHV) fails the extraction until those devices are read.
+- Devices other than cap_cmim, rppd and npn13G2. A cell with an NWell, a high-voltage emitter window
+  (EmWiHV) or a MOS gate (GatPoly over Activ) fails the extraction until those devices are read. The
+  bias cells are DC cells, and signoff signs them off on Magic's extraction (doc/bias.rst).
 - Lower-metal wiring off the transistors' nets stays lumped, and a via stack's landings join its
   bottom node with their capacitance. The Metal1 pad of a collector or base contact is one node.
 

@@ -4,7 +4,8 @@ ustor-quad is a Python library of typed layout primitives for IHP SG13G2 and the
 them. The first product is a trimmed W-band balanced driver for the mm-wave transmitter group: an
 input quadrature hybrid, two common-emitter branches on npn13G2 with a 4-bit bias trim each, and an
 output hybrid. The first block built is the quadrature hybrid (cell `quad_hybrid`); the npn13G2
-emitter arrays of the branch follow (cells `emitter_array_8` and `emitter_array_4`).
+emitter arrays of the branch follow (cells `emitter_array_8` and `emitter_array_4`), then the bias
+block's NMOS mirror and guard rings (cells `nmos_mirror`, `guard_ring` and `guard_ring_ntap`).
 
 Each generator is a frozen dataclass that writes a SPICE subcircuit, a GDS cell and a LEF macro from
 one set of parameters. Devices are placed through the kit's SG13_dev PCells in `klayout -zz -r`.
@@ -58,6 +59,15 @@ runs the recorded array layouts (doc/branch.rst, Emitter array). `make branch-st
 extracted array in place of the bare instances with `--array CELL NETLIST SIDECAR` when run as
 `.venv/bin/python -m ustor_quad.analysis.branch_study`.
 
+The bias cells (`doc/bias.rst`) are signed off in `signoff/bias_trim.toml`: the NMOS mirror
+(`ustor_quad/primitives/nmos_mirror.py`, cell `nmos_mirror`) with its `mirror_dc` bench, and the
+guard ring (`ustor_quad/primitives/guard_ring.py`, cells `guard_ring` and `guard_ring_ntap`, views
+only). `make check-layout` (`ustor_quad.layout_check`, run by CI) fails where a MOS or npn13G2 device
+group of a drawn cell lies outside a closed guard ring of its kind tied to its rail, and
+`.venv/bin/python -m ustor_quad.analysis.mirror_matching --values
+build/signoff/bias_trim/spec/values.csv` compares the mirror's sampled spread with a Pelgrom hand
+estimate.
+
 `.venv/bin/python -m ustor_quad.analysis.hybrid_extracted` draws, extracts and simulates the hybrid
 at the three locked corners outside signoff and prints its figures; with `--tune NAME ...` it tunes
 those values of `QuadHybrid` on the extracted cell. `.venv/bin/python -m
@@ -84,11 +94,11 @@ limits are copied unchanged into `signoff/` from the shared lock.
 
 | folder | contents |
 |---|---|
-| `ustor_quad/` | kit facts, ITF stack reader, line model, plate terms, netlists, drawing helpers, extraction (package `ustor_quad/extract/`), RF figures, netcompare, model-check, internal stability check |
-| `ustor_quad/primitives/` | Microstrip, BroadsidePair, MimBank, PolyResistor, EmitterArray |
+| `ustor_quad/` | kit facts, ITF stack reader, line model, plate terms, netlists, drawing helpers, extraction (package `ustor_quad/extract/`), RF figures, netcompare, model-check, internal stability check, layout check |
+| `ustor_quad/primitives/` | Microstrip, BroadsidePair, MimBank, PolyResistor, EmitterArray, NmosMirror, GuardRing |
 | `ustor_quad/blocks/` | quad_hybrid; branch_amplifier (model view only, no layout yet) |
-| `ustor_quad/analysis/` | hybrid topology derivation (sympy), coupled inductors (sympy), scikit-rf cascade cross-check, fits and tuning studies, neighbour coupling study, branch study |
-| `ustor_quad/benches/` | signoff command benches (hybrid_sp, array_sp) and the device bench (device_msg, notes in `benches/device_msg/`) |
+| `ustor_quad/analysis/` | hybrid topology derivation (sympy), coupled inductors (sympy), scikit-rf cascade cross-check, fits and tuning studies, neighbour coupling study, branch study, mirror matching study |
+| `ustor_quad/benches/` | signoff command benches (hybrid_sp, array_sp, mirror_dc) and the device bench (device_msg, notes in `benches/device_msg/`) |
 | `scripts/` | `draw.py` (KLayout entry point) and `netlists.py` |
 | `signoff/` | configurations, locked limits, pending list |
 | `views/` | committed LVS netlists and LEF |
