@@ -1,5 +1,6 @@
 import json
 import os
+import shutil
 import subprocess
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
@@ -218,8 +219,9 @@ def test_drawn_mirrors_pass_the_layout_check(drawn: Path, cell: str) -> None:
 
 def kit_drc(gds: Path, cell: str, folder: Path) -> list[str]:
     """Rule names of every violation the kit's KLayout deck finds."""
-    python = os.environ.get("PYTHON_EXE", "")
-    assert python, "PYTHON_EXE (the kit's Python with the klayout module) is not set"
+    # the kit's deck needs a Python with the klayout module and NumPy; the machine names it PYTHON_EXE
+    python = os.environ.get("PYTHON_EXE") or shutil.which("python3") or ""
+    assert python, "no Python for the kit's DRC deck (PYTHON_EXE or python3)"
     deck = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
     result = subprocess.run([python, str(deck), f"--path={gds}", f"--topcell={cell}", f"--run_dir={folder}",
                              "--no_density"], capture_output=True, text=True)
