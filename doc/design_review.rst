@@ -277,13 +277,16 @@ case here.
        0.24 V keeps about 30 mV of margin.
      - medium
      - Headroom from the device table; Vdsat at most 0.17 V at code 15 at slow_hot.
-     - Waits for the bias and trim block (``bias_trim:*``).
+     - Waits for the bias and trim block (``unbuilt:cell:bias_trim``).
    * - 22
      - Steering unused legs to vcc keeps the NMOS array's current constant, but the PMOS output
        carries the trimmed reference, so the block's current changes by about 19 % over the codes.
      - medium
      - The row bounds the NMOS array's current from vcc; the block's current per code is printed.
-     - Waits for the bias and trim block (``bias_trim:*``).
+     - Waits for the bias and trim block (``unbuilt:cell:bias_trim``). The NMOS mirror it will use
+       moves a leg's current by 2.2 to 3.0 % per 100 mV of drain (doc/bias.rst, DC bench), so the
+       legs steered to vcc and those steered to the reference path must see the same drain voltage,
+       or the constant current from vcc and the ratios both drift.
    * - 23
      - The branch has three transistors, but driver_dc, the dead bench, the LVS net test and the
        bias text named Q1 and Q2 only, so a merged Q3 collector or an open Q3B ballast would pass.
