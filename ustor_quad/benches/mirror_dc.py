@@ -57,19 +57,19 @@ def deck_text(title: str, header: Path, netlist: Path, cell: str, ports: tuple[s
     # each op opens a plot of its own, so its values are printed before the next one; echo would keep
     # only six digits of them
     lines += ["", ".control", "set numdgt=12", "op"]
-    lines += _echo([(f"i_{leg}_0", f"i(v_{leg})") for leg in legs.names] + [("vgs_0", f"v({GATE})")])
+    lines += _printed([(f"i_{leg}_0", f"i(v_{leg})") for leg in legs.names] + [("vgs_0", f"v({GATE})")])
     for label, offset in (("low", OFFSET_V), ("high", -OFFSET_V)):
         lines += [f"alter v_{leg} dc = {offset}" for leg in legs.names]
         lines.append("op")
-        lines += _echo([(f"i_{leg}_{label}", f"i(v_{leg})") for leg in legs.names])
+        lines += _printed([(f"i_{leg}_{label}", f"i(v_{leg})") for leg in legs.names])
     lines += [f"alter v_{leg} dc = 0" for leg in legs.names]
     lines += [f"alter iref dc = {iref_ua * STEP}u", "op"]
-    lines += _echo([("vgs_step", f"v({GATE})")])
+    lines += _printed([("vgs_step", f"v({GATE})")])
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def _echo(values: list[tuple[str, str]]) -> list[str]:
+def _printed(values: list[tuple[str, str]]) -> list[str]:
     lines = []
     for name, expression in values:
         lines += [f"let {PREFIX}{name} = {expression}", f"print {PREFIX}{name}"]
