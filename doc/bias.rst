@@ -196,9 +196,9 @@ so the ratios scatter about 1 by that much.
 
 The unit was sized against a quarter of a code step. A code step is one unit's current, so the
 1-unit leg's sigma must stay below 25 % of its own current, which is the binding row
-``mirror_spread_out1``. It is 1.10 % sampled (1.00 % by hand), so the bound holds 22 times over. Read
-instead as a quarter of 2.5 % of the leg's own current (0.625 %), the bound would not be met: that
-would take units of about 41 um2 each, 2.6 times the gate area.
+``mirror_spread_out1``. It is 1.10 % sampled (1.00 % by the Pelgrom estimate), so the bound holds 22
+times over. Read instead as a quarter of 2.5 % of the leg's own current (0.625 %), the bound would not
+be met: that would take units of about 41 um2 each, 2.6 times the gate area.
 
 The size was chosen for more than that bound. The code 7 to 8 step swaps 8 units for 7, and its
 spread, about sqrt(15) sigma_unit, is 3.6 % of a step at this size, which keeps the law monotonic by

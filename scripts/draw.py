@@ -8,8 +8,7 @@ root = Path(globals().get("root", ".")).resolve()
 sys.path.insert(0, str(root))
 
 from ustor_quad.blocks import registry  # noqa: E402
-from ustor_quad.canvas import Canvas  # noqa: E402
-from ustor_quad.generator import lef_from_cell  # noqa: E402
+from ustor_quad.canvas import write_cell  # noqa: E402
 
 build = root / globals().get("build", "build")
 wanted = [name for name in globals().get("cells", "").split(",") if name]
@@ -22,13 +21,6 @@ for generator in registry():
         continue
     if generator.cell_name in values:
         generator = dataclasses.replace(generator, **values[generator.cell_name])  # type: ignore[type-var]
-    canvas = Canvas.new(generator.cell_name)
-    generator.draw(canvas)
-    canvas.move_to_origin()
     gds = build / "gds" / f"{generator.cell_name}.gds"
-    lef = build / "lef" / f"{generator.cell_name}.lef"
-    gds.parent.mkdir(parents=True, exist_ok=True)
-    lef.parent.mkdir(parents=True, exist_ok=True)
-    canvas.layout.write(str(gds))
-    lef.write_text(lef_from_cell(canvas, generator.pin_layers(), {}))
+    write_cell(generator, gds, build / "lef" / f"{generator.cell_name}.lef")
     print(f"drew {generator.cell_name}: {gds}")

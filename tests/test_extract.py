@@ -400,3 +400,10 @@ def test_vertical_line_keeps_its_length_at_a_branch(tmp_path: Path, branches) ->
     assert sum(result.line_length_um[f"t{piece.index}"] for piece in vertical) == pytest.approx(LINE_UM, abs=0.5)
     branch = [piece for piece in extractor.pieces if piece.layer == kit.TOPMETAL2 and piece.kind == "x"]
     assert sorted(result.line_length_um[f"t{piece.index}"] for piece in branch) == pytest.approx([50.0] * len(branches))
+
+
+def test_garbled_layout_fails(tmp_path: Path) -> None:
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(b"not a layout\n" * 8)
+    with pytest.raises(ExtractionError, match="cannot read"):
+        extract(path, "probe", ("a", "vss"))

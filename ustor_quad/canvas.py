@@ -1,11 +1,15 @@
 from __future__ import annotations
 
-from typing import Any
+from pathlib import Path
+from typing import TYPE_CHECKING, Any
 
 # klayout.db comes from the klayout binary (klayout -zz -r), never from the venv
 import klayout.db as db
 
 from . import kit
+
+if TYPE_CHECKING:
+    from .generator import Generator
 
 Point = tuple[float, float]
 
@@ -33,9 +37,13 @@ class Canvas:
         return int(self.layout.layer(layer.number, layer.datatype))
 
     # SHAPES
+    @staticmethod
+    def box(x1: float, y1: float, x2: float, y2: float) -> Any:
+        """A database box from corners in um, in either order."""
+        return db.Box(_dbu(min(x1, x2)), _dbu(min(y1, y2)), _dbu(max(x1, x2)), _dbu(max(y1, y2)))
+
     def rect(self, layer: kit.Layer, x1: float, y1: float, x2: float, y2: float) -> None:
-        box = db.Box(_dbu(min(x1, x2)), _dbu(min(y1, y2)), _dbu(max(x1, x2)), _dbu(max(y1, y2)))
-        self.cell.shapes(self.index(layer)).insert(box)
+        self.cell.shapes(self.index(layer)).insert(self.box(x1, y1, x2, y2))
 
     def polygon(self, layer: kit.Layer, points: list[Point]) -> None:
         poly = db.Polygon([db.Point(_dbu(x), _dbu(y)) for x, y in points])
@@ -122,3 +130,17 @@ class Canvas:
     def bbox_um(self) -> tuple[float, float, float, float]:
         box = self.cell.bbox()
         return (box.left * kit.DBU_UM, box.bottom * kit.DBU_UM, box.right * kit.DBU_UM, box.top * kit.DBU_UM)
+
+
+def write_cell(generator: "Generator", gds: Path, lef: Path) -> Canvas:
+    """Draw the generator's cell with its origin at the lower left and write its GDS and LEF."""
+    from .generator import lef_from_cell
+
+    canvas = Canvas.new(generator.cell_name)
+    generator.draw(canvas)
+    canvas.move_to_origin()
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    lef.parent.mkdir(parents=True, exist_ok=True)
+    canvas.layout.write(str(gds))
+    lef.write_text(lef_from_cell(canvas, generator.pin_layers(), {}))
+    return canvas

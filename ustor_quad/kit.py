@@ -61,6 +61,7 @@ MIM = Layer("MIM", 36)
 VMIM = Layer("Vmim", 129)
 PSD = Layer("pSD", 14)
 NWELL = Layer("NWell", 31)
+TRANS = Layer("TRANS", 26)  # the outline the npn13G2 PCell draws around each transistor
 
 METALS = (METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2)
 LEF_NAMES = {layer.name: layer.name for layer in METALS}

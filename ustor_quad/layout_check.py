@@ -9,9 +9,10 @@ from typing import Any
 import klayout.db as db
 
 from . import kit
+from .extract.layout import ExtractionError, GdsCell
 
 
-TRANS = kit.Layer("TRANS", 26)  # the outline the kit's npn13G2 PCell draws around each transistor
+TRANS = kit.TRANS
 CLUSTER_UM = 5.0  # devices in no ring this close to each other are reported as one group
 RING_TAP = {"nmos": "ptap", "pmos": "ntap", "npn13G2": "ptap"}
 
@@ -60,48 +61,14 @@ class Result:
 
 
 # LAYOUT
-class _Source:
+class _Source(GdsCell):
     def __init__(self, gds: Path, cell_name: str) -> None:
         if not gds.is_file():
             raise LayoutCheckError(f"no GDS file {gds}")
-        self.layout = db.Layout()
         try:
-            self.layout.read(str(gds))
-        except RuntimeError as error:
-            raise LayoutCheckError(f"cannot read {gds}: {error}") from error
-        cell = self.layout.cell(cell_name)
-        if cell is None:
-            raise LayoutCheckError(f"{gds} has no cell {cell_name}")
-        self.cell = cell
-
-    def _index(self, layer: kit.Layer) -> int | None:
-        index = self.layout.find_layer(layer.number, layer.datatype)
-        return None if index is None else int(index)
-
-    def region(self, layer: kit.Layer) -> Any:
-        index = self._index(layer)
-        if index is None:
-            return db.Region()
-        return db.Region(self.cell.begin_shapes_rec(index)).merged()
-
-    def outlines(self, layer: kit.Layer) -> list[Any]:
-        """Bounding box of each shape of the layer, unmerged, so abutting outlines stay apart."""
-        index = self._index(layer)
-        if index is None:
-            return []
-        boxes = []
-        shapes = self.cell.begin_shapes_rec(index)
-        while not shapes.at_end():
-            if not shapes.shape().is_text():
-                boxes.append(shapes.shape().bbox().transformed(shapes.trans()))
-            shapes.next()
-        return boxes
-
-    def texts(self, layer: kit.Layer) -> Any:
-        index = self._index(layer)
-        if index is None:
-            return db.Texts()
-        return db.Texts(self.cell.begin_shapes_rec(index))
+            super().__init__(gds, cell_name)
+        except ExtractionError as error:
+            raise LayoutCheckError(str(error)) from error
 
     def um(self, value: float) -> float:
         return value * float(self.layout.dbu)
@@ -139,7 +106,7 @@ class _Ring:
 def _rail_metal1(source: _Source, rail: str) -> Any:
     """Metal1 joined to a label of the rail through the metal and via stack."""
     metals = {layer.name: source.region(layer) for layer in kit.METALS}
-    reached = {layer.name: metals[layer.name].interacting(source.texts(layer.text()).with_text(rail, False))
+    reached = {layer.name: metals[layer.name].interacting(source.labels(layer.text()).with_text(rail, False))
                for layer in kit.METALS}
     cuts = [(source.region(rule.cut), rule.below.name, rule.above.name) for rule in kit.VIA_RULES]
 

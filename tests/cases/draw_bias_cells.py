@@ -10,8 +10,7 @@ sys.path.insert(0, str(root))
 import klayout.db as db  # noqa: E402
 
 from ustor_quad import kit  # noqa: E402
-from ustor_quad.canvas import Canvas  # noqa: E402
-from ustor_quad.generator import lef_from_cell  # noqa: E402
+from ustor_quad.canvas import write_cell  # noqa: E402
 from ustor_quad.primitives import GuardRing, NmosMirror  # noqa: E402
 
 cases = [
@@ -23,11 +22,7 @@ cases = [
 ]
 summary = {}
 for generator in cases:
-    canvas = Canvas.new(generator.cell_name)
-    generator.draw(canvas)
-    canvas.move_to_origin()
-    canvas.layout.write(str(out / f"{generator.cell_name}.gds"))
-    (out / f"{generator.cell_name}.lef").write_text(lef_from_cell(canvas, generator.pin_layers(), {}))
+    canvas = write_cell(generator, out / f"{generator.cell_name}.gds", out / f"{generator.cell_name}.lef")
     pins = {}
     for layer in (kit.METAL1, kit.METAL4):
         for text in db.Texts(canvas.cell.begin_shapes_rec(canvas.index(layer.text()))).each():

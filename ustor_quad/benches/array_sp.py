@@ -1,39 +1,25 @@
 import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
 from .. import rf
 from .device_msg import array_deck, checked_currents, read_array, read_point, read_points, simulate
-from .hybrid_sp import BenchError
+from .hybrid_sp import BenchError, signoff_settings
 
 DECK = "array_sp.sp"
 FIGURES = ("gain_db", "msg_db", "k", "h21_db", "s21_db", "ic_ma", "vce_v", "vbias_v")  # printed in this order
-
-
-def _setting(name: str) -> str:
-    value = os.environ.get(name, "")
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
 
 
 def run(cell: str, sidecar: Path, current_ma: float | None = None,
         bias_volts: float | None = None) -> list[tuple[str, float]]:
     if (current_ma is None) == (bias_volts is None):
         raise BenchError("give either --current or --bias-volts")
-    netlist = Path(_setting("SIGNOFF_NETLIST"))
-    header = Path(_setting("SIGNOFF_HEADER")).resolve()
-    folder = Path(_setting("SIGNOFF_DIR")).resolve()
-    corner = _setting("SIGNOFF_CORNER")
-    if not header.is_file():
-        raise BenchError(f"{header}: no such file")
-    if not folder.is_dir():
-        raise BenchError(f"{folder}: no such folder")
+    settings = signoff_settings()
+    folder, corner = settings.folder, settings.corner
 
-    array = read_array(cell, netlist, sidecar)
-    models = [f".include {header}"]
+    array = read_array(cell, settings.netlist, sidecar)
+    models = [f".include {settings.header}"]
     title = f"array_sp {cell} {corner}"
     if current_ma is not None:
         currents = checked_currents((current_ma,))

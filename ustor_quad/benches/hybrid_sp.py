@@ -349,6 +349,16 @@ def figures(data: rf.SParameters) -> list[tuple[str, float]]:
     ]
 
 
+# SIGNOFF'S SETTINGS
+@dataclass(frozen=True)
+class Settings:
+    """What signoff hands a command bench: the extracted netlist, the models, a run folder and the corner."""
+    netlist: Path
+    header: Path
+    folder: Path
+    corner: str
+
+
 def _setting(name: str) -> str:
     value = os.environ.get(name, "")
     if not value:
@@ -356,19 +366,25 @@ def _setting(name: str) -> str:
     return value
 
 
-def run(cell: str, sidecar_path: Path) -> list[tuple[str, float]]:
-    netlist = Path(_setting("SIGNOFF_NETLIST"))
-    header = Path(_setting("SIGNOFF_HEADER")).resolve()
-    folder = Path(_setting("SIGNOFF_DIR")).resolve()
-    corner = _setting("SIGNOFF_CORNER")
-    for path in (netlist, header, sidecar_path):
+def signoff_settings() -> Settings:
+    settings = Settings(Path(_setting("SIGNOFF_NETLIST")).resolve(), Path(_setting("SIGNOFF_HEADER")).resolve(),
+                        Path(_setting("SIGNOFF_DIR")).resolve(), _setting("SIGNOFF_CORNER"))
+    for path in (settings.netlist, settings.header):
         if not path.is_file():
             raise BenchError(f"{path}: no such file")
-    if not folder.is_dir():
-        raise BenchError(f"{folder}: no such folder")
+    if not settings.folder.is_dir():
+        raise BenchError(f"{settings.folder}: no such folder")
+    return settings
 
-    merged = merge_inductance(netlist.read_text(), read_sidecar(sidecar_path.read_text()), cell)
-    output = run_ngspice(folder, write_deck(folder, header, merged, cell, corner))
+
+def run(cell: str, sidecar_path: Path) -> list[tuple[str, float]]:
+    settings = signoff_settings()
+    if not sidecar_path.is_file():
+        raise BenchError(f"{sidecar_path}: no such file")
+
+    merged = merge_inductance(settings.netlist.read_text(), read_sidecar(sidecar_path.read_text()), cell)
+    folder, corner = settings.folder, settings.corner
+    output = run_ngspice(folder, write_deck(folder, settings.header, merged, cell, corner))
     frequency, values = rf.read_wrdata(output, len(VECTORS), POINTS)
     data = rf.SParameters(frequency, values.reshape(POINTS, len(PORTS), len(PORTS)), Z0)
     rf.write_touchstone(folder / f"{cell}_{corner}.s4p", data)

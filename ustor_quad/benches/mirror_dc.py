@@ -1,14 +1,14 @@
 import argparse
 import math
-import os
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from .. import rf
 from ..blocks import registry
 from ..primitives.nmos_mirror import GATE, GROUND, NmosMirror
-from .hybrid_sp import LOG, BenchError, check_ports, run_ngspice, subckt_ports
+from .hybrid_sp import LOG, BenchError, check_ports, run_ngspice, signoff_settings, subckt_ports
 
 DECK = "mirror_dc.sp"
 IREF_UA = 50.0  # sunk into the diode leg, as the bias block takes it
@@ -147,25 +147,11 @@ def check_netlist(text: str, cell: str) -> None:
         raise BenchError(f"the netlist defines .subckt {cell} {heads} times")
 
 
-def _setting(name: str) -> str:
-    value = os.environ.get(name, "")
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
-
-
 def run(cell: str, iref_ua: float = IREF_UA) -> list[tuple[str, float]]:
     if not iref_ua > 0:
         raise BenchError(f"iref {iref_ua} uA")
-    netlist = Path(_setting("SIGNOFF_NETLIST")).resolve()
-    header = Path(_setting("SIGNOFF_HEADER")).resolve()
-    folder = Path(_setting("SIGNOFF_DIR")).resolve()
-    corner = _setting("SIGNOFF_CORNER")
-    for path in (netlist, header):
-        if not path.is_file():
-            raise BenchError(f"{path}: no such file")
-    if not folder.is_dir():
-        raise BenchError(f"{folder}: no such folder")
+    settings = signoff_settings()
+    netlist, header, folder, corner = settings.netlist, settings.header, settings.folder, settings.corner
 
     mirror = find_mirror(cell)
     legs = Legs.of(mirror)
@@ -189,11 +175,11 @@ def main(argv: list[str] | None = None) -> int:
     arguments = parser.parse_args(argv)
     try:
         results = run(arguments.cell, arguments.iref)
-    except (BenchError, OSError, UnicodeDecodeError) as error:
+        lines = [rf.figure_text(name, value) for name, value in results]
+    except (BenchError, rf.RfError, OSError, UnicodeDecodeError) as error:
         print(f"mirror_dc: {error}", file=sys.stderr)
         return 1
-    for name, value in results:
-        print(f"{name} = {value:.10g}")
+    print("\n".join(lines))
     return 0
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 from .. import kit
 from ..stack import load_stack
 from .devices import Device, read_devices
-from .layout import ExtractionError, _Layout
+from .layout import ExtractionError, GdsCell
 from .lines import Conductors, Coupling, Ladders, Piece, cut_lines, find_couplings, ground_region, place_nodes
 from .nets import Circuit, Element, Extraction, Key, Nets, read_labels
 from .wiring import (Wiring, add_lumps, capacitance_to_ground, connect_vias, is_inside, mark_lines, mesh_bars,
@@ -29,7 +29,7 @@ class Extractor:
         self.cell_name = cell
         self.ports = ports
         self.ground = ground
-        self.source = _Layout(gds, cell)
+        self.source = GdsCell(gds, cell)
         self.stack = load_stack()
         self.conductors = Conductors()
 

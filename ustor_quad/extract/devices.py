@@ -6,14 +6,14 @@ from typing import Callable
 import klayout.db as db
 
 from .. import kit
-from .layout import ExtractionError, _Layout, _um
+from .layout import ExtractionError, GdsCell, _um
 from .lines import Piece
 from .nets import Key
 
 RPPD_BODY = kit.Layer("PolyRes", 128)
 NWELL = kit.Layer("NWell", 31)
 EMITTER = kit.Layer("EmWind", 33)
-TRANS = kit.Layer("TRANS", 26)  # the outline of each npn13G2 the PCell draws
+TRANS = kit.TRANS
 NSD_BLOCK = kit.Layer("nSD.block", 7, 21)  # over the base contact, not the collector's
 UNSUPPORTED = (NWELL, kit.Layer("EmWiHV", 156))
 
@@ -28,7 +28,7 @@ class Device:
     params: tuple[tuple[str, float], ...]
 
 
-def read_devices(source: _Layout, cell_name: str, piece_at: PieceAt) -> list[Device]:
+def read_devices(source: GdsCell, cell_name: str, piece_at: PieceAt) -> list[Device]:
     for layer in UNSUPPORTED:
         if not source.region(layer).is_empty():
             raise ExtractionError(f"{cell_name} holds {layer.name}, a device this extraction does not read")
@@ -39,7 +39,7 @@ def read_devices(source: _Layout, cell_name: str, piece_at: PieceAt) -> list[Dev
 
 
 # CAP_CMIM
-def read_mims(source: _Layout, piece_at: PieceAt) -> list[Device]:
+def read_mims(source: GdsCell, piece_at: PieceAt) -> list[Device]:
     devices = []
     for count, polygon in enumerate(source.region(kit.MIM).each()):
         if not polygon.is_box():
@@ -56,7 +56,7 @@ def read_mims(source: _Layout, piece_at: PieceAt) -> list[Device]:
 
 
 # RPPD
-def read_resistors(source: _Layout, cell_name: str, piece_at: PieceAt) -> list[Device]:
+def read_resistors(source: GdsCell, cell_name: str, piece_at: PieceAt) -> list[Device]:
     devices = []
     contacts = source.region(kit.CONT)
     for count, polygon in enumerate(source.region(RPPD_BODY).each()):
@@ -87,7 +87,7 @@ def read_resistors(source: _Layout, cell_name: str, piece_at: PieceAt) -> list[D
     return devices
 
 
-def substrate_tap(source: _Layout, cell_name: str, piece_at: PieceAt) -> Key:
+def substrate_tap(source: GdsCell, cell_name: str, piece_at: PieceAt) -> Key:
     # an npn13G2 lies in pSD over Activ as well, so its own contacts are kept out
     taps = (source.region(kit.ACTIV) & source.region(kit.PSD)) - source.region(kit.GATPOLY) - source.region(TRANS)
     contacts = source.region(kit.CONT) & taps
@@ -101,7 +101,7 @@ def substrate_tap(source: _Layout, cell_name: str, piece_at: PieceAt) -> Key:
 
 
 # NPN13G2
-def read_npns(source: _Layout, cell_name: str, piece_at: PieceAt) -> list[Device]:
+def read_npns(source: GdsCell, cell_name: str, piece_at: PieceAt) -> list[Device]:
     """One npn13G2 for each TRANS outline, with Nx the emitter windows inside it.
 
     The collector contact lies outside nSD.block and the base contact inside it, which holds for an

@@ -29,12 +29,17 @@ def _um(value: int) -> float:
 
 
 # GDS
-class _Layout:
+class GdsCell:
+    """One cell of a GDS file, flattened on reading; the extraction and the layout check both read through it."""
+
     def __init__(self, gds: Path, cell_name: str) -> None:
         if not gds.is_file():
             raise ExtractionError(f"no layout {gds}")
         self.layout = db.Layout()
-        self.layout.read(str(gds))
+        try:
+            self.layout.read(str(gds))
+        except RuntimeError as error:
+            raise ExtractionError(f"cannot read {gds}: {error}") from error
         cell = self.layout.cell(cell_name)
         if cell is None:
             raise ExtractionError(f"{gds} has no cell {cell_name}")
@@ -60,6 +65,13 @@ class _Layout:
         """Bounding boxes of the layer's shapes one by one, unmerged, as each cell instance drew them."""
         found = [shape.bbox().transformed(trans) for shape, trans in self._shapes(layer) if not shape.is_text()]
         return sorted(found, key=lambda box: (box.left, box.bottom))
+
+    def labels(self, layer: kit.Layer) -> Any:
+        """The layer's texts as a klayout Texts collection."""
+        index = self.layout.find_layer(layer.number, layer.datatype)
+        if index is None:
+            return db.Texts()
+        return db.Texts(self.cell.begin_shapes_rec(index))
 
     def texts(self, layer: kit.Layer) -> list[tuple[str, Any]]:
         found = []

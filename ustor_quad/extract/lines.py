@@ -8,7 +8,7 @@ import klayout.db as db
 
 from .. import kit
 from ..lines import Strip, line_parameters, section_count
-from .layout import LINE_LAYERS, ExtractionError, _boxes, _kind, _Layout, _touches, _um
+from .layout import LINE_LAYERS, ExtractionError, _boxes, _kind, GdsCell, _touches, _um
 from .nets import Circuit, Element, Key, _Nodes
 
 MERGE_UM = 0.5  # connection points closer than this along a line are one node
@@ -123,7 +123,7 @@ def settle(pieces: list[Piece], layer: kit.Layer, other_layer: Any) -> None:
             piece.kind = sides.pop()
 
 
-def cut_lines(source: _Layout, conductors: Conductors) -> None:
+def cut_lines(source: GdsCell, conductors: Conductors) -> None:
     top = source.region(kit.TOPMETAL2)
     for polygon in top.each():
         for box in _boxes(polygon, kit.TOPMETAL2):

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 from typing import TYPE_CHECKING
 
 from ..netlist import spice_number
-from .layout import LINE_LAYERS, LUMP_LAYERS, ExtractionError, _Layout, _um
+from .layout import LINE_LAYERS, LUMP_LAYERS, ExtractionError, GdsCell, _um
 
 if TYPE_CHECKING:
     from .devices import Device
@@ -61,7 +61,7 @@ class Extraction:
 
 
 # LABELS
-def read_labels(source: _Layout, conductors: Conductors, cell_name: str,
+def read_labels(source: GdsCell, conductors: Conductors, cell_name: str,
                 ports: tuple[str, ...]) -> dict[str, list[Key]]:
     labels: dict[str, list[Key]] = {}
     for layer in LINE_LAYERS + LUMP_LAYERS:

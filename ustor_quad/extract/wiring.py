@@ -8,7 +8,7 @@ from .. import kit, plates
 from ..lines import EPSILON0, MU0, skin_sheet
 from ..stack import Stack
 from .devices import TRANS, Device
-from .layout import LUMP_LAYERS, VIAS, ExtractionError, _boxes, _kind, _Layout, _um
+from .layout import LUMP_LAYERS, VIAS, ExtractionError, _boxes, _kind, GdsCell, _um
 from .lines import Conductors, Piece, join_touching, settle
 from .nets import Circuit, Element, Key
 
@@ -74,7 +74,7 @@ def mark_lines(conductors: Conductors, wiring: Wiring | None) -> None:
             piece.role = "wiring"
 
 
-def add_lumps(source: _Layout, conductors: Conductors, wiring: Wiring | None = None) -> None:
+def add_lumps(source: GdsCell, conductors: Conductors, wiring: Wiring | None = None) -> None:
     for layer in LUMP_LAYERS:
         for polygon in source.region(layer).each():
             key = shape_key(layer, polygon)
@@ -117,7 +117,7 @@ def capacitance_to_ground(piece: Piece, stack: Stack) -> float:
 
 
 # VIAS
-def connect_vias(source: _Layout, conductors: Conductors) -> list[Hop]:
+def connect_vias(source: GdsCell, conductors: Conductors) -> list[Hop]:
     """Join the pieces that vias connect; a via on a transistor's wiring is kept as a hop instead."""
     hops = []
     for cut, below, above in VIAS:
@@ -204,5 +204,5 @@ def is_inside(piece: Piece, outlines: Any) -> bool:
     return bool((db.Region(piece.polygon) - outlines).is_empty())
 
 
-def outlines_of(source: _Layout) -> Any:
+def outlines_of(source: GdsCell) -> Any:
     return source.region(TRANS)

@@ -17,7 +17,7 @@ NX_RANGE = (1, 10)  # the model's valid range
 MIN_INSTANCES = 2
 PITCH_NX1_UM = 4.9  # the PCell's TRANS outlines abut; the outer Activ merges (Act.b fails from 5.0 to 6.6 um)
 PITCH_PER_NX_UM = 1.85  # the PCell's emitter step
-TRANS = kit.Layer("TRANS", 26)
+TRANS = kit.TRANS
 TEXT = kit.Layer("TEXT", 63)
 CLEARANCE_UM = 0.3  # Metal1 ground to the collector and base pads (M1.e, 0.22 um)
 PAD_EXTENSION_UM = 1.0  # Metal1 added beyond the PCell's collector and base pads, under the Via1 rows
@@ -129,10 +129,9 @@ class EmitterArray(Generator):
             base = (x + b_x1, b_y2 - PAD_EXTENSION_UM, x + b_x2, b_y2)
             for box in (collector, base):
                 canvas.via_array(kit.VIA_RULES[0], *box)
-            holes.insert(_box(db, collector[0] - CLEARANCE_UM, collector[1] - CLEARANCE_UM,
-                              collector[2] + CLEARANCE_UM, trans[3]))
-            holes.insert(_box(db, base[0] - CLEARANCE_UM, trans[1], base[2] + CLEARANCE_UM,
-                              base[3] + CLEARANCE_UM))
+            holes.insert(canvas.box(collector[0] - CLEARANCE_UM, collector[1] - CLEARANCE_UM,
+                                    collector[2] + CLEARANCE_UM, trans[3]))
+            holes.insert(canvas.box(base[0] - CLEARANCE_UM, trans[1], base[2] + CLEARANCE_UM, base[3] + CLEARANCE_UM))
 
         # STRAPS AND FEEDS
         middle = (xs[0] + xs[-1]) / 2
@@ -160,7 +159,7 @@ class EmitterArray(Generator):
         # GROUND PLANE
         west, east = xs[0] + trans[0] - PLANE_MARGIN_UM, xs[-1] + trans[2] + PLANE_MARGIN_UM
         south, north = base_feed[1] - PLANE_MARGIN_UM, collector_feed[3] + PLANE_MARGIN_UM
-        canvas.region(kit.METAL1, db.Region(_box(db, west, south, east, north)) - holes)
+        canvas.region(kit.METAL1, db.Region(canvas.box(west, south, east, north)) - holes)
         ring = GuardRing((west, south, east, north), RING_UM, "ptap")
         ring.draw_at(canvas)
         canvas.pin(kit.METAL1, "vss", west + 1.0, south + 0.5, west + 2.0, south + 1.5)
@@ -183,12 +182,6 @@ class EmitterArray(Generator):
 
         if self.collector_side == "south":
             canvas.cell.transform(db.Trans(db.Trans.M0))
-
-
-def _box(db: Any, x1: float, y1: float, x2: float, y2: float) -> Any:
-    scale = 1 / kit.DBU_UM
-    return db.Box(round(min(x1, x2) * scale), round(min(y1, y2) * scale), round(max(x1, x2) * scale),
-                  round(max(y1, y2) * scale))
 
 
 def _box_um(box: Any) -> tuple[float, float, float, float]:

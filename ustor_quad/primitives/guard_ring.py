@@ -67,11 +67,8 @@ class GuardRing(Generator):
     def draw_at(self, canvas: "Canvas") -> None:
         import klayout.db as db
 
-        scale = 1 / kit.DBU_UM
-
         def region(box: Box, grow: float = 0.0) -> db.Region:
-            return db.Region(db.Box(round((box[0] - grow) * scale), round((box[1] - grow) * scale),
-                                    round((box[2] + grow) * scale), round((box[3] + grow) * scale)))
+            return db.Region(canvas.box(box[0] - grow, box[1] - grow, box[2] + grow, box[3] + grow))
 
         ring = region(self.outer()) - region(self.inner)
         canvas.region(kit.ACTIV, ring)
