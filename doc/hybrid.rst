@@ -509,10 +509,12 @@ What the attempts show:
 Chosen point
 ~~~~~~~~~~~~
 
-Attempt 19 was drawn until the line model's conductor loss was corrected, after which attempt 27
-replaced it (Conductor loss over the drawn ground, below). Against the cell of 91caf59 it matches every port,
-loses less and is smaller, and it meets both rows with 0.21 dB and 2.0 deg to spare. Signoff's own
-figures for it (``signoff run signoff/quad_hybrid.toml`` at bb1de47, SIGNOFF PASS):
+Attempt 19 was drawn until the line model's conductor loss was corrected; attempt 27 then replaced
+it, and the drawn cell's figures are in the table Attempt 27 as signed off (Conductor loss over the
+drawn ground, below). Against the cell of 91caf59 attempt 19 matched every port, lost less and was
+smaller, and it met both rows with 0.21 dB and 2.0 deg to spare. Signoff's figures for attempt 19
+(``signoff run signoff/quad_hybrid.toml`` at bb1de47, SIGNOFF PASS), which do not hold for the
+drawn cell:
 
 .. list-table::
    :header-rows: 1
@@ -553,20 +555,21 @@ figures for it (``signoff run signoff/quad_hybrid.toml`` at bb1de47, SIGNOFF PAS
      -
      - 0.287 mm2
 
-- The port match row (-15 dB) holds with 2.1 dB to spare, at port 4 at fast_cold.
-- The excess loss at slow_hot is 1.70 dB, 0.51 dB below the 2.21 dB that the branch study assumed,
-  so each hybrid adds to the driver's gain margin. The aim of 1.5 dB at typical is missed by
-  0.04 dB.
-- The isolation misses its aim of -25 dB by 3.3 to 4.1 dB. Attempt 21 reaches -24.8 to -25.0 dB
-  at 0.206 mm2, and we did not take it for two reasons: its area, and its port match once the
-  neighbouring lines couple. Its model view with that coupling (``neighbours.with_neighbours`` run
-  through hybrid_tune's bench at the three corners) reads -15.3 dB at port 2 at fast_cold, 0.3 dB
-  inside the row, where attempt 19 keeps 2.0 dB (-17.0 dB at port 2 at slow_hot). With -21 dB and
-  an off branch reflecting \|Gamma\| = 0.5, the calibration table's offset is about
-  2 x 8.686 x 0.089 x 0.5 = 0.77 dB per hybrid, which the calibration routine must store.
-- The area is 0.160 mm2, 44 % below the 0.287 mm2 of 91caf59 but 2.4 times the 0.066 mm2 aim. The
-  stubs of ports 4 and 3 and the legs of ports 1 and 2 set it; meandering them would need the
-  neighbour coupling of the next section in the model view and the extraction.
+- Attempt 19's port match row (-15 dB) held with 2.1 dB to spare, at port 4 at fast_cold.
+- Attempt 19's excess loss at slow_hot was 1.70 dB, 0.51 dB below the 2.21 dB that the branch
+  study assumed, so each hybrid added to the driver's gain margin. The aim of 1.5 dB at typical
+  was missed by 0.04 dB.
+- Attempt 19's isolation missed its aim of -25 dB by 3.3 to 4.1 dB. Attempt 21 reaches -24.8 to
+  -25.0 dB at 0.206 mm2, and we did not take it for two reasons: its area, and its port match once
+  the neighbouring lines couple. Its model view with that coupling
+  (``neighbours.with_neighbours`` run through hybrid_tune's bench at the three corners) reads
+  -15.3 dB at port 2 at fast_cold, 0.3 dB inside the row, where attempt 19 kept 2.0 dB (-17.0 dB
+  at port 2 at slow_hot). With attempt 19's -21 dB and an off branch reflecting \|Gamma\| = 0.5,
+  the calibration table's offset was about 2 x 8.686 x 0.089 x 0.5 = 0.77 dB per hybrid, which
+  the calibration routine must store.
+- Attempt 19's area was 0.160 mm2, 44 % below the 0.287 mm2 of 91caf59 but 2.4 times the 0.066 mm2
+  aim. The stubs of ports 4 and 3 and the legs of ports 1 and 2 set it; meandering them would need
+  the neighbour coupling of the next section in the model view and the extraction.
 - The compact attempt 15 (0.181 mm2, straight stubs) and attempt 20 (0.116 mm2) were not chosen
   for their isolation of -17.6 and -19.5 dB and, in 20, a port match of -15.9 dB.
 
