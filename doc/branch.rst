@@ -530,16 +530,20 @@ Each transistor is drawn as an ``EmitterArray`` (``ustor_quad/primitives/emitter
 eight npn13G2 instances in one row at 4.9 um pitch, where the PCell's TRANS outlines abut, never
 turned. Each collector and base pad is extended by 1 um of Metal1 under two rows of Via1 (8 cuts)
 and joined to a Metal2 strap 6 um wide across the row, the collectors to the north and the bases to
-the south. Each strap reaches TopMetal2 through two via stacks 8 um square at a quarter and three
-quarters of the row, joined by a TopMetal2 bar whose middle is the pin (``c``, ``b``). The Metal1
-ground plane covers the cell with a hole around each pad, so every emitter meets the plane through
-its own fingers between the instances. The bias feed is the plan's 200 ohm ballast rppd from the
-``bias`` pin to the base strap. A ptap guard ring 1 um wide runs around the plane, its Metal1 joined
-to the plane's edge, so the layout check (doc/bias.rst, Guard ring) finds the instances ringed. The
-cell is 1712 um2 (``emitter_array_8``); ``emitter_array_4``, one feed, is 1004 um2 (``signoff run
-signoff/branch_amplifier.toml`` after the ring was added; 1579 and 912 um2 without it). Both pass drc,
-lvs, pex, lef and rebuilt in ``signoff/branch_amplifier.toml``. The ring left our extraction of both
-arrays byte-identical, since its Metal1 only widens the ground plane.
+the south. The PCell's base pad ends 0.235 um from its own emitter Metal2, and rule Mn.e asks for
+0.24 um beside a Metal2 line wider than 0.39 um over a run of more than 1 um. The base side's Via1
+rows and strap therefore stop 5 nm short of the pad's edge. Signoff's drc does not flag this space
+between two wide shapes, so ``tests/test_array_extract.py`` measures it on both drawn arrays. Each
+strap reaches TopMetal2 through two via stacks 8 um square at a quarter and three quarters of the
+row, joined by a TopMetal2 bar whose middle is the pin (``c``, ``b``). The Metal1 ground plane
+covers the cell with a hole around each pad, so every emitter meets the plane through its own
+fingers between the instances. The bias feed is the plan's 200 ohm ballast rppd from the ``bias``
+pin to the base strap. A ptap guard ring 1 um wide runs around the plane, its Metal1 joined to the
+plane's edge, so the layout check (doc/bias.rst, Guard ring) finds the instances ringed. The cell is
+1712 um2 (``emitter_array_8``); ``emitter_array_4``, one feed, is 1004.5 um2 (``signoff run
+signoff/branch_amplifier.toml`` with the 5 nm step; 1579 and 912 um2 before the ring was added).
+Both pass drc, lvs, pex, lef and rebuilt in ``signoff/branch_amplifier.toml``. The ring left our
+extraction of both arrays byte-identical, since its Metal1 only widens the ground plane.
 
 Our extraction gives the straps, vias and emitter metal their R and L (doc/extraction.rst), and
 ``python -m ustor_quad.analysis.array_wiring`` sums each path of the drawn array with every

@@ -11,6 +11,7 @@ from ustor_quad.blocks import ARRAYS
 from ustor_quad.extract import ExtractionError, extract, schematic_ports
 from ustor_quad.extract.devices import EMITTER, NSD_BLOCK, TRANS
 from ustor_quad.extract.wiring import bar_inductance, via_stack_inductance
+from ustor_quad.primitives.emitter_array import WIDE_SPACE_UM
 
 from test_layout import ROOT, run_klayout
 
@@ -137,6 +138,50 @@ def test_feed_stack_in_the_sidecar_against_a_hand_calculation(arrays) -> None:  
         assert inductance[name] == pytest.approx(1.869e-12, rel=0.10)
         assert inductance[name] == pytest.approx(1.869e-12, rel=2e-3)
     assert stacks[min(stacks)][2] == pytest.approx(3 * 9 / 289 + 2.2 / 81 + 1.1 / 16, rel=1e-6)
+
+
+# METAL2 BESIDE THE EMITTERS
+def emitter_space_um(gds: Path, cell: str) -> float:
+    """Least space from the straps' Metal2 to an emitter's Metal2, the PCell's pad over its EmWind."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell(cell)
+    metal = db.Region(top.begin_shapes_rec(layout.layer(kit.METAL2.number, kit.METAL2.datatype))).merged()
+    windows = db.Region(top.begin_shapes_rec(layout.layer(EMITTER.number, EMITTER.datatype)))
+    emitters = metal.interacting(windows)
+    straps = metal - emitters
+    if emitters.is_empty() or straps.is_empty():
+        raise ValueError(f"{cell}: {emitters.count()} emitter pads and {straps.count()} straps on Metal2")
+    pairs = list(straps.separation_check(emitters, 1000).each())
+    if not pairs:
+        raise ValueError(f"{cell}: no strap within 1 um of an emitter pad")
+    return min(pair.distance() for pair in pairs) * layout.dbu
+
+
+@pytest.mark.parametrize("cell", ["emitter_array_8", "emitter_array_4"])
+def test_straps_keep_the_wide_space_from_the_emitters(arrays, cell: str) -> None:  # type: ignore[no-untyped-def]
+    assert emitter_space_um(arrays[cell][2], cell) == pytest.approx(WIDE_SPACE_UM, abs=1e-6)
+
+
+def test_strap_grown_past_the_wide_space_is_measured(arrays, tmp_path: Path) -> None:  # type: ignore[no-untyped-def]
+    def grown(layout: db.Layout, cell: db.Cell) -> None:
+        shapes = layer_shapes(layout, cell, kit.METAL2)
+        region = db.Region(shapes).merged()
+        windows = db.Region(layer_shapes(layout, cell, EMITTER))
+        straps = (region - region.interacting(windows)).sized(0, 5, 2)
+        shapes.insert(straps)
+
+    path = copy_with(arrays["emitter_array_4"][2], tmp_path, "emitter_array_4", grown)
+    assert emitter_space_um(path, "emitter_array_4") == pytest.approx(WIDE_SPACE_UM - 0.005, abs=1e-6)
+
+
+def test_emitter_space_refuses_a_layout_without_windows(arrays, tmp_path: Path) -> None:  # type: ignore[no-untyped-def]
+    def no_windows(layout: db.Layout, cell: db.Cell) -> None:
+        layer_shapes(layout, cell, EMITTER).clear()
+
+    path = copy_with(arrays["emitter_array_4"][2], tmp_path, "emitter_array_4", no_windows)
+    with pytest.raises(ValueError, match="0 emitter pads"):
+        emitter_space_um(path, "emitter_array_4")
 
 
 # REFUSED LAYOUTS

@@ -20,6 +20,7 @@ PITCH_PER_NX_UM = 1.85  # the PCell's emitter step
 TRANS = kit.TRANS
 TEXT = kit.Layer("TEXT", 63)
 CLEARANCE_UM = 0.3  # Metal1 ground to the collector and base pads (M1.e, 0.22 um)
+WIDE_SPACE_UM = 0.24  # Mn.e: Metal2 beside a line wider than 0.39 um over a run of more than 1 um
 PAD_EXTENSION_UM = 1.0  # Metal1 added beyond the PCell's collector and base pads, under the Via1 rows
 PLANE_MARGIN_UM = 2.0
 RING_UM = 1.0  # the ptap guard ring around the plane, its Metal1 joined to the plane
@@ -119,26 +120,31 @@ class EmitterArray(Generator):
         trans = _box_um(unit.cell.dbbox_per_layer(canvas.index(TRANS)))
         xs = [k * self.pitch_um for k in range(self.instances)]
         holes = db.Region()
+        c_x1, c_y1, c_x2, _ = pads["C"]
+        b_x1, _, b_x2, b_y2 = pads["B"]
+
+        # The PCell's base pad ends 0.235 um from its own emitter Metal2, so the Metal2 over the base vias
+        # stops 5 nm short of the pad's edge to keep Mn.e between the two wide shapes.
+        emitter = _box_um(unit.cell.dbbox_per_layer(canvas.index(kit.METAL2)))
+        collector_floor = max(c_y1, kit.snap(emitter[3] + WIDE_SPACE_UM))
+        base_ceiling = min(b_y2, kit.snap(emitter[1] - WIDE_SPACE_UM))
 
         # INSTANCES AND PAD VIAS
         for x in xs:
             canvas.place(unit, x, 0.0)
-            c_x1, c_y1, c_x2, _ = pads["C"]
-            b_x1, _, b_x2, b_y2 = pads["B"]
-            collector = (x + c_x1, c_y1, x + c_x2, c_y1 + PAD_EXTENSION_UM)
-            base = (x + b_x1, b_y2 - PAD_EXTENSION_UM, x + b_x2, b_y2)
+            collector = (x + c_x1, collector_floor, x + c_x2, collector_floor + PAD_EXTENSION_UM)
+            base = (x + b_x1, base_ceiling - PAD_EXTENSION_UM, x + b_x2, base_ceiling)
             for box in (collector, base):
                 canvas.via_array(kit.VIA_RULES[0], *box)
-            holes.insert(canvas.box(collector[0] - CLEARANCE_UM, collector[1] - CLEARANCE_UM,
+            holes.insert(canvas.box(collector[0] - CLEARANCE_UM, c_y1 - CLEARANCE_UM,
                                     collector[2] + CLEARANCE_UM, trans[3]))
-            holes.insert(canvas.box(base[0] - CLEARANCE_UM, trans[1], base[2] + CLEARANCE_UM, base[3] + CLEARANCE_UM))
+            holes.insert(canvas.box(base[0] - CLEARANCE_UM, trans[1], base[2] + CLEARANCE_UM, b_y2 + CLEARANCE_UM))
 
         # STRAPS AND FEEDS
         middle = (xs[0] + xs[-1]) / 2
         half = self.feed_um / 2
-        collector_strap = (xs[0] + pads["C"][0], pads["C"][1], xs[-1] + pads["C"][2],
-                           pads["C"][1] + self.collector_strap_um)
-        base_strap = (xs[0] + pads["B"][0], pads["B"][3] - self.base_strap_um, xs[-1] + pads["B"][2], pads["B"][3])
+        collector_strap = (xs[0] + c_x1, collector_floor, xs[-1] + c_x2, collector_floor + self.collector_strap_um)
+        base_strap = (xs[0] + b_x1, base_ceiling - self.base_strap_um, xs[-1] + b_x2, base_ceiling)
         first = base_strap[0]
         stacks = [xs[0] + x for x in self.feed_positions()]
         collector_feed = (stacks[0] - half, collector_strap[3], stacks[-1] + half, collector_strap[3] + self.feed_um)
