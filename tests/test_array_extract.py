@@ -163,13 +163,17 @@ def test_straps_keep_the_wide_space_from_the_emitters(arrays, cell: str) -> None
     assert emitter_space_um(arrays[cell][2], cell) == pytest.approx(WIDE_SPACE_UM, abs=1e-6)
 
 
-def test_strap_grown_past_the_wide_space_is_measured(arrays, tmp_path: Path) -> None:  # type: ignore[no-untyped-def]
+@pytest.mark.parametrize("side", ["base", "collector"])
+def test_strap_grown_past_the_wide_space_is_measured(arrays, tmp_path: Path,  # type: ignore[no-untyped-def]
+                                                     side: str) -> None:
     def grown(layout: db.Layout, cell: db.Cell) -> None:
         shapes = layer_shapes(layout, cell, kit.METAL2)
         region = db.Region(shapes).merged()
         windows = db.Region(layer_shapes(layout, cell, EMITTER))
-        straps = (region - region.interacting(windows)).sized(0, 5, 2)
-        shapes.insert(straps)
+        middle = windows.bbox().center().y
+        for strap in (region - region.interacting(windows)).each():
+            if (strap.bbox().center().y < middle) == (side == "base"):
+                shapes.insert(db.Region(strap).sized(0, 5, 2))
 
     path = copy_with(arrays["emitter_array_4"][2], tmp_path, "emitter_array_4", grown)
     assert emitter_space_um(path, "emitter_array_4") == pytest.approx(WIDE_SPACE_UM - 0.005, abs=1e-6)
