@@ -541,9 +541,9 @@ fingers between the instances. The bias feed is the plan's 200 ohm ballast rppd 
 pin to the base strap. A ptap guard ring 1 um wide runs around the plane, its Metal1 joined to the
 plane's edge, so the layout check (doc/bias.rst, Guard ring) finds the instances ringed. The cell is
 1712 um2 (``emitter_array_8``); ``emitter_array_4``, one feed, is 1004.5 um2 (``signoff run
-signoff/branch_amplifier.toml`` with the 5 nm step; 1579 and 912 um2 before the ring was added).
-Both pass drc, lvs, pex, lef and rebuilt in ``signoff/branch_amplifier.toml``. The ring left our
-extraction of both arrays byte-identical, since its Metal1 only widens the ground plane.
+signoff/branch_amplifier.toml`` in ``.ci/run`` at dbbd84f; 1579 and 912 um2 before the ring was
+added). Both pass drc, lvs, pex, lef and rebuilt in ``signoff/branch_amplifier.toml``. The ring left
+our extraction of both arrays byte-identical, since its Metal1 only widens the ground plane.
 
 Our extraction gives the straps, vias and emitter metal their R and L (doc/extraction.rst), and
 ``python -m ustor_quad.analysis.array_wiring`` sums each path of the drawn array with every
